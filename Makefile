@@ -15,7 +15,7 @@ NETLIST := build/netlist/darlington.spice
 GDS     := build/gds/darlington.gds
 PEX     := build/pex/darlington.spice
 
-.PHONY: all netlist gds pex test unit clean
+.PHONY: all netlist gds pex test unit kit clean
 
 all: netlist gds
 
@@ -31,10 +31,13 @@ netlist: $(NETLIST)
 $(NETLIST): $(LETLOOP) $(DESIGN)
 	$(LETLOOP) build $(DESIGN) --netlist-only
 
+kit:
+	@test -d $(KLAYOUT_PATH) || { echo "make: no IHP SG13G2 kit at $(KLAYOUT_PATH); set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }
+
 # The kit's PCell library writes preprocessed code to a fixed name in the
 # temporary folder, so concurrent runs (signoff builds its faults side by
 # side) collide unless each build has its own TMPDIR.
-build/cells/stamp: layout/pcells.py $(DESIGN) | $(LETLOOP)
+build/cells/stamp: layout/pcells.py $(DESIGN) | $(LETLOOP) kit
 	mkdir -p build/cells build/tmp
 	TMPDIR=$$PWD/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) \
 	    klayout -zz -r layout/pcells.py -rd nx="$$($(LETLOOP) cells $(DESIGN))" -rd out=build/cells
@@ -53,15 +56,17 @@ $(PEX): $(GDS) $(NETLIST) layout/extract.sh
 # ---------------------------------------------------------------------------
 
 unit:
+	@test -x $(PYTHON) || { echo "make: no Python at $(PYTHON); set PYTHON" >&2; exit 1; }
 	cargo test --release --locked
-	$(PYTHON) -m unittest discover -s tests/pex -p 'test_*.py'
-
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m unittest discover -s tests/pex -p 'test_*.py'
 
 STAMP = @echo "$$(date -u +%T) $(1)"
 
-test:
-	$(call STAMP,unit tests)
-	$(MAKE) unit
+# A test that leans on a file left in the temporary folder by an earlier run
+# must fail here, so the unit tests get a new, empty TMPDIR.
+test: kit
+	$(call STAMP,unit tests in an empty TMPDIR)
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(MAKE) unit && rm -rf $$scratch
 	$(call STAMP,views)
 	$(MAKE) all
 	$(call STAMP,fallback extraction and pex check)

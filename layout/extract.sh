@@ -46,6 +46,10 @@ install_kpex() {
     if [[ $("$venv/bin/kpex" --version 2>/dev/null) == "kpex $kpex_version" ]]; then
         return 0
     fi
+    if [[ ! -x $python ]]; then
+        echo "extract.sh: no Python 3.12 at $python for klayout-pex; install pyenv's 3.12.1 or set KPEX_PYTHON" >&2
+        return 1
+    fi
     rm -rf "$venv"
     "$python" -m venv "$venv" &&
         "$venv/bin/pip" install --quiet --disable-pip-version-check "klayout-pex==$kpex_version"

@@ -8,9 +8,9 @@ use letloop::design::load;
 use letloop::views::geometry::{layers::*, Cell, Library, Point, Rect};
 use letloop::views::{layout, netlist};
 
-/// Scratch folder of one test, emptied first.
+/// Scratch folder of one test, new in the temporary folder.
 fn scratch(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let dir = std::env::temp_dir().join(format!("letloop-layout-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
     dir
@@ -62,6 +62,7 @@ fn writes_netlist_and_gds_with_pins_and_probe_labels() {
         assert!(top.shapes.iter().any(|shape| shape.layer == METAL4.pin()), "no pin shapes");
     }
     assert_eq!(design.probed_nets(), Vec::<String>::new());
+    std::fs::remove_dir_all(&dir).ok();
 }
 
 #[test]
@@ -79,6 +80,7 @@ fn probed_nets_are_labelled() {
     for net in ["c1", "e1"] {
         assert!(labels.contains(&net), "net {net} is not labelled: {labels:?}");
     }
+    std::fs::remove_dir_all(&dir).ok();
 }
 
 #[test]
@@ -87,4 +89,5 @@ fn missing_hbt_cell_fails() {
     let design = load(&case("valid.toml")).unwrap();
     let error = layout::write(&design, &dir, &dir.join("pair.gds")).unwrap_err();
     assert!(format!("{error:#}").contains("npn13G2_nx10.gds"), "{error:#}");
+    std::fs::remove_dir_all(&dir).ok();
 }

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_pex_netlist.py : klayout-pex netlist converter cases
 # ---------------------------------------------------------------------------
-import json, sys, unittest
+import json, sys, tempfile, unittest
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
 import pex_netlist as pn
@@ -112,8 +112,12 @@ class Schematic(unittest.TestCase):
             pn.labelled_schematic(SCH, "darlington", ["b1"])
 
 class Result(unittest.TestCase):
+    def setUp(self):
+        scratch = tempfile.TemporaryDirectory(prefix="letloop-pex-")
+        self.addCleanup(scratch.cleanup)
+        self.folder = Path(scratch.name)
     def write(self, data):
-        path = Path("/tmp/h3/tests/result.json")
+        path = self.folder / "result.json"
         path.write_text(data if isinstance(data, str) else json.dumps(data))
         return path
     def test_good(self):
@@ -126,7 +130,7 @@ class Result(unittest.TestCase):
             pn.netlist_of_result(path)
     def test_missing(self):
         with self.assertRaises(pn.Unusable):
-            pn.netlist_of_result("/tmp/h3/tests/none.json")
+            pn.netlist_of_result(self.folder / "none.json")
     def test_garbled(self):
         with self.assertRaises(pn.Unusable):
             pn.netlist_of_result(self.write("{exit"))

@@ -43,7 +43,7 @@ Two commands are used, both from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | builds the schematic netlist (build/netlist/darlington.spice) and the GDS (build/gds/darlington.gds) from the description |
-| `make test` | runs the unit tests, the forced fallback extraction with signoff's pex check, the extraction and the whole sign-off, `signoff run signoff/darlington.toml` |
+| `make test` | runs the unit tests in a new, empty TMPDIR, the forced fallback extraction with signoff's pex check, the extraction and the whole sign-off, `signoff run signoff/darlington.toml` |
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
 `signoff/pending`.
@@ -56,6 +56,12 @@ checks (drc, lvs, pex, spec, rebuilt, faults). Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending`, which lists each unmet row with its figure
 and every part of the plan that is not built yet.
+
+Rows keyed `letloop:draw:NAME` record resistor values from a random draw
+that changed no row the design meets. A draw is a score and gates nothing.
+Its row is removed when a rerun of the same change fails a row that the
+design then meets, or when the analysis shows that every figure stays
+inside its limit under that change.
 
 ## 4 Extraction
 
@@ -80,3 +86,17 @@ extraction venv and the Debian packages it needs.
 | signoff | the project's sign-off |
 | Python 3.12 (pyenv's 3.12.1) | klayout-pex |
 | IHP SG13G2 under PDK_ROOT (default /opt/pdk) | models, layout rules, PCells |
+
+Four machine paths stay in the scripts, because the tools live there on the
+project's machines. Each can be overridden, and each is checked before use
+with an error that names it.
+
+| Path | Variable | Checked by |
+|---|---|---|
+| /root/.rustup, with cargo in /root/.cargo/bin | RUSTUP_HOME, PATH | .ci/run |
+| /opt/pdk | PDK_ROOT | `make kit`, run before the PCells and by `make test` |
+| /usr/bin/python3 | PYTHON | `make unit` |
+| /root/.pyenv/versions/3.12.1/bin/python | KPEX_PYTHON | layout/extract.sh, before it makes the klayout-pex venv |
+
+Tests and scripts write only under build/ (and cargo's target/) or into a
+new folder in TMPDIR.
