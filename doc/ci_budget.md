@@ -24,6 +24,12 @@ Inside the sign-off, drc took 23 s, the spec rows 104 s and the two faults
 26 s. klayout-pex runs mostly on one core, so its time is about the same on
 a two-core machine.
 
+Note that this run, and the one of section 2, were made on the machine that
+had written the converter tests, where a folder under /tmp that those tests
+wrote into was left over. A fresh machine lacks that folder, so `make test`
+failed there in the unit tests. Section 3 gives the first runs after the
+repair.
+
 ## 2 Two cores
 
 The same script was run at commit efdfe68 on a fresh clone pinned to two
@@ -46,3 +52,29 @@ resistor network. An earlier layout with about 48,000 cuts (Vmim at the
 minimum pitch, full Via3 arrays at every crossing) had not finished after
 20 minutes. Vmim now uses the kit's own pitch and every strap lands on its
 track through a 2 um band of Via3.
+
+## 3 Fresh clone and empty TMPDIR
+
+Since the repair, every test writes into a new folder in TMPDIR or under
+build/, and `make test` runs the unit tests in a new, empty TMPDIR. Two runs
+of `.ci/run` were made on 2026-12-24 at commit 1a4fa6a, each on a fresh clone
+with shared/ beside it, an empty HOME, TMPDIR set to a new empty
+folder and nothing else in the environment but PATH, PDK_ROOT and CI. The
+first used all eight cores and the second was pinned to two with taskset.
+Both ended SIGNOFF OPEN with the items of signoff/pending, and both left
+TMPDIR empty.
+
+The wall time of each step, read from the time stamps of the two logs, is
+given below.
+
+| Step | Eight cores | Two cores |
+|---|---|---|
+| apt packages and crates | 5 s | 4 s |
+| klayout-pex venv | 26 s | 22 s |
+| unit tests | 16 s | 63 s |
+| views | 3 s | 2 s |
+| fallback extraction and signoff's pex check | 4 s | 5 s |
+| klayout-pex extraction | 92 s | 100 s |
+| `signoff run` | 71 s (drc 7 s, spec rows 55 s, faults 15 s) | 252 s (drc 14 s, spec rows 216 s, faults 36 s) |
+| Total | 217 s | 448 s |
+
