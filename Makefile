@@ -56,7 +56,7 @@ $(PEX): $(GDS) $(NETLIST) layout/extract.sh
 # ---------------------------------------------------------------------------
 
 unit:
-	@test -x $(PYTHON) || { echo "make: no Python at $(PYTHON); set PYTHON" >&2; exit 1; }
+	@command -v $(PYTHON) > /dev/null || { echo "make: no Python at $(PYTHON); set PYTHON" >&2; exit 1; }
 	cargo test --release --locked
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m unittest discover -s tests/pex -p 'test_*.py'
 
