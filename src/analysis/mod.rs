@@ -2,4 +2,6 @@
 // mod.rs : analysis module index
 // ---------------------------------------------------------------------------
 
+pub mod corner;
+pub mod hbt;
 pub mod twoport;
