@@ -4,4 +4,5 @@
 
 pub mod corner;
 pub mod hbt;
+pub mod prediction;
 pub mod twoport;
