@@ -37,8 +37,18 @@ impl HbtPoint {
     }
 }
 
+/// Characterised range of one Nx: collector current per device, in A, and Vce.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct HbtLimits {
+    pub ic_min: f64,
+    pub ic_max: f64,
+    pub vce_min: f64,
+    pub vce_max: f64,
+}
+
 /// Operating points of one corner and temperature. A point outside the
 /// characterised Nx, current or Vce range is an error, never an extrapolation.
 pub trait HbtModel {
     fn point(&self, nx: u32, ic: f64, vce: f64) -> Result<HbtPoint>;
+    fn limits(&self, nx: u32) -> Result<HbtLimits>;
 }

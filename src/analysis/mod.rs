@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod corner;
+pub mod darlington;
 pub mod hbt;
 pub mod prediction;
 pub mod twoport;

@@ -1,0 +1,870 @@
+// ---------------------------------------------------------------------------
+// darlington.rs : loop-transmission analysis of the Darlington gain block
+// ---------------------------------------------------------------------------
+// Symbols follow the gain-block article in snake case. The loop is broken
+// at Q1's base, where the article applies its test signal.
+
+use std::f64::consts::PI;
+
+use anyhow::{bail, Context, Result};
+use num_complex::Complex64;
+
+use super::corner::Passives;
+use super::hbt::{HbtLimits, HbtModel, HbtPoint};
+use super::prediction::Prediction;
+use crate::design::{Design, Kind};
+
+/// Port impedance of the benches and of the article's R_S and R_L, ohm.
+pub const Z0: f64 = 50.0;
+pub const REFERENCE_HZ: f64 = 1.0e9;
+pub const SWEEP_HIGH_HZ: f64 = 30.0e9;
+pub const NOISE_HZ: f64 = 2.0e9;
+
+const BOLTZMANN: f64 = 1.380_649e-23;
+const T0_K: f64 = 290.0;
+
+// ---------------------------------------------------------------------------
+// Equations of the gain-block article
+// ---------------------------------------------------------------------------
+
+pub fn parallel(a: f64, b: f64) -> f64 {
+    if a.is_infinite() {
+        return b;
+    }
+    if b.is_infinite() {
+        return a;
+    }
+    a * b / (a + b)
+}
+
+/// Terms of the mid-band loop transmission (1), all in ohm.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct LoopTerms {
+    pub r_1: f64,
+    pub r_in2: f64,
+    pub r_e1: f64,
+    pub r_l: f64,
+    pub r_o: f64,
+    pub r_f2: f64,
+    pub r_e: f64,
+    pub r_e2: f64,
+    pub r_in1: f64,
+    pub r_f: f64,
+}
+
+// (1)
+pub fn t_mid(t: &LoopTerms) -> f64 {
+    let follower = parallel(t.r_1, t.r_in2) / (parallel(t.r_1, t.r_in2) + t.r_e1);
+    let stage = parallel(parallel(t.r_l, t.r_o), t.r_f2) / (t.r_e + t.r_e2);
+    let feedback = t.r_in1 / (t.r_in1 + t.r_f);
+    -follower * stage * feedback
+}
+
+// (2)
+pub fn a_cl_ideal(r_f: f64, r_s: f64) -> f64 {
+    -r_f / r_s
+}
+
+// (3), also with T(f) of (9) in place of T_mid
+pub fn a_cl(a_cl_ideal: f64, t: Complex64) -> Complex64 {
+    a_cl_ideal * (-t) / (1.0 - t)
+}
+
+// (4) and (5)
+/// Blackman's relation. The loop transmission is the one with the port
+/// open, which is what the article's |T_mid| stands for at an open port.
+pub fn blackman(r_open_loop: f64, t: Complex64) -> Complex64 {
+    r_open_loop / (1.0 + (-t))
+}
+
+// (6)
+pub fn sensitivity_re1(r_e1_dyn: f64, t: &LoopTerms, r_e2_total: f64) -> f64 {
+    (r_e1_dyn / (parallel(t.r_1, t.r_in2) + r_e1_dyn))
+        * (r_e2_total / parallel(parallel(t.r_l, t.r_o), t.r_f))
+        * ((t.r_in1 + t.r_f) / t.r_in1)
+}
+
+// (7)
+pub fn sensitivity_re2(r_e2_dyn: f64, r_e2_ohmic: f64, t: &LoopTerms, r_e1_dyn: f64) -> f64 {
+    (r_e2_dyn / (r_e2_ohmic + r_e2_dyn))
+        * ((parallel(t.r_1, t.r_in1) + r_e1_dyn) / parallel(t.r_1, t.r_in1))
+        * ((t.r_in1 + t.r_f) / t.r_in1)
+}
+
+/// Poles and zeros of the time-constant loop gain (9), with the high-pass
+/// of the on-chip input capacitor Cin in front.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct TimeConstants {
+    pub f_t1: f64,
+    pub f_t2: f64,
+    pub tau_in: f64,
+    pub tau_out: f64,
+    pub tau_z1: f64,
+    pub tau_z2: f64,
+    pub tau_cin: f64,
+}
+
+// (9)
+/// The article writes its factors as 1 + j f tau / 2 pi. They are read as
+/// 1 + j 2 pi f tau and 1 + j f / f_T, which is what its figures show.
+pub fn t_of_f(t_mid: f64, c: &TimeConstants, f: f64) -> Complex64 {
+    let j = Complex64::i();
+    let w = 2.0 * PI * f;
+    let one = Complex64::new(1.0, 0.0);
+    let zeros = (one + j * w * c.tau_z1) * (one + j * w * c.tau_z2);
+    let poles = (one + j * f / c.f_t1)
+        * (one + j * f / c.f_t2)
+        * (one + j * w * c.tau_in)
+        * (one + j * w * c.tau_out);
+    let coupling = if c.tau_cin > 0.0 { j * w * c.tau_cin / (one + j * w * c.tau_cin) } else { one };
+    -t_mid.abs() * zeros * coupling / poles
+}
+
+// ---------------------------------------------------------------------------
+// Values of the description at one corner
+// ---------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Values {
+    pub r_f: f64,
+    pub r_s: f64,
+    pub r_e1: f64,
+    pub r_e2: f64,
+    pub r_c1: f64,
+    pub r_bias: f64,
+    pub r_b: f64,
+    pub r_d1: f64,
+    pub r_d2: f64,
+    pub c_in: f64,
+    pub c_c1: f64,
+    pub q1_nx: u32,
+    pub q2_nx: u32,
+    pub q2_count: u32,
+    pub qd1_nx: u32,
+    pub qd2_nx: u32,
+    pub vcc: f64,
+}
+
+fn npn(design: &Design, name: &str) -> Result<(u32, u32)> {
+    match design.device(name).map(|d| &d.kind) {
+        Some(Kind::Npn13g2 { nx, count }) => Ok((*nx, *count)),
+        Some(_) => bail!("device {name} is not an npn13g2"),
+        None => bail!("{}: no device {name}, which the Darlington analysis needs", design.name),
+    }
+}
+
+impl Values {
+    pub fn read(design: &Design, passives: &dyn Passives, vcc: f64) -> Result<Values> {
+        let resistor = |name: &str| -> Result<f64> {
+            let device = design
+                .device(name)
+                .with_context(|| format!("{}: no device {name}, which the Darlington analysis needs", design.name))?;
+            passives.resistance(device)
+        };
+        let capacitor = |name: &str| -> Result<f64> {
+            let device = design
+                .device(name)
+                .with_context(|| format!("{}: no device {name}, which the Darlington analysis needs", design.name))?;
+            passives.capacitance(device)
+        };
+
+        let (q1_nx, q1_count) = npn(design, "Q1")?;
+        if q1_count != 1 {
+            bail!("device Q1: the analysis takes one Q1, the description has {q1_count}");
+        }
+        let (q2_nx, q2_count) = npn(design, "Q2")?;
+        let (qd1_nx, _) = npn(design, "Qd1")?;
+        let (qd2_nx, _) = npn(design, "Qd2")?;
+
+        Ok(Values {
+            r_f: resistor("Rf")?,
+            r_s: resistor("Rs")?,
+            r_e1: resistor("Re1")?,
+            r_e2: resistor("Re2")?,
+            r_c1: resistor("Rc1")?,
+            r_bias: resistor("Rbias")?,
+            r_b: resistor("Rb")?,
+            r_d1: resistor("Rd1")?,
+            r_d2: resistor("Rd2")?,
+            c_in: capacitor("Cin")?,
+            c_c1: capacitor("Cc1")?,
+            q1_nx,
+            q2_nx,
+            q2_count,
+            qd1_nx,
+            qd2_nx,
+            vcc,
+        })
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Operating point
+// ---------------------------------------------------------------------------
+
+/// DC state of the block with the diode-referenced bias stand-in. Currents
+/// are per device.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct OperatingPoint {
+    pub ic1: f64,
+    pub ic2: f64,
+    pub id: f64,
+    pub v_bias: f64,
+    pub v_b1: f64,
+    pub v_e1: f64,
+    pub v_e2: f64,
+    pub v_c1: f64,
+    pub v_out: f64,
+    pub icc: f64,
+}
+
+const BISECTIONS: usize = 80;
+
+/// Root of an increasing function by bisection over [low, high], a fixed
+/// number of halvings. A root outside the bracket is an error.
+fn bisect(what: &str, low: f64, high: f64, f: impl Fn(f64) -> Result<f64>) -> Result<f64> {
+    let (mut a, mut b) = (low, high);
+    let (fa, fb) = (f(a)?, f(b)?);
+    if fa > 0.0 || fb < 0.0 {
+        bail!("{what}: no solution between {low:.4e} and {high:.4e} (residuals {fa:.3e} and {fb:.3e})");
+    }
+    for _ in 0..BISECTIONS {
+        let mid = 0.5 * (a + b);
+        if f(mid)? > 0.0 {
+            b = mid;
+        } else {
+            a = mid;
+        }
+    }
+    Ok(0.5 * (a + b))
+}
+
+/// Geometric bisection for currents, which span decades.
+fn bisect_log(what: &str, low: f64, high: f64, f: impl Fn(f64) -> Result<f64>) -> Result<f64> {
+    bisect(what, low.ln(), high.ln(), |x| f(x.exp())).map(f64::exp)
+}
+
+/// Keeps trial points of the solve inside the characterised range. The
+/// result is looked up again without this, so no clamped value survives.
+struct Clamped<'a> {
+    model: &'a dyn HbtModel,
+}
+
+impl Clamped<'_> {
+    fn point(&self, nx: u32, ic: f64, vce: f64) -> Result<HbtPoint> {
+        let limits = self.model.limits(nx)?;
+        let ic = ic.clamp(limits.ic_min, limits.ic_max);
+        let vce = vce.clamp(limits.vce_min, limits.vce_max);
+        self.model.point(nx, ic, vce)
+    }
+}
+
+impl OperatingPoint {
+    /// Solves the DC state by bisection on Q2's current. Each trial current
+    /// fixes every level down the chain (Q2, Q1, the bias node), and the
+    /// residual is the current balance at the bias node through Rd1.
+    pub fn solve(v: &Values, model: &dyn HbtModel) -> Result<OperatingPoint> {
+        let clamped = Clamped { model };
+        let count = v.q2_count as f64;
+
+        // diode stack current for a bias level
+        let diodes = |v_bias: f64| -> Result<(f64, f64)> {
+            let stack = |id: f64| -> Result<(f64, f64)> {
+                let d1 = clamped.point(v.qd1_nx, id, 0.85)?;
+                let d1 = clamped.point(v.qd1_nx, id, d1.vbe)?;
+                let d2 = clamped.point(v.qd2_nx, id, 0.85)?;
+                let d2 = clamped.point(v.qd2_nx, id, d2.vbe)?;
+                let branch = id + d1.ib + d2.ib;
+                Ok((d1.vbe + d2.vbe + branch * v.r_d2, branch))
+            };
+            let low = model.limits(v.qd1_nx)?.ic_min.max(model.limits(v.qd2_nx)?.ic_min);
+            let high = model.limits(v.qd1_nx)?.ic_max.min(model.limits(v.qd2_nx)?.ic_max);
+            // trial levels beyond the stack's range take the nearest end
+            let id = if stack(high)?.0 < v_bias {
+                high
+            } else if stack(low)?.0 > v_bias {
+                low
+            } else {
+                bisect_log("bias diode current", low, high, |id| Ok(stack(id)?.0 - v_bias))?
+            };
+            Ok((id, stack(id)?.1))
+        };
+
+        // every level below the bias node for one Q2 current
+        let chain = |ic2: f64| -> Result<OperatingPoint> {
+            let v_out = v.vcc - v.r_bias * count * ic2;
+            let mut point2 = clamped.point(v.q2_nx, ic2, 1.0)?;
+            let mut v_e2 = 0.0;
+            for _ in 0..3 {
+                v_e2 = count * (ic2 + point2.ib) * v.r_e2;
+                point2 = clamped.point(v.q2_nx, ic2, v_out - v_e2)?;
+            }
+            let v_e1 = v_e2 + point2.vbe;
+
+            let ie1 = v_e1 / v.r_e1 + count * point2.ib;
+            let mut ic1 = ie1;
+            let mut point1 = clamped.point(v.q1_nx, ic1, 1.0)?;
+            let mut v_c1 = v.vcc;
+            for _ in 0..4 {
+                ic1 = ie1 - point1.ib;
+                v_c1 = v.vcc - v.r_c1 * ic1;
+                point1 = clamped.point(v.q1_nx, ic1, v_c1 - v_e1)?;
+            }
+            let v_b1 = v_e1 + point1.vbe;
+            let v_bias = v_b1 + v.r_b * point1.ib;
+            let (id, branch) = diodes(v_bias)?;
+            let icc = count * ic2 + ic1 + branch + point1.ib;
+            Ok(OperatingPoint { ic1, ic2, id, v_bias, v_b1, v_e1, v_e2, v_c1, v_out, icc })
+        };
+
+        let residual = |ic2: f64| -> Result<f64> {
+            let op = chain(ic2)?;
+            let point1 = clamped.point(v.q1_nx, op.ic1, op.vce1())?;
+            let (_, branch) = diodes(op.v_bias)?;
+            Ok(branch + point1.ib - (v.vcc - op.v_bias) / v.r_d1)
+        };
+
+        let limits = model.limits(v.q2_nx)?;
+        let ic2 = bisect_log("Q2 collector current", limits.ic_min, limits.ic_max, residual)?;
+        let op = chain(ic2)?;
+
+        // the solution, looked up without clamping
+        model.point(v.q2_nx, op.ic2, op.vce2()).context("Q2 at the solved operating point")?;
+        model.point(v.q1_nx, op.ic1, op.vce1()).context("Q1 at the solved operating point")?;
+        let mut stack = 0.0;
+        for (name, nx) in [("Qd1", v.qd1_nx), ("Qd2", v.qd2_nx)] {
+            let first = model.point(nx, op.id, 0.85).with_context(|| format!("{name} at the solved operating point"))?;
+            let point = model.point(nx, op.id, first.vbe).with_context(|| format!("{name} at the solved operating point"))?;
+            stack += point.vbe + (op.id + point.ib) * v.r_d2;
+        }
+        if (stack - op.id * v.r_d2 - op.v_bias).abs() > 1.0e-3 {
+            bail!("bias diodes: {:.4} V across the stack against a bias level of {:.4} V", stack, op.v_bias);
+        }
+        Ok(op)
+    }
+
+    pub fn vce1(&self) -> f64 {
+        self.v_c1 - self.v_e1
+    }
+
+    pub fn vce2(&self) -> f64 {
+        self.v_out - self.v_e2
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Small-signal analysis
+// ---------------------------------------------------------------------------
+
+/// Q2's devices in parallel, as one transistor.
+fn combined(point: &HbtPoint, count: u32) -> HbtPoint {
+    let n = count as f64;
+    HbtPoint {
+        ic: point.ic * n,
+        ib: point.ib * n,
+        gm: point.gm * n,
+        rpi: point.rpi / n,
+        cpi: point.cpi * n,
+        cmu: point.cmu * n,
+        rb: point.rb / n,
+        re: point.re / n,
+        in_c: point.in_c * n,
+        in_b: point.in_b * n,
+        vn_rb: point.vn_rb / n,
+        ..*point
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Analysis {
+    pub values: Values,
+    pub op: OperatingPoint,
+    pub q1: HbtPoint,
+    pub q2: HbtPoint,
+    pub temp_c: f64,
+    /// Terms of (1) with the 50 ohm source and load in place
+    pub terms: LoopTerms,
+    pub t_mid: f64,
+    /// T_mid with the input port open, for (4)
+    pub t_mid_in_open: f64,
+    /// T_mid with the output port open, for (5)
+    pub t_mid_out_open: f64,
+    pub r_inol: f64,
+    pub r_outol: f64,
+    pub a_cl_ideal: f64,
+    pub s_re1: f64,
+    pub s_re2: f64,
+    pub time_constants: TimeConstants,
+}
+
+impl Analysis {
+    pub fn new(design: &Design, passives: &dyn Passives, model: &dyn HbtModel, vcc: f64, temp_c: f64) -> Result<Analysis> {
+        let values = Values::read(design, passives, vcc)?;
+        let op = OperatingPoint::solve(&values, model)?;
+        let q1 = model.point(values.q1_nx, op.ic1, op.vce1()).context("Q1 at the solved operating point")?;
+        let q2_one = model.point(values.q2_nx, op.ic2, op.vce2()).context("Q2 at the solved operating point")?;
+        let q2 = combined(&q2_one, values.q2_count);
+        Ok(Analysis::from_points(values, op, q1, q2, temp_c))
+    }
+
+    /// Analysis at a known operating point; q2 stands for all Q2 devices.
+    pub fn from_points(values: Values, op: OperatingPoint, q1: HbtPoint, q2: HbtPoint, temp_c: f64) -> Analysis {
+        let v = &values;
+        let beta1 = q1.beta;
+        let beta2 = q2.beta;
+
+        // input side: Q1's base looks into Re1 and Q2's base
+        let r_in2 = q2.rb + q2.rpi + (beta2 + 1.0) * (q2.re + v.r_e2);
+        let r_base1 = q1.rb + q1.rpi + (beta1 + 1.0) * (q1.re + parallel(v.r_e1, r_in2));
+
+        // Rb returns to the bias node, which the stand-in holds at AC ground
+        let z_base = parallel(r_base1, v.r_b);
+        let r_in1 = |r_source: f64| parallel(r_source, v.r_s + z_base);
+        let base_share = z_base / (v.r_s + z_base);
+
+        // emitter-side resistances, base resistances seen through beta
+        let r_e1_dyn = 1.0 / q1.gm;
+        let r_e1 = r_e1_dyn + q1.re + q1.rb / (beta1 + 1.0);
+        let r_drive2 = parallel(v.r_e1, r_e1);
+        let r_e2_dyn = 1.0 / q2.gm;
+        let r_e2 = r_e2_dyn + (q2.rb + r_drive2) / (beta2 + 1.0);
+        let r_e = v.r_e2 + q2.re;
+
+        let r_o = f64::INFINITY;
+        let terms_for = |r_source: f64, r_load: f64| {
+            let r_in1 = r_in1(r_source);
+            LoopTerms {
+                r_1: v.r_e1,
+                r_in2,
+                r_e1,
+                r_l: parallel(r_load, v.r_bias),
+                r_o,
+                r_f2: v.r_f + r_in1,
+                r_e,
+                r_e2,
+                r_in1,
+                r_f: v.r_f,
+            }
+        };
+        let loop_with = |r_source: f64, r_load: f64| t_mid(&terms_for(r_source, r_load)) * base_share;
+
+        let terms = terms_for(Z0, Z0);
+        let t_mid_ported = loop_with(Z0, Z0);
+        let t_mid_in_open = loop_with(f64::INFINITY, Z0);
+        let t_mid_out_open = loop_with(Z0, f64::INFINITY);
+
+        // open-loop port resistances, Q2's transconductance removed
+        let r_inol = parallel(v.r_f + parallel(Z0, v.r_bias), v.r_s + z_base);
+        let r_outol = parallel(v.r_bias, v.r_f + parallel(Z0, v.r_s + z_base));
+
+        let s_re1 = sensitivity_re1(r_e1, &terms, r_e + r_e2);
+        let s_re2 = sensitivity_re2(r_e2, r_e, &terms, r_e1);
+
+        // node time constants of (9)
+        let z_e1 = parallel(v.r_e1, r_in2);
+        let c_base = q1.cmu + q1.cpi / (1.0 + q1.gm * z_e1);
+        let r_base_node = parallel(v.r_s + parallel(Z0, v.r_f), z_base);
+        let c_out = q2.cmu;
+        let r_out_node = parallel(parallel(Z0, v.r_bias), v.r_f + parallel(Z0, v.r_s + z_base));
+        let time_constants = TimeConstants {
+            f_t1: q1.ft,
+            f_t2: q2.ft,
+            tau_in: r_base_node * c_base,
+            tau_out: r_out_node * c_out,
+            tau_z1: 0.0,
+            tau_z2: 0.0,
+            tau_cin: v.c_in * (z_base + v.r_s + parallel(Z0, v.r_f)),
+        };
+
+        Analysis {
+            values,
+            op,
+            q1,
+            q2,
+            temp_c,
+            terms,
+            t_mid: t_mid_ported,
+            t_mid_in_open,
+            t_mid_out_open,
+            r_inol,
+            r_outol,
+            a_cl_ideal: a_cl_ideal(v.r_f, Z0),
+            s_re1,
+            s_re2,
+            time_constants,
+        }
+    }
+
+    // (9)
+    pub fn loop_gain(&self, f: f64) -> Complex64 {
+        t_of_f(self.t_mid, &self.time_constants, f)
+    }
+
+    // (3) with (9); twice the gain from the source's open-circuit voltage
+    pub fn s21(&self, f: f64) -> Complex64 {
+        2.0 * a_cl(self.a_cl_ideal, self.loop_gain(f))
+    }
+
+    // (4) with (9)
+    pub fn z_in(&self, f: f64) -> Complex64 {
+        blackman(self.r_inol, t_of_f(self.t_mid_in_open, &self.time_constants, f))
+    }
+
+    // (5) with (9)
+    pub fn z_out(&self, f: f64) -> Complex64 {
+        blackman(self.r_outol, t_of_f(self.t_mid_out_open, &self.time_constants, f))
+    }
+
+    /// First frequency above 1 GHz where |S21| is 3 dB below its 1 GHz
+    /// value, on a grid of 200 points a decade; 30 GHz when it never falls.
+    pub fn bandwidth(&self) -> (f64, bool) {
+        crossing_3db(|f| 20.0 * self.s21(f).norm().log10())
+    }
+
+    /// Phase margin of T(f) in degrees, infinite when |T| stays below 1.
+    pub fn phase_margin(&self) -> f64 {
+        phase_margin(|f| self.loop_gain(f))
+    }
+
+    /// Noise figure at 2 GHz, referred to a 290 K source, in dB.
+    pub fn noise_figure_db(&self) -> f64 {
+        10.0 * (1.0 + self.noise_budget().iter().map(|(_, share)| share).sum::<f64>()).log10()
+    }
+
+    /// Shares of F - 1 at 2 GHz. Noise of the series sources at Q1's base
+    /// is set against the 50 ohm source, and the current sources at the IN
+    /// node against its conductance. Correlation is left out.
+    pub fn noise_budget(&self) -> Vec<(&'static str, f64)> {
+        let v = &self.values;
+        let kelvin = self.temp_c + 273.15;
+        let source = 4.0 * BOLTZMANN * T0_K * Z0;
+        let thermal = |ohm: f64| 4.0 * BOLTZMANN * kelvin * ohm;
+        let beta_at = |point: &HbtPoint| {
+            let falling = point.ft / NOISE_HZ;
+            point.beta * falling / (point.beta.powi(2) + falling.powi(2)).sqrt()
+        };
+
+        let q1 = &self.q1;
+        let q2 = &self.q2;
+        let collector1 = q1.in_c / q1.gm.powi(2);
+        let base_current1 = q1.in_b + q1.in_c / beta_at(q1).powi(2);
+        let collector2 = q2.in_c / q2.gm.powi(2);
+
+        vec![
+            ("Rf", thermal(1.0 / v.r_f) * Z0 * Z0 / source),
+            ("Rs", thermal(v.r_s) / source),
+            ("Rb", thermal(1.0 / v.r_b) * Z0 * Z0 / source),
+            ("Re2", thermal(v.r_e2) / source),
+            ("Q1 rb and re", (q1.vn_rb + thermal(q1.re)) / source),
+            ("Q1 collector shot", collector1 / source),
+            ("Q1 base shot", base_current1 * Z0 * Z0 / source),
+            ("Q2 rb, re and collector shot", (q2.vn_rb + thermal(q2.re) + collector2) / source),
+            ("Rbias", thermal(1.0 / v.r_bias) * Z0 * Z0 / (v.r_f / Z0).powi(2) / source),
+            ("load", thermal(1.0 / Z0) * Z0 * Z0 / (v.r_f / Z0).powi(2) / source),
+        ]
+    }
+
+    pub fn prediction(&self) -> Prediction {
+        let (bw_hz, _) = self.bandwidth();
+        Prediction {
+            s21_db: 20.0 * self.s21(REFERENCE_HZ).norm().log10(),
+            rin_ohm: self.z_in(REFERENCE_HZ).re,
+            rout_ohm: self.z_out(REFERENCE_HZ).re,
+            bw_hz,
+            phase_margin_deg: self.phase_margin(),
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Frequency-domain helpers
+// ---------------------------------------------------------------------------
+
+const POINTS_PER_DECADE: f64 = 200.0;
+
+fn grid_above_reference() -> impl Iterator<Item = f64> {
+    let decades = (SWEEP_HIGH_HZ / REFERENCE_HZ).log10();
+    let steps = (decades * POINTS_PER_DECADE).ceil() as usize;
+    (0..=steps).map(move |k| (REFERENCE_HZ * 10f64.powf(k as f64 / POINTS_PER_DECADE)).min(SWEEP_HIGH_HZ))
+}
+
+/// First frequency above 1 GHz where a gain in dB falls 3 dB below its
+/// 1 GHz value, log-interpolated; (30 GHz, false) when it never does.
+pub fn crossing_3db(gain_db: impl Fn(f64) -> f64) -> (f64, bool) {
+    let target = gain_db(REFERENCE_HZ) - 3.0;
+    let mut previous = (REFERENCE_HZ, gain_db(REFERENCE_HZ));
+    for f in grid_above_reference().skip(1) {
+        let value = gain_db(f);
+        if value <= target {
+            let weight = (previous.1 - target) / (previous.1 - value);
+            return (previous.0 * (f / previous.0).powf(weight), true);
+        }
+        previous = (f, value);
+    }
+    (SWEEP_HIGH_HZ, false)
+}
+
+/// 180 degrees plus the phase of the return ratio -T where |T| first falls
+/// through 1, searched from 1 MHz to 1 THz.
+pub fn phase_margin(t: impl Fn(f64) -> Complex64) -> f64 {
+    let low = 1.0e6;
+    let steps = (6.0 * POINTS_PER_DECADE) as usize;
+    let mut previous: Option<(f64, Complex64)> = None;
+    for k in 0..=steps {
+        let f = low * 10f64.powf(k as f64 / POINTS_PER_DECADE);
+        let value = t(f);
+        if let Some((_, before)) = previous {
+            if before.norm() >= 1.0 && value.norm() < 1.0 {
+                let weight = before.norm().ln() / (before.norm().ln() - value.norm().ln());
+                let phase_before = (-before).arg();
+                let mut phase_after = (-value).arg();
+                if phase_after - phase_before > PI {
+                    phase_after -= 2.0 * PI;
+                } else if phase_before - phase_after > PI {
+                    phase_after += 2.0 * PI;
+                }
+                let phase = phase_before + weight * (phase_after - phase_before);
+                return 180.0 + phase.to_degrees();
+            }
+        }
+        previous = Some((f, value));
+    }
+    f64::INFINITY
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn round_terms() -> LoopTerms {
+        LoopTerms {
+            r_1: 300.0,
+            r_in2: 300.0,
+            r_e1: 10.0,
+            r_l: 50.0,
+            r_o: f64::INFINITY,
+            r_f2: 450.0,
+            r_e: 3.0,
+            r_e2: 2.0,
+            r_in1: 50.0,
+            r_f: 450.0,
+        }
+    }
+
+    // (1) by hand: R1 || Rin2 = 150, 150 / 160 = 0.9375;
+    // RL || RF2 = 50 * 450 / 500 = 45, 45 / 5 = 9; 50 / 500 = 0.1;
+    // T_mid = -0.9375 * 9 * 0.1 = -0.84375
+    #[test]
+    fn t_mid_by_hand() {
+        assert!((t_mid(&round_terms()) + 0.84375).abs() < 1e-12);
+    }
+
+    // (2) and (3) by hand: -450 / 50 = -9; T = -1 gives -9 * 1 / 2 = -4.5
+    #[test]
+    fn closed_loop_gain_by_hand() {
+        assert_eq!(a_cl_ideal(450.0, 50.0), -9.0);
+        let gain = a_cl(-9.0, Complex64::new(-1.0, 0.0));
+        assert!((gain - Complex64::new(-4.5, 0.0)).norm() < 1e-12);
+    }
+
+    // (4) by hand: 435 ohm open loop, port-open loop gain 7.7, 435 / 8.7 = 50
+    #[test]
+    fn blackman_by_hand() {
+        let r = blackman(435.0, Complex64::new(-7.7, 0.0));
+        assert!((r.re - 50.0).abs() < 1e-9 && r.im.abs() < 1e-12);
+    }
+
+    // (6) by hand: 10 / 160 = 0.0625; (3 + 2) / (50 || 450 = 45) = 0.1111;
+    // (50 + 450) / 50 = 10; S = 0.0625 * 0.1111 * 10 = 0.069444
+    #[test]
+    fn sensitivity_re1_by_hand() {
+        let s = sensitivity_re1(10.0, &round_terms(), 5.0);
+        assert!((s - 0.0625 * (5.0 / 45.0) * 10.0).abs() < 1e-12);
+        assert!((s - 0.069444).abs() < 1e-6);
+    }
+
+    // (7) by hand: 2 / 5 = 0.4; (300 || 50 = 42.857 + 10) / 42.857 = 1.2333;
+    // 10; S = 0.4 * 1.2333 * 10 = 4.9333
+    #[test]
+    fn sensitivity_re2_by_hand() {
+        let s = sensitivity_re2(2.0, 3.0, &round_terms(), 10.0);
+        assert!((s - 4.933333).abs() < 1e-5, "{s}");
+    }
+
+    // (9) by hand: one pole at 10 GHz alone gives |T| / sqrt(2) there
+    #[test]
+    fn single_pole_loop_gain() {
+        let c = TimeConstants {
+            f_t1: 10.0e9,
+            f_t2: f64::INFINITY,
+            tau_in: 0.0,
+            tau_out: 0.0,
+            tau_z1: 0.0,
+            tau_z2: 0.0,
+            tau_cin: 0.0,
+        };
+        let t = t_of_f(-2.0, &c, 10.0e9);
+        assert!((t.norm() - 2.0 / 2f64.sqrt()).abs() < 1e-12);
+        assert!((t.arg().to_degrees() - 135.0).abs() < 1e-9);
+        let mid = t_of_f(-2.0, &c, 1.0);
+        assert!((mid - Complex64::new(-2.0, 0.0)).norm() < 1e-6);
+    }
+
+    // two equal poles at 10 GHz and T_mid of 3: |T| = 1 where
+    // 1 + (f / 10 GHz)^2 = 3, f = 14.142 GHz, phase of -T there is
+    // -2 atan(1.4142) = -109.47 degrees, so the margin is 70.53 degrees
+    #[test]
+    fn phase_margin_of_two_poles() {
+        let c = TimeConstants {
+            f_t1: 10.0e9,
+            f_t2: 10.0e9,
+            tau_in: 0.0,
+            tau_out: 0.0,
+            tau_z1: 0.0,
+            tau_z2: 0.0,
+            tau_cin: 0.0,
+        };
+        let margin = phase_margin(|f| t_of_f(-3.0, &c, f));
+        assert!((margin - 70.53).abs() < 0.1, "{margin}");
+        assert!(phase_margin(|f| t_of_f(-0.8, &c, f)).is_infinite());
+    }
+
+    // ideal exponential transistor, beta 100, no capacitance
+    struct Ideal;
+
+    const VT: f64 = 0.025;
+    const IS: f64 = 1.0e-16;
+
+    impl HbtModel for Ideal {
+        fn point(&self, nx: u32, ic: f64, vce: f64) -> Result<HbtPoint> {
+            let limits = self.limits(nx)?;
+            if ic < limits.ic_min || ic > limits.ic_max || vce < limits.vce_min || vce > limits.vce_max {
+                bail!("Nx {nx}: ic {ic:.3e} A or Vce {vce:.3} V outside the table");
+            }
+            let gm = ic / VT;
+            Ok(HbtPoint {
+                nx,
+                ic,
+                vce,
+                vbe: VT * (ic / (IS * nx as f64)).ln(),
+                ib: ic / 100.0,
+                gm,
+                rpi: 100.0 / gm,
+                beta: 100.0,
+                cpi: 0.0,
+                cmu: 0.0,
+                rb: 0.0,
+                re: 0.0,
+                ft: 1.0e12,
+                in_c: 2.0 * 1.602e-19 * ic,
+                in_b: 2.0 * 1.602e-19 * ic / 100.0,
+                vn_rb: 0.0,
+            })
+        }
+
+        fn limits(&self, nx: u32) -> Result<HbtLimits> {
+            if !(1..=10).contains(&nx) {
+                bail!("Nx {nx} is not in the table");
+            }
+            let n = nx as f64;
+            Ok(HbtLimits { ic_min: 1.0e-4 * n, ic_max: 2.8e-3 * n, vce_min: 0.1, vce_max: 1.4 })
+        }
+    }
+
+    fn values() -> Values {
+        Values {
+            r_f: 400.0,
+            r_s: 1.0,
+            r_e1: 250.0,
+            r_e2: 2.0,
+            r_c1: 500.0,
+            r_bias: 180.0,
+            r_b: 650.0,
+            r_d1: 2660.0,
+            r_d2: 50.0,
+            c_in: 10.0e-12,
+            c_c1: 10.0e-12,
+            q1_nx: 10,
+            q2_nx: 10,
+            q2_count: 3,
+            qd1_nx: 1,
+            qd2_nx: 2,
+            vcc: 3.3,
+        }
+    }
+
+    // every branch balances at the solution: Rd1 carries the diodes and
+    // Q1's base, Re1 carries Q1's emitter less Q2's bases, Re2 the Q2
+    // emitters, and the levels follow the ideal Vbe
+    #[test]
+    fn operating_point_balances() {
+        let v = values();
+        let op = OperatingPoint::solve(&v, &Ideal).unwrap();
+        let vbe = |ic: f64, nx: u32| VT * (ic / (IS * nx as f64)).ln();
+
+        let ib1 = op.ic1 / 100.0;
+        let ib2 = op.ic2 / 100.0;
+        let branch = (v.vcc - op.v_bias) / v.r_d1;
+        assert!(((op.id * 1.02 + ib1) / branch - 1.0).abs() < 1e-6, "{op:?}");
+        assert!((op.v_e2 - 3.0 * 1.01 * op.ic2 * v.r_e2).abs() < 1e-9);
+        assert!((op.v_e1 - op.v_e2 - vbe(op.ic2, 10)).abs() < 1e-9);
+        assert!((op.ic1 * 1.01 - (op.v_e1 / v.r_e1 + 3.0 * ib2)).abs() < 1e-9);
+        assert!((op.v_b1 - op.v_e1 - vbe(op.ic1, 10)).abs() < 1e-9);
+        assert!((op.v_bias - op.v_b1 - v.r_b * ib1).abs() < 1e-9);
+        let stack = vbe(op.id, 1) + vbe(op.id, 2) + op.id * 1.02 * v.r_d2;
+        assert!((op.v_bias - stack).abs() < 1e-6);
+        assert!((op.v_out - (v.vcc - v.r_bias * 3.0 * op.ic2)).abs() < 1e-12);
+    }
+
+    // Rd1 ten times too small drives Q2 past the table's current
+    #[test]
+    fn operating_point_outside_table_fails() {
+        let mut v = values();
+        v.r_d1 = 600.0;
+        let error = format!("{:#}", OperatingPoint::solve(&v, &Ideal).unwrap_err());
+        assert!(error.contains("Q2"), "{error}");
+    }
+
+    // hand calculation of (1) through the block's own terms: with the ideal
+    // transistor at a known point, the loop transmission equals (1) built
+    // from the same resistances
+    #[test]
+    fn block_loop_matches_equation() {
+        let mut v = values();
+        v.c_in = 1.0e-6;
+        let op = OperatingPoint::solve(&v, &Ideal).unwrap();
+        let q1 = Ideal.point(10, op.ic1, op.vce1()).unwrap();
+        let q2 = combined(&Ideal.point(10, op.ic2, op.vce2()).unwrap(), 3);
+        let analysis = Analysis::from_points(v, op, q1, q2, 27.0);
+
+        let r_in2 = q2.rpi + 101.0 * v.r_e2;
+        let r_base1 = q1.rpi + 101.0 * parallel(v.r_e1, r_in2);
+        let z_base = parallel(r_base1, v.r_b);
+        let r_in1 = parallel(Z0, v.r_s + z_base);
+        let follower = parallel(v.r_e1, r_in2) / (parallel(v.r_e1, r_in2) + 1.0 / q1.gm);
+        let r_e2 = 1.0 / q2.gm + parallel(v.r_e1, 1.0 / q1.gm) / 101.0;
+        let stage = parallel(parallel(Z0, v.r_bias), v.r_f + r_in1) / (v.r_e2 + r_e2);
+        let feedback = r_in1 / (r_in1 + v.r_f) * z_base / (v.r_s + z_base);
+        assert!((analysis.t_mid + follower * stage * feedback).abs() < 1e-12);
+
+        // mid-band S21 from (3): twice -Rf / 50 * |T| / (1 + |T|)
+        let t = follower * stage * feedback;
+        let s21 = 2.0 * 8.0 * t / (1.0 + t);
+        assert!((analysis.s21(1.0e8).norm() - s21).abs() / s21 < 1e-3);
+    }
+
+    // single pole at 10 GHz: 3 dB down at 10 GHz
+    #[test]
+    fn bandwidth_of_single_pole() {
+        let (f, crossed) = crossing_3db(|f| -10.0 * (1.0 + (f / 10.0e9).powi(2)).log10());
+        assert!(crossed);
+        // the 1 GHz reference is already 0.04 dB down
+        let expected = 10.0e9 * (10f64.powf(0.1 * (3.0 + 10.0 * 1.01f64.log10())) - 1.0).sqrt();
+        assert!((f / expected - 1.0).abs() < 1e-3, "{f} {expected}");
+        assert!(!crossing_3db(|_| 0.0).1);
+    }
+}
