@@ -5,4 +5,5 @@
 pub mod analysis;
 pub mod design;
 pub mod measure;
+pub mod report;
 pub mod views;

@@ -1,0 +1,513 @@
+// ---------------------------------------------------------------------------
+// compare.rs : predicted figures against ngspice
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeSet;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{bail, Context, Result};
+use num_complex::Complex64;
+
+use crate::analysis::corner::Corner;
+use crate::analysis::prediction::Prediction;
+use crate::analysis::twoport::db;
+use crate::measure::data::Table;
+use crate::measure::sp::{Sweep, REFERENCE_HZ};
+
+pub const GAIN_LIMIT_DB: f64 = 1.0;
+pub const RELATIVE_LIMIT: f64 = 0.20;
+pub const PENDING_PREFIX: &str = "letloop:compare:";
+pub const NOISE_HZ: f64 = 2.0e9;
+
+const Z0: f64 = 50.0;
+const BOLTZMANN: f64 = 1.380_649e-23;
+const T0_K: f64 = 290.0;
+
+// ---------------------------------------------------------------------------
+// Figures and the judge
+// ---------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Figure {
+    S21,
+    Rin,
+    Rout,
+    Bandwidth,
+}
+
+impl Figure {
+    pub const ALL: [Figure; 4] = [Figure::S21, Figure::Rin, Figure::Rout, Figure::Bandwidth];
+
+    pub fn key(self) -> &'static str {
+        match self {
+            Figure::S21 => "s21_1g",
+            Figure::Rin => "rin_1g",
+            Figure::Rout => "rout_1g",
+            Figure::Bandwidth => "bw_3db",
+        }
+    }
+
+    pub fn unit(self) -> &'static str {
+        match self {
+            Figure::S21 => "dB",
+            Figure::Rin | Figure::Rout => "ohm",
+            Figure::Bandwidth => "GHz",
+        }
+    }
+
+    fn of(self, prediction: &Prediction) -> f64 {
+        match self {
+            Figure::S21 => prediction.s21_db,
+            Figure::Rin => prediction.rin_ohm,
+            Figure::Rout => prediction.rout_ohm,
+            Figure::Bandwidth => prediction.bw_hz / 1e9,
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Comparison {
+    pub design: String,
+    pub figure: Figure,
+    pub predicted: f64,
+    pub simulated: f64,
+}
+
+impl Comparison {
+    pub fn key(&self) -> String {
+        format!("{PENDING_PREFIX}{}:{}", self.design, self.figure.key())
+    }
+
+    /// Disagreement as a share of the allowance: 1 dB for gain, 20 percent
+    /// of the simulated value for the rest. Above 1 is a miss.
+    pub fn excess(&self) -> f64 {
+        match self.figure {
+            Figure::S21 => (self.predicted - self.simulated).abs() / GAIN_LIMIT_DB,
+            _ => (self.predicted - self.simulated).abs() / (RELATIVE_LIMIT * self.simulated.abs()),
+        }
+    }
+
+    pub fn misses(&self) -> bool {
+        !(self.excess() <= 1.0)
+    }
+
+    pub fn difference(&self) -> String {
+        match self.figure {
+            Figure::S21 => format!("{:+.2} dB", self.predicted - self.simulated),
+            _ => format!("{:+.1} %", 100.0 * (self.predicted / self.simulated - 1.0)),
+        }
+    }
+
+    /// The pending row that a miss needs, with both figures.
+    pub fn pending_row(&self, corner: &str) -> String {
+        format!(
+            "{:<36} predicted {} {}, simulated {} {} ({corner}, schematic netlist)",
+            self.key(),
+            significant(self.predicted),
+            self.figure.unit(),
+            significant(self.simulated),
+            self.figure.unit()
+        )
+    }
+}
+
+pub fn comparisons(design: &str, prediction: &Prediction, simulated: &Simulated) -> Vec<Comparison> {
+    Figure::ALL
+        .iter()
+        .map(|&figure| Comparison {
+            design: design.to_string(),
+            figure,
+            predicted: figure.of(prediction),
+            simulated: figure.of(&simulated.figures),
+        })
+        .collect()
+}
+
+fn significant(value: f64) -> String {
+    if value.abs() >= 100.0 {
+        format!("{value:.0}")
+    } else if value.abs() >= 10.0 {
+        format!("{value:.1}")
+    } else {
+        format!("{value:.2}")
+    }
+}
+
+/// Keys of the rows of signoff/pending that belong to the comparison.
+pub fn pending_keys(text: &str) -> BTreeSet<String> {
+    text.lines()
+        .filter_map(|line| line.split_whitespace().next())
+        .filter(|key| key.starts_with(PENDING_PREFIX))
+        .map(str::to_owned)
+        .collect()
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Judgement {
+    pub misses: Vec<Comparison>,
+    /// Misses without a pending row
+    pub unlisted: Vec<String>,
+    /// Pending rows under which nothing misses
+    pub stale: Vec<String>,
+}
+
+impl Judgement {
+    pub fn passes(&self) -> bool {
+        self.unlisted.is_empty() && self.stale.is_empty()
+    }
+
+    /// The miss farthest past its allowance.
+    pub fn worst(&self) -> Option<&Comparison> {
+        self.misses.iter().fold(None, |worst: Option<&Comparison>, row| match worst {
+            Some(w) if w.excess() >= row.excess() => Some(w),
+            _ => Some(row),
+        })
+    }
+}
+
+pub fn judge(rows: &[Comparison], listed: &BTreeSet<String>) -> Judgement {
+    let misses: Vec<Comparison> = rows.iter().filter(|row| row.misses()).cloned().collect();
+    let missed: BTreeSet<String> = misses.iter().map(Comparison::key).collect();
+    Judgement {
+        unlisted: missed.difference(listed).cloned().collect(),
+        stale: listed.difference(&missed).cloned().collect(),
+        misses,
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Simulation
+// ---------------------------------------------------------------------------
+
+pub const SPARAM: &str = "sparam.dat";
+pub const OP: &str = "op.dat";
+pub const NOISE: &str = "noise.dat";
+
+/// What ngspice gave for one design at one corner.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Simulated {
+    pub figures: Prediction,
+    pub bw_crossed: bool,
+    pub v_out: f64,
+    pub icc: f64,
+}
+
+pub fn impedance(gamma: Complex64) -> Complex64 {
+    Z0 * (1.0 + gamma) / (1.0 - gamma)
+}
+
+pub fn simulated(dir: &Path) -> Result<Simulated> {
+    let sweep = Sweep::read(&dir.join(SPARAM))?;
+    let s = sweep.s_at(REFERENCE_HZ);
+    let bandwidth = sweep.bandwidth();
+
+    let op = Table::read(&dir.join(OP))?;
+    let v_out = single(&op, "v(out)")?;
+    let icc = -single(&op, "i(vcc_ext)")?;
+
+    Ok(Simulated {
+        figures: Prediction {
+            s21_db: db(s[1][0]),
+            rin_ohm: impedance(s[0][0]).re,
+            rout_ohm: impedance(s[1][1]).re,
+            bw_hz: bandwidth.hz,
+            phase_margin_deg: f64::NAN,
+        },
+        bw_crossed: bandwidth.crossed,
+        v_out,
+        icc,
+    })
+}
+
+fn single(table: &Table, name: &str) -> Result<f64> {
+    let values = table.real(name)?;
+    match values.as_slice() {
+        [value] => Ok(*value),
+        _ => bail!("{}: column {name} holds {} values, one expected", table.path.display(), values.len()),
+    }
+}
+
+/// Noise figure at 2 GHz from the input-referred noise of a run whose
+/// source resistor is noiseless, referred to a 290 K source.
+pub fn noise_figure_db(dir: &Path) -> Result<f64> {
+    let path = dir.join(NOISE);
+    let table = Table::read(&path)?;
+    let frequency = table.real("frequency")?;
+    let inoise = table.real("inoise_spectrum")?;
+    let index = frequency
+        .windows(2)
+        .position(|pair| pair[0] <= NOISE_HZ && NOISE_HZ <= pair[1])
+        .with_context(|| format!("{}: the sweep does not hold {} GHz", path.display(), NOISE_HZ / 1e9))?;
+    let weight = (NOISE_HZ / frequency[index]).ln() / (frequency[index + 1] / frequency[index]).ln();
+    let density = (inoise[index].ln() + weight * (inoise[index + 1].ln() - inoise[index].ln())).exp();
+    if !(density > 0.0) {
+        bail!("{}: input noise of {density} at {} GHz", path.display(), NOISE_HZ / 1e9);
+    }
+    Ok(10.0 * (1.0 + density.powi(2) / (4.0 * BOLTZMANN * T0_K * Z0)).log10())
+}
+
+// ---------------------------------------------------------------------------
+// Decks
+// ---------------------------------------------------------------------------
+
+fn process(corner: &Corner) -> Result<&'static str> {
+    Ok(match corner.hbt.as_str() {
+        "typ" => "tt",
+        "wcs" => "ss",
+        "bcs" => "ff",
+        other => bail!("corner {}: unknown HBT section {other}", corner.name),
+    })
+}
+
+fn header(title: &str, corner: &Corner, models: &Path, cell: &str) -> Result<String> {
+    let models = models.display();
+    let mut deck = String::new();
+    writeln!(deck, "* {cell} {title} for letloop compare, {}", corner.name)?;
+    writeln!(deck)?;
+    writeln!(deck, ".lib {models}/cornerMOSlv.lib mos_{}", process(corner)?)?;
+    writeln!(deck, ".lib {models}/cornerRES.lib res_{}", corner.res)?;
+    writeln!(deck, ".lib {models}/cornerCAP.lib cap_{}", corner.cap)?;
+    writeln!(deck, ".lib {models}/cornerHBT.lib hbt_{}", corner.hbt)?;
+    writeln!(deck, ".temp {}", corner.temp_c)?;
+    writeln!(deck, ".include netlist.spice")?;
+    writeln!(deck)?;
+    writeln!(deck, "xdut        in out vcc vss {cell}")?;
+    writeln!(deck, "vcc_ext     vcc  0    dc {}", corner.vdd)?;
+    writeln!(deck, "vss_ext     vss  0    dc 0")?;
+    Ok(deck)
+}
+
+pub fn sp_deck(corner: &Corner, models: &Path, cell: &str) -> Result<String> {
+    let mut deck = header("S-parameters", corner, models, cell)?;
+    deck.push_str(
+        "vport1_ext  p1   0    dc 0 ac 1 portnum 1 z0 50
+cblk1_ext   p1   in   1u
+vport2_ext  p2   0    dc 0 ac 0 portnum 2 z0 50
+cblk2_ext   out  p2   1u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+op
+wrdata op.dat v(out) i(vcc_ext)
+sp dec 40 50e6 31.6e9
+wrdata sparam.dat S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+
+.end
+",
+    );
+    Ok(deck)
+}
+
+pub fn noise_deck(corner: &Corner, models: &Path, cell: &str) -> Result<String> {
+    let mut deck = header("noise", corner, models, cell)?;
+    deck.push_str(
+        "vsrc_ext    src  0    dc 0 ac 1
+rsrc_ext    src  p1   50 noisy=0
+cblk1_ext   p1   in   1u
+cblk2_ext   out  p2   1u
+rload_ext   p2   0    50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+noise v(p2) vsrc_ext dec 20 1e9 4e9
+setplot noise1
+wrdata noise.dat inoise_spectrum
+.endc
+
+.end
+",
+    );
+    Ok(deck)
+}
+
+// ---------------------------------------------------------------------------
+// Runs
+// ---------------------------------------------------------------------------
+
+pub fn models_dir(pdk_root: &Path) -> Result<PathBuf> {
+    let models = pdk_root.join("ihp-sg13g2/libs.tech/ngspice/models");
+    if !models.join("cornerHBT.lib").is_file() {
+        bail!("no IHP SG13G2 models at {}; set PDK_ROOT to the folder that holds ihp-sg13g2", models.display());
+    }
+    Ok(models)
+}
+
+/// Runs one deck with ngspice in its own folder, one thread.
+pub fn run_deck(dir: &Path, name: &str, deck: &str, netlist: &str, pdk_root: &Path) -> Result<()> {
+    fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+    let osdi = pdk_root.join("ihp-sg13g2/libs.tech/ngspice/osdi");
+    let init = format!(
+        "set ngbehavior=hsa\nset noinit\nosdi {}\nosdi {}\n",
+        osdi.join("psp103.osdi").display(),
+        osdi.join("r3_cmc.osdi").display()
+    );
+    fs::write(dir.join(".spiceinit"), init)?;
+    fs::write(dir.join("netlist.spice"), netlist)?;
+    let deck_name = format!("{name}.sp");
+    fs::write(dir.join(&deck_name), deck)?;
+
+    let log = dir.join(format!("{name}.log"));
+    let status = Command::new("ngspice")
+        .args(["-b", &deck_name, "-o", &format!("{name}.log")])
+        .current_dir(dir)
+        .env("OMP_NUM_THREADS", "1")
+        .status()
+        .context("ngspice could not be started (is it on PATH?)")?;
+    if !status.success() {
+        bail!("ngspice failed on {} ({status}); see {}", dir.join(&deck_name).display(), log.display());
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(design: &str, figure: Figure, predicted: f64, simulated: f64) -> Comparison {
+        Comparison { design: design.into(), figure, predicted, simulated }
+    }
+
+    fn keys(list: &[&str]) -> BTreeSet<String> {
+        list.iter().map(|k| k.to_string()).collect()
+    }
+
+    #[test]
+    fn gain_just_past_one_db_misses() {
+        assert!(!row("d", Figure::S21, 16.0, 15.0).misses());
+        assert!(!row("d", Figure::S21, 14.0, 15.0).misses());
+        assert!(row("d", Figure::S21, 16.01, 15.0).misses());
+        assert!(row("d", Figure::S21, 13.99, 15.0).misses());
+    }
+
+    #[test]
+    fn resistance_and_bandwidth_just_past_twenty_percent_miss() {
+        assert!(!row("d", Figure::Rin, 60.0, 50.0).misses());
+        assert!(!row("d", Figure::Rin, 40.0, 50.0).misses());
+        assert!(row("d", Figure::Rin, 60.1, 50.0).misses());
+        assert!(row("d", Figure::Rout, 39.9, 50.0).misses());
+        assert!(row("d", Figure::Bandwidth, 12.1, 10.0).misses());
+        assert!(!row("d", Figure::Bandwidth, 8.0, 10.0).misses());
+    }
+
+    // the allowance is a share of the simulated figure, so predicted and
+    // simulated are not interchangeable: 60 against 50 agrees, 50 against
+    // 60 is 16.7 percent and agrees, 62 against 50 misses, 50 against 62
+    // is 19.4 percent and agrees
+    #[test]
+    fn relative_allowance_follows_the_simulation() {
+        assert!(row("d", Figure::Rin, 62.0, 50.0).misses());
+        assert!(!row("d", Figure::Rin, 50.0, 62.0).misses());
+    }
+
+    #[test]
+    fn non_finite_figure_misses() {
+        assert!(row("d", Figure::S21, f64::NAN, 15.0).misses());
+        assert!(row("d", Figure::Rin, 50.0, f64::NAN).misses());
+    }
+
+    #[test]
+    fn listed_misses_pass_and_unlisted_fail() {
+        let rows = vec![row("d", Figure::S21, 17.5, 15.0), row("d", Figure::Rin, 50.0, 51.0)];
+        assert!(judge(&rows, &keys(&["letloop:compare:d:s21_1g"])).passes());
+        let judgement = judge(&rows, &keys(&[]));
+        assert_eq!(judgement.unlisted, vec!["letloop:compare:d:s21_1g".to_string()]);
+        assert!(!judgement.passes());
+    }
+
+    #[test]
+    fn listed_row_that_no_longer_misses_fails() {
+        let rows = vec![row("d", Figure::S21, 15.5, 15.0)];
+        let judgement = judge(&rows, &keys(&["letloop:compare:d:s21_1g"]));
+        assert_eq!(judgement.stale, vec!["letloop:compare:d:s21_1g".to_string()]);
+        assert!(!judgement.passes());
+        let judgement = judge(&rows, &keys(&["letloop:compare:other:rin_1g"]));
+        assert!(!judgement.passes());
+    }
+
+    // 2.5 dB is 2.5 allowances, 40 percent is 2 allowances
+    #[test]
+    fn worst_miss_in_both_orders() {
+        let gain = row("d", Figure::S21, 17.5, 15.0);
+        let input = row("d", Figure::Rin, 70.0, 50.0);
+        let listed = keys(&["letloop:compare:d:s21_1g", "letloop:compare:d:rin_1g"]);
+        for rows in [vec![gain.clone(), input.clone()], vec![input.clone(), gain.clone()]] {
+            let judgement = judge(&rows, &listed);
+            assert!(judgement.passes());
+            assert_eq!(judgement.misses.len(), 2);
+            assert_eq!(judgement.worst().unwrap().figure, Figure::S21);
+        }
+        let wider = row("d", Figure::Rin, 90.0, 50.0);
+        for rows in [vec![gain.clone(), wider.clone()], vec![wider.clone(), gain.clone()]] {
+            assert_eq!(judge(&rows, &listed).worst().unwrap().figure, Figure::Rin);
+        }
+    }
+
+    #[test]
+    fn pending_keys_take_only_comparison_rows() {
+        let text = "darlington:spec:s11   -7 dB\nletloop:compare:darlington:bw_3db  predicted 40\n\nletloop:sizing x\n";
+        assert_eq!(pending_keys(text), keys(&["letloop:compare:darlington:bw_3db"]));
+    }
+
+    #[test]
+    fn pending_row_carries_both_figures() {
+        let text = row("darlington", Figure::Bandwidth, 41.234, 28.42).pending_row("tt_27");
+        assert!(text.starts_with("letloop:compare:darlington:bw_3db "));
+        assert!(text.contains("predicted 41.2 GHz") && text.contains("simulated 28.4 GHz"), "{text}");
+    }
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/measure").join(name)
+    }
+
+    #[test]
+    fn missing_or_damaged_simulation_fails() {
+        for name in ["none", "empty", "garbled", "truncated", "nan", "missing_column"] {
+            let error = format!("{:#}", simulated(&case(name)).unwrap_err());
+            assert!(error.contains(SPARAM) || error.contains(OP), "{name}: {error}");
+        }
+    }
+
+    fn compare_case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/compare").join(name)
+    }
+
+    // the case holds an input noise of sqrt(4 k 290 K 50 ohm) at 2 GHz, the
+    // source's own noise, so F = 2 and NF = 3.0103 dB; at 1 GHz it holds
+    // half that density, which an index off by one would pick up (0.97 dB)
+    #[test]
+    fn noise_figure_of_a_doubled_source() {
+        let nf = noise_figure_db(&compare_case("noise_3db")).unwrap();
+        assert!((nf - 3.0103).abs() < 1e-3, "{nf}");
+    }
+
+    #[test]
+    fn noise_figure_needs_two_gigahertz_and_a_readable_file() {
+        let error = format!("{:#}", noise_figure_db(&compare_case("noise_short")).unwrap_err());
+        assert!(error.contains("does not hold 2 GHz"), "{error}");
+        for name in ["none", "garbled"] {
+            assert!(noise_figure_db(&case(name)).is_err(), "{name}");
+        }
+    }
+
+    // a matched port reads 50 ohm, an open reads infinity and 0.2 reads 75
+    #[test]
+    fn impedance_from_reflection() {
+        assert!((impedance(Complex64::new(0.0, 0.0)).re - 50.0).abs() < 1e-12);
+        assert!((impedance(Complex64::new(0.2, 0.0)).re - 75.0).abs() < 1e-9);
+        assert!((impedance(Complex64::new(-0.2, 0.0)).re - 33.333_333).abs() < 1e-5);
+    }
+}
