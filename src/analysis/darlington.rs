@@ -10,7 +10,7 @@ use anyhow::{bail, Context, Result};
 use num_complex::Complex64;
 
 use super::corner::Passives;
-use super::hbt::{HbtLimits, HbtModel, HbtPoint};
+use super::hbt::{HbtModel, HbtPoint};
 use super::prediction::Prediction;
 use crate::design::{Design, Kind};
 
@@ -639,6 +639,7 @@ pub fn phase_margin(t: impl Fn(f64) -> Complex64) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::analysis::hbt::HbtLimits;
 
     fn round_terms() -> LoopTerms {
         LoopTerms {

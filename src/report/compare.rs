@@ -370,6 +370,178 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, netlist: &str, pdk_root: &Pa
 }
 
 // ---------------------------------------------------------------------------
+// Command
+// ---------------------------------------------------------------------------
+
+/// One design to compare: its description file, the loaded design and
+/// its schematic netlist.
+pub struct Subject {
+    pub source: PathBuf,
+    pub design: crate::design::Design,
+    pub netlist: String,
+}
+
+pub struct Options<'a> {
+    pub subjects: Vec<Subject>,
+    pub corners: Vec<Corner>,
+    pub pending: String,
+    pub work: PathBuf,
+    pub pdk_root: PathBuf,
+    pub predict: &'a (dyn Fn(&crate::design::Design, &Corner) -> Result<Prediction> + Sync),
+}
+
+pub fn typical(corners: &[Corner]) -> Result<&Corner> {
+    corners
+        .iter()
+        .find(|c| c.hbt == "typ" && c.res == "typ" && c.cap == "typ")
+        .context("the specification has no corner with typical HBT, resistor and capacitor sections")
+}
+
+fn simulate_sp(options: &Options, subject: &Subject, corner: &Corner) -> Result<Simulated> {
+    let models = models_dir(&options.pdk_root)?;
+    let dir = options.work.join(&subject.design.name).join(&corner.name);
+    let deck = sp_deck(corner, &models, &subject.design.name)?;
+    run_deck(&dir, "sp", &deck, &subject.netlist, &options.pdk_root)?;
+    simulated(&dir)
+}
+
+/// Prints the table of predicted against simulated figures at the typical
+/// corner and the list of misses. Returns the judgement.
+pub fn compare(options: &Options) -> Result<Judgement> {
+    let corner = typical(&options.corners)?;
+
+    let results: Vec<Result<(Prediction, Simulated)>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = options
+            .subjects
+            .iter()
+            .map(|subject| {
+                scope.spawn(move || -> Result<(Prediction, Simulated)> {
+                    let simulated = simulate_sp(options, subject, corner)?;
+                    let predicted = (options.predict)(&subject.design, corner)
+                        .with_context(|| format!("{}: prediction at {}", subject.design.name, corner.name))?;
+                    Ok((predicted, simulated))
+                })
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().expect("compare thread panicked")).collect()
+    });
+
+    let mut rows = Vec::new();
+    println!("Predicted against ngspice, schematic netlist at {}", corner.name);
+    println!();
+    println!("{:<16} {:<9} {:>11} {:>11} {:>11}  {}", "design", "figure", "predicted", "simulated", "difference", "verdict");
+    for (subject, result) in options.subjects.iter().zip(results) {
+        let (predicted, simulated) = result?;
+        for comparison in comparisons(&subject.design.name, &predicted, &simulated) {
+            let note = if comparison.figure == Figure::Bandwidth && !simulated.bw_crossed { " (no 3 dB fall by 30 GHz)" } else { "" };
+            println!(
+                "{:<16} {:<9} {:>11} {:>11} {:>11}  {}{note}",
+                comparison.design,
+                comparison.figure.key(),
+                significant(comparison.predicted),
+                significant(comparison.simulated),
+                comparison.difference(),
+                if comparison.misses() { "miss" } else { "agrees" }
+            );
+            rows.push(comparison);
+        }
+        let margin = predicted.phase_margin_deg;
+        println!(
+            "{:<16} simulated OUT {:.3} V and {:.2} mA from VCC; predicted phase margin {}",
+            subject.design.name,
+            simulated.v_out,
+            simulated.icc * 1e3,
+            if margin.is_finite() { format!("{margin:.1} degrees") } else { "none (|T| stays below 1)".into() }
+        );
+    }
+
+    let judgement = judge(&rows, &pending_keys(&options.pending));
+    println!();
+    if judgement.misses.is_empty() {
+        println!("No misses.");
+    } else {
+        println!("Misses, as signoff/pending must hold them:");
+        for miss in &judgement.misses {
+            println!("  {}", miss.pending_row(&corner.name));
+        }
+        if let Some(worst) = judgement.worst() {
+            println!("Worst: {} {} at {:.2} times its allowance.", worst.design, worst.figure.key(), worst.excess());
+        }
+    }
+    for key in &judgement.unlisted {
+        println!("compare: {key} misses and is not in signoff/pending");
+    }
+    for key in &judgement.stale {
+        println!("compare: {key} is in signoff/pending but nothing misses under it");
+    }
+    Ok(judgement)
+}
+
+/// Predicted and simulated S21 and noise figure of one design at every
+/// corner, with the spread of each. Prints only; nothing is judged.
+/// `predict` gives S21 at 1 GHz and the noise figure at 2 GHz, in dB.
+pub fn corners(
+    options: &Options,
+    subject: &Subject,
+    predict: &(dyn Fn(&Corner) -> Result<(f64, f64)> + Sync),
+    jobs: usize,
+) -> Result<()> {
+    let models = models_dir(&options.pdk_root)?;
+    let work = |corner: &Corner| -> Result<(Result<(f64, f64)>, Simulated, f64)> {
+        let simulated = simulate_sp(options, subject, corner)?;
+        let dir = options.work.join(&subject.design.name).join(&corner.name);
+        let deck = noise_deck(corner, &models, &subject.design.name)?;
+        run_deck(&dir, "noise", &deck, &subject.netlist, &options.pdk_root)?;
+        let nf = noise_figure_db(&dir)?;
+        Ok((predict(corner), simulated, nf))
+    };
+
+    let mut results = Vec::new();
+    for chunk in options.corners.chunks(jobs.max(1)) {
+        let part: Vec<_> = std::thread::scope(|scope| {
+            let handles: Vec<_> = chunk.iter().map(|corner| scope.spawn(move || work(corner))).collect();
+            handles.into_iter().map(|h| h.join().expect("compare thread panicked")).collect()
+        });
+        results.extend(part);
+    }
+
+    println!("{} at every corner, schematic netlist", subject.design.name);
+    println!();
+    println!("{:<22} {:>10} {:>10} {:>10} {:>10} {:>10}", "corner", "S21 pred", "S21 sim", "NF pred", "NF sim", "OUT sim");
+    let mut spread = [Vec::new(), Vec::new(), Vec::new(), Vec::new()];
+    for (corner, result) in options.corners.iter().zip(results) {
+        let (predicted, simulated, nf) = result?;
+        spread[1].push(simulated.figures.s21_db);
+        spread[3].push(nf);
+        match predicted {
+            Ok((s21, nf_predicted)) => {
+                spread[0].push(s21);
+                spread[2].push(nf_predicted);
+                println!(
+                    "{:<22} {:>10.2} {:>10.2} {:>10.2} {:>10.2} {:>10.3}",
+                    corner.name, s21, simulated.figures.s21_db, nf_predicted, nf, simulated.v_out
+                );
+            }
+            Err(e) => println!(
+                "{:<22} {:>10} {:>10.2} {:>10} {:>10.2} {:>10.3}  no prediction: {e:#}",
+                corner.name, "-", simulated.figures.s21_db, "-", nf, simulated.v_out
+            ),
+        }
+    }
+    let range = |values: &Vec<f64>| {
+        if values.is_empty() {
+            "-".to_string()
+        } else {
+            let high = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+            let low = values.iter().cloned().fold(f64::INFINITY, f64::min);
+            format!("{:.2}", high - low)
+        }
+    };
+    println!("{:<22} {:>10} {:>10} {:>10} {:>10}", "spread", range(&spread[0]), range(&spread[1]), range(&spread[2]), range(&spread[3]));
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
 // Tests
 // ---------------------------------------------------------------------------
 
