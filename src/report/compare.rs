@@ -9,11 +9,10 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use anyhow::{bail, Context, Result};
-use num_complex::Complex64;
 
 use crate::analysis::corner::Corner;
 use crate::analysis::prediction::Prediction;
-use crate::analysis::twoport::db;
+use crate::analysis::twoport::{db, input_resistance, output_resistance, Z0_OHM};
 use crate::measure::data::Table;
 use crate::measure::sp::{Sweep, REFERENCE_HZ};
 
@@ -22,7 +21,6 @@ pub const RELATIVE_LIMIT: f64 = 0.20;
 pub const PENDING_PREFIX: &str = "letloop:compare:";
 pub const NOISE_HZ: f64 = 2.0e9;
 
-const Z0: f64 = 50.0;
 const BOLTZMANN: f64 = 1.380_649e-23;
 const T0_K: f64 = 290.0;
 
@@ -195,10 +193,6 @@ pub struct Simulated {
     pub icc: f64,
 }
 
-pub fn impedance(gamma: Complex64) -> Complex64 {
-    Z0 * (1.0 + gamma) / (1.0 - gamma)
-}
-
 pub fn simulated(dir: &Path) -> Result<Simulated> {
     let sweep = Sweep::read(&dir.join(SPARAM))?;
     let s = sweep.s_at(REFERENCE_HZ);
@@ -211,8 +205,8 @@ pub fn simulated(dir: &Path) -> Result<Simulated> {
     Ok(Simulated {
         figures: Prediction {
             s21_db: db(s[1][0]),
-            rin_ohm: impedance(s[0][0]).re,
-            rout_ohm: impedance(s[1][1]).re,
+            rin_ohm: input_resistance(&s, Z0_OHM)?,
+            rout_ohm: output_resistance(&s, Z0_OHM)?,
             bw_hz: bandwidth.hz,
             phase_margin_deg: f64::NAN,
         },
@@ -246,7 +240,7 @@ pub fn noise_figure_db(dir: &Path) -> Result<f64> {
     if !(density > 0.0) {
         bail!("{}: input noise of {density} at {} GHz", path.display(), NOISE_HZ / 1e9);
     }
-    Ok(10.0 * (1.0 + density.powi(2) / (4.0 * BOLTZMANN * T0_K * Z0)).log10())
+    Ok(10.0 * (1.0 + density.powi(2) / (4.0 * BOLTZMANN * T0_K * Z0_OHM)).log10())
 }
 
 // ---------------------------------------------------------------------------
@@ -673,13 +667,5 @@ mod tests {
         for name in ["none", "garbled"] {
             assert!(noise_figure_db(&case(name)).is_err(), "{name}");
         }
-    }
-
-    // a matched port reads 50 ohm, an open reads infinity and 0.2 reads 75
-    #[test]
-    fn impedance_from_reflection() {
-        assert!((impedance(Complex64::new(0.0, 0.0)).re - 50.0).abs() < 1e-12);
-        assert!((impedance(Complex64::new(0.2, 0.0)).re - 75.0).abs() < 1e-9);
-        assert!((impedance(Complex64::new(-0.2, 0.0)).re - 33.333_333).abs() < 1e-5);
     }
 }
