@@ -66,3 +66,14 @@ fn missing_file() {
     let e = case("no_such_file.toml");
     assert!(e.contains("no_such_file.toml"), "{e}");
 }
+
+#[test]
+fn feedback_stage_loads_and_writes_no_multiplier() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("design/feedback_stage.toml");
+    let design = load(&path).unwrap();
+    assert_eq!(design.topology, "feedback_stage");
+    let text = letloop::views::netlist::write(&design, "design/feedback_stage.toml");
+    assert!(text.contains(".subckt feedback_stage IN OUT VCC VSS"), "{text}");
+    assert!(text.contains("XCDEC_2 VCC VSS cap_cmim"), "{text}");
+    assert!(!text.to_lowercase().contains(" m="), "{text}");
+}

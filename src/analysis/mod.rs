@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod corner;
+pub mod feedback_stage;
 pub mod hbt;
 pub mod prediction;
 pub mod twoport;
