@@ -4,6 +4,7 @@
 
 pub mod corner;
 pub mod darlington;
+pub mod feedback_stage;
 pub mod hbt;
 pub mod prediction;
 pub mod twoport;
