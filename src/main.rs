@@ -8,6 +8,7 @@ use std::process::ExitCode;
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
+use letloop::analysis::kit;
 use letloop::{design, measure, views};
 
 #[derive(Parser)]
@@ -38,6 +39,14 @@ enum Command {
         /// Run folder (default: $SIGNOFF_DIR)
         #[arg(long)]
         dir: Option<PathBuf>,
+    },
+    /// Write tables/passives.csv from the kit's resistor and capacitor models
+    Passives {
+        /// Kit root (default: $PDK_ROOT)
+        #[arg(long)]
+        pdk_root: Option<PathBuf>,
+        #[arg(long, default_value = "tables")]
+        out: PathBuf,
     },
 }
 
@@ -75,6 +84,16 @@ fn run(cli: Cli) -> Result<()> {
             for (name, value) in figures {
                 println!("{name} = {value}");
             }
+            Ok(())
+        }
+        Command::Passives { pdk_root, out } => {
+            let pdk_root = match pdk_root {
+                Some(root) => root,
+                None => PathBuf::from(std::env::var("PDK_ROOT").context("no --pdk-root and PDK_ROOT is not set")?),
+            };
+            let path = out.join("passives.csv");
+            write(&path, &kit::passives_table(&pdk_root)?)?;
+            println!("{}", path.display());
             Ok(())
         }
     }

@@ -4,5 +4,7 @@
 
 pub mod corner;
 pub mod hbt;
+pub mod kit;
+pub mod passives;
 pub mod prediction;
 pub mod twoport;
