@@ -6,5 +6,7 @@ pub mod corner;
 pub mod darlington;
 pub mod feedback_stage;
 pub mod hbt;
+pub mod kit;
+pub mod passives;
 pub mod prediction;
 pub mod twoport;
