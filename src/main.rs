@@ -8,6 +8,7 @@ use std::process::ExitCode;
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
+use letloop::analysis::characterize;
 use letloop::{design, measure, views};
 
 #[derive(Parser)]
@@ -38,6 +39,17 @@ enum Command {
         /// Run folder (default: $SIGNOFF_DIR)
         #[arg(long)]
         dir: Option<PathBuf>,
+    },
+    /// Run the kit's models in ngspice and write the device tables
+    Characterize {
+        /// Kit root (default: $PDK_ROOT)
+        #[arg(long)]
+        pdk_root: Option<PathBuf>,
+        #[arg(long, default_value = "tables")]
+        out: PathBuf,
+        /// Folder for the ngspice run folders
+        #[arg(long, default_value = "build/characterize")]
+        work: PathBuf,
     },
 }
 
@@ -75,6 +87,16 @@ fn run(cli: Cli) -> Result<()> {
             for (name, value) in figures {
                 println!("{name} = {value}");
             }
+            Ok(())
+        }
+        Command::Characterize { pdk_root, out, work } => {
+            let pdk_root = match pdk_root {
+                Some(d) => d,
+                None => PathBuf::from(std::env::var("PDK_ROOT").context("no --pdk-root and PDK_ROOT is not set")?),
+            };
+            let path = out.join(characterize::TABLE);
+            write(&path, &characterize::hbt_table(&pdk_root, &work)?)?;
+            println!("wrote {}", path.display());
             Ok(())
         }
     }

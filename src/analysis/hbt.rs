@@ -2,7 +2,12 @@
 // hbt.rs : npn13G2 small-signal operating point
 // ---------------------------------------------------------------------------
 
-use anyhow::Result;
+use std::collections::{BTreeMap, HashMap};
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
 
 /// Small-signal parameters of one npn13G2 device at one operating point,
 /// corner and temperature, in SI units. gm and rpi are intrinsic; rb and re
@@ -41,4 +46,486 @@ impl HbtPoint {
 /// characterised Nx, current or Vce range is an error, never an extrapolation.
 pub trait HbtModel {
     fn point(&self, nx: u32, ic: f64, vce: f64) -> Result<HbtPoint>;
+
+    fn vbe_for(&self, nx: u32, ic: f64, vce: f64) -> Result<f64> {
+        Ok(self.point(nx, ic, vce)?.vbe)
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Table columns
+// ---------------------------------------------------------------------------
+
+const KEYS: [&str; 5] = ["hbt", "temp_c", "nx", "ic_a", "vce_v"];
+
+struct Column {
+    name: &'static str,
+    logarithmic: bool,
+}
+
+// Fields that scale with the current are blended in log(value), so gm, ib
+// and the shot noise follow the current exactly along the ic axis and
+// beta stays equal to gm rpi.
+#[rustfmt::skip]
+const COLUMNS: [Column; 13] = [
+    Column { name: "vbe_v",       logarithmic: false },
+    Column { name: "ib_a",        logarithmic: true  },
+    Column { name: "gm_s",        logarithmic: true  },
+    Column { name: "rpi_ohm",     logarithmic: true  },
+    Column { name: "beta",        logarithmic: true  },
+    Column { name: "cpi_f",       logarithmic: false },
+    Column { name: "cmu_f",       logarithmic: false },
+    Column { name: "rb_ohm",      logarithmic: false },
+    Column { name: "re_ohm",      logarithmic: false },
+    Column { name: "ft_hz",       logarithmic: false },
+    Column { name: "in_c_a2_hz",  logarithmic: true  },
+    Column { name: "in_b_a2_hz",  logarithmic: true  },
+    Column { name: "vn_rb_v2_hz", logarithmic: false },
+];
+
+fn values(point: &HbtPoint) -> [f64; 13] {
+    [
+        point.vbe,
+        point.ib,
+        point.gm,
+        point.rpi,
+        point.beta,
+        point.cpi,
+        point.cmu,
+        point.rb,
+        point.re,
+        point.ft,
+        point.in_c,
+        point.in_b,
+        point.vn_rb,
+    ]
+}
+
+fn from_values(nx: u32, ic: f64, vce: f64, v: [f64; 13]) -> HbtPoint {
+    HbtPoint {
+        nx,
+        ic,
+        vce,
+        vbe: v[0],
+        ib: v[1],
+        gm: v[2],
+        rpi: v[3],
+        beta: v[4],
+        cpi: v[5],
+        cmu: v[6],
+        rb: v[7],
+        re: v[8],
+        ft: v[9],
+        in_c: v[10],
+        in_b: v[11],
+        vn_rb: v[12],
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Writer
+// ---------------------------------------------------------------------------
+
+/// One row of the table: a point at one HBT corner section and temperature.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TableRow {
+    pub hbt: String,
+    pub temp_c: f64,
+    pub point: HbtPoint,
+}
+
+// six significant digits
+fn sig6(value: f64) -> String {
+    format!("{value:.5e}")
+}
+
+// six significant digits in the shortest plain form, for messages
+fn short(value: f64) -> String {
+    sig6(value)
+        .parse::<f64>()
+        .map_or_else(|_| value.to_string(), |rounded| rounded.to_string())
+}
+
+pub fn write_table(rows: &[TableRow]) -> String {
+    let rule = "# ".to_string() + &"-".repeat(75);
+    let mut out = String::new();
+    let _ = writeln!(out, "{rule}");
+    let _ = writeln!(out, "# npn13g2.csv : npn13G2 small-signal table at the HBT corners");
+    let _ = writeln!(out, "{rule}");
+    let _ = writeln!(
+        out,
+        "# Written by letloop characterize from the kit's models under PDK_ROOT. Do not edit."
+    );
+    let _ = writeln!(
+        out,
+        "# ic_a is the collector current of the whole device (all Nx emitters)."
+    );
+    let _ = writeln!(
+        out,
+        "# ft_hz is 40 GHz times |h21| at 40 GHz, as in the kit's process specification."
+    );
+
+    let names: Vec<&str> = KEYS.iter().copied().chain(COLUMNS.iter().map(|c| c.name)).collect();
+    let _ = writeln!(out, "{}", names.join(","));
+
+    for row in rows {
+        let point = &row.point;
+        let mut fields = vec![
+            row.hbt.clone(),
+            format!("{}", row.temp_c),
+            point.nx.to_string(),
+            sig6(point.ic),
+            sig6(point.vce),
+        ];
+        fields.extend(values(point).iter().map(|&value| sig6(value)));
+        let _ = writeln!(out, "{}", fields.join(","));
+    }
+    out
+}
+
+// ---------------------------------------------------------------------------
+// Reader
+// ---------------------------------------------------------------------------
+
+/// Tolerance on a lookup at a grid edge, relative, for currents such as
+/// 2.8 mA times 3 that do not round-trip through six digits exactly.
+const EDGE: f64 = 1e-9;
+
+/// The committed table, grouped by HBT corner section and temperature.
+#[derive(Debug, Clone)]
+pub struct HbtTable {
+    pub path: PathBuf,
+    pub corners: Vec<CornerTable>,
+}
+
+/// Points of one HBT corner section and temperature, one grid per Nx.
+#[derive(Debug, Clone)]
+pub struct CornerTable {
+    pub path: PathBuf,
+    pub hbt: String,
+    pub temp_c: f64,
+    devices: BTreeMap<u32, Grid>,
+}
+
+// Currents ascend, Vce ascends, points[current][vce].
+#[derive(Debug, Clone)]
+struct Grid {
+    ic: Vec<f64>,
+    vce: Vec<f64>,
+    points: Vec<Vec<HbtPoint>>,
+}
+
+struct Record {
+    line: usize,
+    hbt: String,
+    temp_c: f64,
+    point: HbtPoint,
+}
+
+impl HbtTable {
+    pub fn read(path: &Path) -> Result<HbtTable> {
+        let text = fs::read_to_string(path).with_context(|| format!("{}: cannot be read", path.display()))?;
+        HbtTable::parse(path, &text)
+    }
+
+    pub fn parse(path: &Path, text: &str) -> Result<HbtTable> {
+        let name = path.display();
+        let records = records(path, text)?;
+
+        // duplicates
+        let mut seen: HashMap<(String, u64, u32, u64, u64), usize> = HashMap::new();
+        for record in &records {
+            let p = &record.point;
+            let key = (
+                record.hbt.clone(),
+                record.temp_c.to_bits(),
+                p.nx,
+                p.ic.to_bits(),
+                p.vce.to_bits(),
+            );
+            if let Some(first) = seen.insert(key, record.line) {
+                bail!(
+                    "{name}: line {} repeats the point of line {first} ({} at {} C, Nx={}, ic {} A, Vce {} V)",
+                    record.line,
+                    record.hbt,
+                    record.temp_c,
+                    p.nx,
+                    p.ic,
+                    p.vce
+                );
+            }
+        }
+
+        // group
+        let mut corners: Vec<CornerTable> = Vec::new();
+        let mut members: Vec<BTreeMap<u32, Vec<&Record>>> = Vec::new();
+        for record in &records {
+            let index = match corners
+                .iter()
+                .position(|c| c.hbt == record.hbt && c.temp_c == record.temp_c)
+            {
+                Some(index) => index,
+                None => {
+                    corners.push(CornerTable {
+                        path: path.to_path_buf(),
+                        hbt: record.hbt.clone(),
+                        temp_c: record.temp_c,
+                        devices: BTreeMap::new(),
+                    });
+                    members.push(BTreeMap::new());
+                    corners.len() - 1
+                }
+            };
+            members[index].entry(record.point.nx).or_default().push(record);
+        }
+
+        for (corner, devices) in corners.iter_mut().zip(members) {
+            for (nx, group) in devices {
+                let grid = grid(path, &corner.hbt, corner.temp_c, nx, &group)?;
+                corner.devices.insert(nx, grid);
+            }
+        }
+        Ok(HbtTable {
+            path: path.to_path_buf(),
+            corners,
+        })
+    }
+
+    pub fn corner(&self, hbt: &str, temp_c: f64) -> Result<&CornerTable> {
+        self.corners
+            .iter()
+            .find(|c| c.hbt == hbt && (c.temp_c - temp_c).abs() < 1e-6)
+            .ok_or_else(|| {
+                let known: Vec<String> = self
+                    .corners
+                    .iter()
+                    .map(|c| format!("{} at {} C", c.hbt, c.temp_c))
+                    .collect();
+                anyhow!(
+                    "{}: no points for {hbt} at {temp_c} C (the table holds {})",
+                    self.path.display(),
+                    known.join(", ")
+                )
+            })
+    }
+}
+
+fn records(path: &Path, text: &str) -> Result<Vec<Record>> {
+    let name = path.display();
+    let mut lines = text
+        .lines()
+        .enumerate()
+        .map(|(index, line)| (index + 1, line.trim()))
+        .filter(|(_, line)| !line.is_empty() && !line.starts_with('#'));
+
+    let (header_line, header) = lines.next().ok_or_else(|| anyhow!("{name}: no header row"))?;
+    let names: Vec<&str> = header.split(',').map(str::trim).collect();
+    let mut column = HashMap::new();
+    for (index, field) in names.iter().enumerate() {
+        if column.insert(*field, index).is_some() {
+            bail!("{name}: line {header_line}: column {field} appears twice");
+        }
+    }
+    let position = |wanted: &str| {
+        column
+            .get(wanted)
+            .copied()
+            .ok_or_else(|| anyhow!("{name}: line {header_line}: no column {wanted} in the header"))
+    };
+    let keys: Vec<usize> = KEYS.map(position).into_iter().collect::<Result<_>>()?;
+    let measured: Vec<usize> = COLUMNS.iter().map(|c| position(c.name)).collect::<Result<_>>()?;
+
+    let mut records = Vec::new();
+    for (line, text) in lines {
+        let fields: Vec<&str> = text.split(',').map(str::trim).collect();
+        if fields.len() != names.len() {
+            bail!(
+                "{name}: line {line} has {} fields, the header names {}",
+                fields.len(),
+                names.len()
+            );
+        }
+
+        let number = |index: usize| -> Result<f64> {
+            let field = fields[index];
+            let value: f64 = field.parse().map_err(|_| {
+                anyhow!(
+                    "{name}: line {line}, column {}: '{field}' is not a number",
+                    names[index]
+                )
+            })?;
+            if !value.is_finite() {
+                bail!("{name}: line {line}, column {}: {value} is not finite", names[index]);
+            }
+            Ok(value)
+        };
+
+        let hbt = fields[keys[0]].to_string();
+        if hbt.is_empty() {
+            bail!("{name}: line {line}: empty hbt corner");
+        }
+        let temp_c = number(keys[1])?;
+        let nx_text = fields[keys[2]];
+        let nx: u32 = nx_text
+            .parse()
+            .map_err(|_| anyhow!("{name}: line {line}, column nx: '{nx_text}' is not a whole number"))?;
+        if nx == 0 {
+            bail!("{name}: line {line}, column nx: Nx is 0");
+        }
+        let ic = number(keys[3])?;
+        let vce = number(keys[4])?;
+        if ic <= 0.0 {
+            bail!("{name}: line {line}, column ic_a: {ic} is not a positive current");
+        }
+
+        let mut v = [0.0; 13];
+        for (slot, (&index, spec)) in measured.iter().zip(&COLUMNS).enumerate() {
+            v[slot] = number(index)?;
+            if spec.logarithmic && v[slot] <= 0.0 {
+                bail!(
+                    "{name}: line {line}, column {}: {} must be positive",
+                    spec.name,
+                    v[slot]
+                );
+            }
+        }
+        records.push(Record {
+            line,
+            hbt,
+            temp_c,
+            point: from_values(nx, ic, vce, v),
+        });
+    }
+
+    if records.is_empty() {
+        bail!("{name}: no rows under the header");
+    }
+    Ok(records)
+}
+
+fn grid(path: &Path, hbt: &str, temp_c: f64, nx: u32, group: &[&Record]) -> Result<Grid> {
+    let mut ic: Vec<f64> = group.iter().map(|r| r.point.ic).collect();
+    let mut vce: Vec<f64> = group.iter().map(|r| r.point.vce).collect();
+    for axis in [&mut ic, &mut vce] {
+        axis.sort_by(f64::total_cmp);
+        axis.dedup();
+    }
+    let place = format!("{}: {hbt} at {temp_c} C, Nx={nx}", path.display());
+    if ic.len() < 2 || vce.len() < 2 {
+        bail!(
+            "{place}: {} currents and {} Vce values, interpolation needs two of each",
+            ic.len(),
+            vce.len()
+        );
+    }
+
+    let mut points = vec![vec![None; vce.len()]; ic.len()];
+    for record in group {
+        let i = ic.partition_point(|&x| x < record.point.ic);
+        let j = vce.partition_point(|&x| x < record.point.vce);
+        points[i][j] = Some(record.point);
+    }
+    let mut full = Vec::with_capacity(ic.len());
+    for (i, row) in points.into_iter().enumerate() {
+        let mut filled = Vec::with_capacity(vce.len());
+        for (j, point) in row.into_iter().enumerate() {
+            filled.push(point.ok_or_else(|| {
+                anyhow!(
+                    "{place}: no point at ic {} A and Vce {} V, the grid has a hole",
+                    ic[i],
+                    vce[j]
+                )
+            })?);
+        }
+        full.push(filled);
+    }
+    Ok(Grid { ic, vce, points: full })
+}
+
+// ---------------------------------------------------------------------------
+// Lookup
+// ---------------------------------------------------------------------------
+
+// Segment holding value and the weight of its upper end. Outside the axis
+// (beyond the edge tolerance) is None.
+fn bracket(axis: &[f64], value: f64, logarithmic: bool) -> Option<(usize, f64)> {
+    let (low, high) = (axis[0], axis[axis.len() - 1]);
+    if !(value >= low * (1.0 - EDGE) && value <= high * (1.0 + EDGE)) {
+        return None;
+    }
+    let value = value.clamp(low, high);
+    let index = axis.partition_point(|&x| x <= value).clamp(1, axis.len() - 1) - 1;
+    let (a, b) = (axis[index], axis[index + 1]);
+    let weight = if logarithmic {
+        (value / a).ln() / (b / a).ln()
+    } else {
+        (value - a) / (b - a)
+    };
+    Some((index, weight))
+}
+
+impl CornerTable {
+    pub fn nx_values(&self) -> Vec<u32> {
+        self.devices.keys().copied().collect()
+    }
+
+    fn place(&self, nx: u32) -> String {
+        format!(
+            "{}: npn13G2 Nx={nx}, {} at {} C",
+            self.path.display(),
+            self.hbt,
+            self.temp_c
+        )
+    }
+}
+
+impl HbtModel for CornerTable {
+    fn point(&self, nx: u32, ic: f64, vce: f64) -> Result<HbtPoint> {
+        let grid = self.devices.get(&nx).ok_or_else(|| {
+            let known: Vec<String> = self.devices.keys().map(u32::to_string).collect();
+            anyhow!(
+                "{}: Nx={nx} is not in the table for {} at {} C (Nx {})",
+                self.path.display(),
+                self.hbt,
+                self.temp_c,
+                known.join(", ")
+            )
+        })?;
+
+        let per_emitter = |current: f64| current / nx as f64;
+        let (i, wi) = bracket(&grid.ic, ic, true).ok_or_else(|| {
+            anyhow!(
+                "{}: ic {} mA per emitter is outside the table's {} to {} mA per emitter",
+                self.place(nx),
+                short(per_emitter(ic) * 1e3),
+                short(per_emitter(grid.ic[0]) * 1e3),
+                short(per_emitter(grid.ic[grid.ic.len() - 1]) * 1e3)
+            )
+        })?;
+        let (j, wj) = bracket(&grid.vce, vce, false).ok_or_else(|| {
+            anyhow!(
+                "{}: Vce {} V is outside the table's {} to {} V",
+                self.place(nx),
+                short(vce),
+                short(grid.vce[0]),
+                short(grid.vce[grid.vce.len() - 1])
+            )
+        })?;
+
+        let corners = [
+            (values(&grid.points[i][j]), (1.0 - wi) * (1.0 - wj)),
+            (values(&grid.points[i + 1][j]), wi * (1.0 - wj)),
+            (values(&grid.points[i][j + 1]), (1.0 - wi) * wj),
+            (values(&grid.points[i + 1][j + 1]), wi * wj),
+        ];
+        let mut blended = [0.0; 13];
+        for (slot, spec) in COLUMNS.iter().enumerate() {
+            blended[slot] = if spec.logarithmic {
+                corners.iter().map(|(v, w)| w * v[slot].ln()).sum::<f64>().exp()
+            } else {
+                corners.iter().map(|(v, w)| w * v[slot]).sum()
+            };
+        }
+        Ok(from_values(nx, ic, vce, blended))
+    }
 }

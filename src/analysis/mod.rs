@@ -2,6 +2,7 @@
 // mod.rs : analysis module index
 // ---------------------------------------------------------------------------
 
+pub mod characterize;
 pub mod corner;
 pub mod hbt;
 pub mod prediction;

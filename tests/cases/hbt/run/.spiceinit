@@ -1,0 +1,1 @@
+set ngbehavior=hsa
