@@ -8,7 +8,9 @@ use std::process::ExitCode;
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
-use letloop::analysis::kit;
+use letloop::analysis::{characterize, corner, kit};
+use letloop::report::compare;
+use letloop::report::predict::Tables;
 use letloop::{design, measure, views};
 
 #[derive(Parser)]
@@ -40,13 +42,40 @@ enum Command {
         #[arg(long)]
         dir: Option<PathBuf>,
     },
-    /// Write tables/passives.csv from the kit's resistor and capacitor models
-    Passives {
+    /// Run the kit's models in ngspice and write the device tables
+    Characterize {
         /// Kit root (default: $PDK_ROOT)
         #[arg(long)]
         pdk_root: Option<PathBuf>,
         #[arg(long, default_value = "tables")]
         out: PathBuf,
+        /// Folder for the ngspice run folders
+        #[arg(long, default_value = "build/characterize")]
+        work: PathBuf,
+    },
+    /// Set the analysis against ngspice at the typical corner
+    Compare {
+        /// Descriptions to compare
+        #[arg(default_values = ["design/darlington.toml", "design/feedback_stage.toml"])]
+        designs: Vec<PathBuf>,
+        /// Specification that holds the corners
+        #[arg(long, default_value = "signoff/darlington.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build/compare")]
+        work: PathBuf,
+        /// Kit root (default: $PDK_ROOT)
+        #[arg(long)]
+        pdk_root: Option<PathBuf>,
+        /// Also print S21 and noise figure of the Darlington at every corner
+        #[arg(long)]
+        corners: bool,
+        /// ngspice runs at once for --corners
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
     },
 }
 
@@ -62,6 +91,9 @@ fn main() -> ExitCode {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
+        Command::Compare { designs, limits, tables, pending, work, pdk_root, corners, jobs } => {
+            run_compare(&designs, &limits, &tables, &pending, &work, pdk_root, corners, jobs)
+        }
         Command::Build { design, out, netlist_only } => build(&design, &out, netlist_only),
         Command::Cells { design } => {
             let design = design::load(&design)?;
@@ -86,17 +118,74 @@ fn run(cli: Cli) -> Result<()> {
             }
             Ok(())
         }
-        Command::Passives { pdk_root, out } => {
-            let pdk_root = match pdk_root {
-                Some(root) => root,
-                None => PathBuf::from(std::env::var("PDK_ROOT").context("no --pdk-root and PDK_ROOT is not set")?),
-            };
-            let path = out.join("passives.csv");
-            write(&path, &kit::passives_table(&pdk_root)?)?;
-            println!("{}", path.display());
+        Command::Characterize { pdk_root, out, work } => {
+            let pdk_root = kit_root(pdk_root)?;
+            let hbt = out.join(characterize::TABLE);
+            write(&hbt, &characterize::hbt_table(&pdk_root, &work)?)?;
+            let passives = out.join("passives.csv");
+            write(&passives, &kit::passives_table(&pdk_root)?)?;
+            println!("wrote {} and {}", hbt.display(), passives.display());
             Ok(())
         }
     }
+}
+
+fn kit_root(given: Option<PathBuf>) -> Result<PathBuf> {
+    match given {
+        Some(root) => Ok(root),
+        None => Ok(PathBuf::from(std::env::var("PDK_ROOT").context("no --pdk-root and PDK_ROOT is not set")?)),
+    }
+}
+
+#[allow(clippy::too_many_arguments)]
+fn run_compare(
+    designs: &[PathBuf],
+    limits: &Path,
+    tables: &Path,
+    pending: &Path,
+    work: &Path,
+    pdk_root: Option<PathBuf>,
+    corners: bool,
+    jobs: usize,
+) -> Result<()> {
+    let tables = Tables::read(tables)?;
+    let corner_list = corner::load(limits)?;
+    let pending_text = std::fs::read_to_string(pending).with_context(|| format!("{}: cannot be read", pending.display()))?;
+
+    let mut subjects = Vec::new();
+    for path in designs {
+        let design = design::load(path)?;
+        let netlist = views::netlist::write(&design, &path.display().to_string());
+        subjects.push(compare::Subject { source: path.clone(), design, netlist });
+    }
+
+    let predict = |design: &design::Design, corner: &corner::Corner| tables.predict(design, corner);
+    let options = compare::Options {
+        subjects,
+        corners: corner_list,
+        pending: pending_text,
+        work: work.to_path_buf(),
+        pdk_root: kit_root(pdk_root)?,
+        predict: &predict,
+    };
+
+    let judgement = compare::compare(&options)?;
+
+    if corners {
+        for darlington in options.subjects.iter().filter(|s| s.design.topology == "darlington") {
+            println!();
+            let figures = |corner: &corner::Corner| -> Result<(f64, f64)> {
+                let analysis = tables.darlington(&darlington.design, corner)?;
+                Ok((analysis.prediction().s21_db, analysis.noise_figure_db()))
+            };
+            compare::corners(&options, darlington, &figures, jobs)?;
+        }
+    }
+
+    if !judgement.passes() {
+        bail!("the comparison and signoff/pending disagree");
+    }
+    Ok(())
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {

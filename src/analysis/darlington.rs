@@ -531,9 +531,10 @@ impl Analysis {
         10.0 * (1.0 + self.noise_budget().iter().map(|(_, share)| share).sum::<f64>()).log10()
     }
 
-    /// Shares of F - 1 at 2 GHz. Noise of the series sources at Q1's base
-    /// is set against the 50 ohm source, and the current sources at the IN
-    /// node against its conductance. Correlation is left out.
+    /// Shares of F - 1 at 2 GHz. The current sources at the IN node are set
+    /// against the 50 ohm source. The series sources at Q1's base see the
+    /// source in parallel with Rf, so they count (1 + 50 / Rf)^2 times.
+    /// Correlation, the bias node's own noise and Re1 are left out.
     pub fn noise_budget(&self) -> Vec<(&'static str, f64)> {
         let v = &self.values;
         let kelvin = self.temp_c + 273.15;
@@ -549,16 +550,17 @@ impl Analysis {
         let collector1 = q1.in_c / q1.gm.powi(2);
         let base_current1 = q1.in_b + q1.in_c / beta_at(q1).powi(2);
         let collector2 = q2.in_c / q2.gm.powi(2);
+        let series = (1.0 + Z0 / v.r_f).powi(2) / source;
 
         vec![
             ("Rf", thermal(1.0 / v.r_f) * Z0 * Z0 / source),
-            ("Rs", thermal(v.r_s) / source),
+            ("Rs", thermal(v.r_s) * series),
             ("Rb", thermal(1.0 / v.r_b) * Z0 * Z0 / source),
-            ("Re2", thermal(v.r_e2) / source),
-            ("Q1 rb and re", (q1.vn_rb + thermal(q1.re)) / source),
-            ("Q1 collector shot", collector1 / source),
+            ("Re2", thermal(v.r_e2) * series),
+            ("Q1 rb and re", (q1.vn_rb + thermal(q1.re)) * series),
+            ("Q1 collector shot", collector1 * series),
             ("Q1 base shot", base_current1 * Z0 * Z0 / source),
-            ("Q2 rb, re and collector shot", (q2.vn_rb + thermal(q2.re) + collector2) / source),
+            ("Q2 rb, re and collector shot", (q2.vn_rb + thermal(q2.re) + collector2) * series),
             ("Rbias", thermal(1.0 / v.r_bias) * Z0 * Z0 / (v.r_f / Z0).powi(2) / source),
             ("load", thermal(1.0 / Z0) * Z0 * Z0 / (v.r_f / Z0).powi(2) / source),
         ]
@@ -856,6 +858,25 @@ mod tests {
         let t = follower * stage * feedback;
         let s21 = 2.0 * 8.0 * t / (1.0 + t);
         assert!((analysis.s21(1.0e8).norm() - s21).abs() / s21 < 1e-3);
+    }
+
+    // Rf's share by hand: (50 / 400) (300.15 / 290) = 0.129 375; the load's
+    // share is (50 / 50) (50 / 400)^2 (300.15 / 290) = 0.016 172
+    #[test]
+    fn noise_shares_by_hand() {
+        let v = values();
+        let op = OperatingPoint::solve(&v, &Ideal).unwrap();
+        let q1 = Ideal.point(10, op.ic1, op.vce1()).unwrap();
+        let q2 = combined(&Ideal.point(10, op.ic2, op.vce2()).unwrap(), 3);
+        let budget = Analysis::from_points(v, op, q1, q2, 27.0).noise_budget();
+        let share = |name: &str| budget.iter().find(|(n, _)| *n == name).unwrap().1;
+        assert!((share("Rf") - 0.129_375).abs() < 1e-5, "{}", share("Rf"));
+        assert!((share("load") - 0.016_172).abs() < 1e-5, "{}", share("load"));
+
+        // Q1's collector shot noise, 2 q Ic / gm^2 = 2 q VT^2 / Ic, against
+        // 4 k 290 K 50 ohm, times (1 + 50 / 400)^2
+        let hand = 2.0 * 1.602e-19 * VT * VT / op.ic1 / (4.0 * BOLTZMANN * 290.0 * 50.0) * 1.125f64.powi(2);
+        assert!((share("Q1 collector shot") / hand - 1.0).abs() < 1e-3);
     }
 
     // single pole at 10 GHz: 3 dB down at 10 GHz

@@ -101,24 +101,29 @@ impl Comparison {
 
     /// The pending row that a miss needs, with both figures.
     pub fn pending_row(&self, corner: &str) -> String {
+        let predicted = if self.predicted.is_finite() {
+            format!("{} {}", significant(self.predicted), self.figure.unit())
+        } else {
+            "none".to_string()
+        };
         format!(
-            "{:<36} predicted {} {}, simulated {} {} ({corner}, schematic netlist)",
+            "{:<36} predicted {predicted}, simulated {} {} ({corner}, schematic netlist)",
             self.key(),
-            significant(self.predicted),
-            self.figure.unit(),
             significant(self.simulated),
             self.figure.unit()
         )
     }
 }
 
-pub fn comparisons(design: &str, prediction: &Prediction, simulated: &Simulated) -> Vec<Comparison> {
+/// Rows of one design. A design that the analysis cannot predict gives a
+/// row for every figure with no predicted value, so every one misses.
+pub fn comparisons(design: &str, prediction: Option<&Prediction>, simulated: &Simulated) -> Vec<Comparison> {
     Figure::ALL
         .iter()
         .map(|&figure| Comparison {
             design: design.to_string(),
             figure,
-            predicted: figure.of(prediction),
+            predicted: prediction.map_or(f64::NAN, |p| figure.of(p)),
             simulated: figure.of(&simulated.figures),
         })
         .collect()
@@ -355,6 +360,8 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, netlist: &str, pdk_root: &Pa
         .args(["-b", &deck_name, "-o", &format!("{name}.log")])
         .current_dir(dir)
         .env("OMP_NUM_THREADS", "1")
+        .stdout(std::process::Stdio::null())
+        .stderr(std::process::Stdio::null())
         .status()
         .context("ngspice could not be started (is it on PATH?)")?;
     if !status.success() {
@@ -404,16 +411,14 @@ fn simulate_sp(options: &Options, subject: &Subject, corner: &Corner) -> Result<
 pub fn compare(options: &Options) -> Result<Judgement> {
     let corner = typical(&options.corners)?;
 
-    let results: Vec<Result<(Prediction, Simulated)>> = std::thread::scope(|scope| {
+    let results: Vec<Result<(Result<Prediction>, Simulated)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = options
             .subjects
             .iter()
             .map(|subject| {
-                scope.spawn(move || -> Result<(Prediction, Simulated)> {
+                scope.spawn(move || -> Result<(Result<Prediction>, Simulated)> {
                     let simulated = simulate_sp(options, subject, corner)?;
-                    let predicted = (options.predict)(&subject.design, corner)
-                        .with_context(|| format!("{}: prediction at {}", subject.design.name, corner.name))?;
-                    Ok((predicted, simulated))
+                    Ok(((options.predict)(&subject.design, corner), simulated))
                 })
             })
             .collect();
@@ -426,7 +431,10 @@ pub fn compare(options: &Options) -> Result<Judgement> {
     println!("{:<16} {:<9} {:>11} {:>11} {:>11}  {}", "design", "figure", "predicted", "simulated", "difference", "verdict");
     for (subject, result) in options.subjects.iter().zip(results) {
         let (predicted, simulated) = result?;
-        for comparison in comparisons(&subject.design.name, &predicted, &simulated) {
+        if let Err(reason) = &predicted {
+            println!("{:<16} no prediction: {reason:#}", subject.design.name);
+        }
+        for comparison in comparisons(&subject.design.name, predicted.as_ref().ok(), &simulated) {
             let note = if comparison.figure == Figure::Bandwidth && !simulated.bw_crossed { " (no 3 dB fall by 30 GHz)" } else { "" };
             println!(
                 "{:<16} {:<9} {:>11} {:>11} {:>11}  {}{note}",
@@ -439,13 +447,19 @@ pub fn compare(options: &Options) -> Result<Judgement> {
             );
             rows.push(comparison);
         }
-        let margin = predicted.phase_margin_deg;
+        let margin = predicted.as_ref().map_or(f64::NAN, |p| p.phase_margin_deg);
         println!(
             "{:<16} simulated OUT {:.3} V and {:.2} mA from VCC; predicted phase margin {}",
             subject.design.name,
             simulated.v_out,
             simulated.icc * 1e3,
-            if margin.is_finite() { format!("{margin:.1} degrees") } else { "none (|T| stays below 1)".into() }
+            if margin.is_finite() {
+                format!("{margin:.1} degrees")
+            } else if margin.is_infinite() {
+                "none (|T| stays below 1)".into()
+            } else {
+                "not defined".into()
+            }
         );
     }
 
