@@ -11,11 +11,13 @@ DESIGN  := design/darlington.toml
 LETLOOP := target/release/letloop
 SOURCES := Cargo.toml $(wildcard Cargo.lock src/*.rs src/*/*.rs)
 
+COMPARED := design/darlington.toml design/feedback_stage.toml tests/cases/compare/darlington_active.toml
+
 NETLIST := build/netlist/darlington.spice
 GDS     := build/gds/darlington.gds
 PEX     := build/pex/darlington.spice
 
-.PHONY: all netlist gds pex test unit kit clean
+.PHONY: all netlist gds pex tables compare test unit kit clean
 
 all: netlist gds
 
@@ -52,6 +54,19 @@ $(PEX): $(GDS) $(NETLIST) layout/extract.sh
 	layout/extract.sh
 
 # ---------------------------------------------------------------------------
+# Analysis
+# ---------------------------------------------------------------------------
+
+# The committed tables are compared with these by signoff's rebuilt check.
+tables: build/tables/stamp
+build/tables/stamp: $(LETLOOP) | kit
+	$(LETLOOP) characterize --pdk-root $(PDK_ROOT) --out build/tables --work build/characterize
+	touch $@
+
+compare: $(LETLOOP) | kit
+	$(LETLOOP) compare $(COMPARED) --pdk-root $(PDK_ROOT) --work build/compare --corners --jobs 2
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -69,6 +84,8 @@ test: kit
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(MAKE) unit && rm -rf $$scratch
 	$(call STAMP,views)
 	$(MAKE) all
+	$(call STAMP,tables and comparison)
+	$(MAKE) tables compare
 	$(call STAMP,fallback extraction and pex check)
 	layout/extract.sh --fallback
 	signoff run signoff/darlington.toml --only pex

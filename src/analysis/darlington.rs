@@ -241,6 +241,10 @@ fn bisect(what: &str, low: f64, high: f64, f: impl Fn(f64) -> Result<f64>) -> Re
 
 /// Geometric bisection for currents, which span decades.
 fn bisect_log(what: &str, low: f64, high: f64, f: impl Fn(f64) -> Result<f64>) -> Result<f64> {
+    let (f_low, f_high) = (f(low)?, f(high)?);
+    if f_low > 0.0 || f_high < 0.0 {
+        bail!("{what}: no solution between {low:.4e} and {high:.4e} (residuals {f_low:.3e} and {f_high:.3e})");
+    }
     bisect(what, low.ln(), high.ln(), |x| f(x.exp())).map(f64::exp)
 }
 

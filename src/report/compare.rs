@@ -82,6 +82,9 @@ impl Comparison {
     /// Disagreement as a share of the allowance: 1 dB for gain, 20 percent
     /// of the simulated value for the rest. Above 1 is a miss.
     pub fn excess(&self) -> f64 {
+        if !(self.predicted.is_finite() && self.simulated.is_finite()) {
+            return f64::INFINITY;
+        }
         match self.figure {
             Figure::S21 => (self.predicted - self.simulated).abs() / GAIN_LIMIT_DB,
             _ => (self.predicted - self.simulated).abs() / (RELATIVE_LIMIT * self.simulated.abs()),
@@ -473,7 +476,11 @@ pub fn compare(options: &Options) -> Result<Judgement> {
             println!("  {}", miss.pending_row(&corner.name));
         }
         if let Some(worst) = judgement.worst() {
-            println!("Worst: {} {} at {:.2} times its allowance.", worst.design, worst.figure.key(), worst.excess());
+            if worst.excess().is_finite() {
+                println!("Worst: {} {} at {:.2} times its allowance.", worst.design, worst.figure.key(), worst.excess());
+            } else {
+                println!("Worst: {} {}, which has no predicted or simulated figure.", worst.design, worst.figure.key());
+            }
         }
     }
     for key in &judgement.unlisted {
@@ -629,6 +636,10 @@ mod tests {
             assert!(judgement.passes());
             assert_eq!(judgement.misses.len(), 2);
             assert_eq!(judgement.worst().unwrap().figure, Figure::S21);
+        }
+        let unpredicted = row("d", Figure::Rout, f64::NAN, 30.0);
+        for rows in [vec![gain.clone(), unpredicted.clone()], vec![unpredicted.clone(), gain.clone()]] {
+            assert_eq!(judge(&rows, &listed).worst().unwrap().figure, Figure::Rout);
         }
         let wider = row("d", Figure::Rin, 90.0, 50.0);
         for rows in [vec![gain.clone(), wider.clone()], vec![wider.clone(), gain.clone()]] {
