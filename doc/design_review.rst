@@ -83,13 +83,23 @@ its pending key in ``signoff/pending``.
      - Re2 in rsil spread S21 by 3.1 dB over the corners.
      - high
      - Each resistor keeps its kit model and corner in every run.
-     - Row s21_1g at all nine corners and s21_1g_mc. The predicted spread
-       is pending (``letloop:analysis``).
+     - Row s21_1g at all nine corners and s21_1g_mc. ``letloop compare
+       --corners`` prints the predicted S21 beside ngspice's at the nine
+       corners (doc/analysis.md section 4). On the schematic the product
+       gives no prediction, because the stand-in lets Q2 saturate or rest
+       below the HBT table's 0.6 V at every corner. The case
+       darlington_active is predicted at three corners, within 0.06 dB,
+       with a spread of 0.35 dB against 0.36 dB in ngspice.
    * - 1.9
      - The noise budget summed in dB and missed 5 dB at 125 C.
      - high
      - Q1 at Nx 10, Rs of a few ohms, budget kept in F - 1.
-     - Not built. Row nf_2g and its hand calculation are pending
+     - ``letloop compare --corners`` prints the predicted noise figure at
+       2 GHz, kept as shares of F - 1 at the circuit's temperature, beside
+       ngspice's ``.noise`` result on the schematic (doc/analysis.md
+       sections 1 and 4). The prediction reads 0.46 to 0.55 dB low at the
+       three corners it covers. Row nf_2g on the extracted netlist and the
+       hand calculation of its measurement are pending
        (``darlington:spec:nf_2g``).
    * - 1.10
      - A series feedback capacitor and a small Rs set mu below 1.

@@ -43,7 +43,7 @@ Two commands are used, both from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | builds the schematic netlist (build/netlist/darlington.spice) and the GDS (build/gds/darlington.gds) from the description |
-| `make test` | runs the unit tests in a new, empty TMPDIR, the forced fallback extraction with signoff's pex check, the extraction and the whole sign-off, `signoff run signoff/darlington.toml` |
+| `make test` | runs the unit tests in a new, empty TMPDIR, the device tables and the comparison of section 4, the forced fallback extraction with signoff's pex check, the extraction and the whole sign-off, `signoff run signoff/darlington.toml` |
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
 `signoff/pending`.
@@ -63,7 +63,34 @@ Its row is removed when a rerun of the same change fails a row that the
 design then meets, or when the analysis shows that every figure stays
 inside its limit under that change.
 
-## 4 Extraction
+## 4 Analysis
+
+The loop-transmission analysis of the gain-block article and the feedback
+stage of the amplifier lecture notes are held against ngspice by
+`letloop compare`. It simulates the schematic netlists of
+design/darlington.toml, design/feedback_stage.toml and the test case
+tests/cases/compare/darlington_active.toml at tt_27 and sets predicted S21,
+input and output resistance and 3 dB bandwidth against the simulated ones.
+Agreement must be within 1 dB and 20 percent. Every miss must stand in
+`signoff/pending` under `letloop:compare:DESIGN:FIGURE` with both figures,
+and the command fails on a miss that is not listed and on a listed row that
+no longer misses. With `--corners` it also prints S21 and the noise figure
+of each Darlington at the nine corners, predicted and simulated. The results
+and their differences are in doc/analysis.md.
+
+The analysis reads two tables, both written by `letloop characterize` from
+the kit's models under PDK_ROOT and committed. tables/npn13g2.csv holds the
+npn13G2 small-signal parameters from ngspice operating points, and
+tables/passives.csv the kit's resistor and capacitor parameters. `make test`
+writes them again into build/tables, and signoff's rebuilt check compares
+them with the committed ones.
+
+| Command | What it does |
+|---|---|
+| `make tables` | writes build/tables from the kit (`letloop characterize`) |
+| `make compare` | runs `letloop compare` on the three descriptions with `--corners` |
+
+## 5 Extraction
 
 layout/extract.sh writes build/pex/darlington.spice, which the benches
 simulate, and names the extractor in build/pex/extractor.txt. The plan asks
@@ -72,7 +99,7 @@ kpex is not served), installed into a venv of pyenv's Python 3.12.1. The
 fallback is `signoff extract`, which runs Magic with signoff's corrections
 for npn13G2 and gives the wires no resistance.
 
-## 5 Tools
+## 6 Tools
 
 The tools below must be on the machine. CI installs the Rust crates, the
 extraction venv and the Debian packages it needs.
