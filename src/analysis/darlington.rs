@@ -11,13 +11,11 @@ use num_complex::Complex64;
 
 use super::corner::Passives;
 use super::hbt::{HbtModel, HbtPoint};
-use super::prediction::Prediction;
+use super::prediction::{bandwidth, Bandwidth, Prediction, REFERENCE_HZ};
 use crate::design::{Design, Kind};
 
 /// Port impedance of the benches and of the article's R_S and R_L, ohm.
 pub const Z0: f64 = 50.0;
-pub const REFERENCE_HZ: f64 = 1.0e9;
-pub const SWEEP_HIGH_HZ: f64 = 30.0e9;
 pub const NOISE_HZ: f64 = 2.0e9;
 
 const BOLTZMANN: f64 = 1.380_649e-23;
@@ -360,25 +358,6 @@ impl OperatingPoint {
 // Small-signal analysis
 // ---------------------------------------------------------------------------
 
-/// Q2's devices in parallel, as one transistor.
-fn combined(point: &HbtPoint, count: u32) -> HbtPoint {
-    let n = count as f64;
-    HbtPoint {
-        ic: point.ic * n,
-        ib: point.ib * n,
-        gm: point.gm * n,
-        rpi: point.rpi / n,
-        cpi: point.cpi * n,
-        cmu: point.cmu * n,
-        rb: point.rb / n,
-        re: point.re / n,
-        in_c: point.in_c * n,
-        in_b: point.in_b * n,
-        vn_rb: point.vn_rb / n,
-        ..*point
-    }
-}
-
 #[derive(Debug, Clone)]
 pub struct Analysis {
     pub values: Values,
@@ -407,7 +386,7 @@ impl Analysis {
         let op = OperatingPoint::solve(&values, model)?;
         let q1 = model.point(values.q1_nx, op.ic1, op.vce1()).context("Q1 at the solved operating point")?;
         let q2_one = model.point(values.q2_nx, op.ic2, op.vce2()).context("Q2 at the solved operating point")?;
-        let q2 = combined(&q2_one, values.q2_count);
+        let q2 = q2_one.in_parallel(values.q2_count);
         Ok(Analysis::from_points(values, op, q1, q2, temp_c))
     }
 
@@ -519,10 +498,8 @@ impl Analysis {
         blackman(self.r_outol, t_of_f(self.t_mid_out_open, &self.time_constants, f))
     }
 
-    /// First frequency above 1 GHz where |S21| is 3 dB below its 1 GHz
-    /// value, on a grid of 200 points a decade; 30 GHz when it never falls.
-    pub fn bandwidth(&self) -> (f64, bool) {
-        crossing_3db(|f| 20.0 * self.s21(f).norm().log10())
+    pub fn bandwidth(&self) -> Bandwidth {
+        bandwidth(|f| Ok(20.0 * self.s21(f).norm().log10())).expect("a closed form cannot fail")
     }
 
     /// Phase margin of T(f) in degrees, infinite when |T| stays below 1.
@@ -571,7 +548,7 @@ impl Analysis {
     }
 
     pub fn prediction(&self) -> Prediction {
-        let (bw_hz, _) = self.bandwidth();
+        let bw_hz = self.bandwidth().hz;
         Prediction {
             s21_db: 20.0 * self.s21(REFERENCE_HZ).norm().log10(),
             rin_ohm: self.z_in(REFERENCE_HZ).re,
@@ -587,28 +564,6 @@ impl Analysis {
 // ---------------------------------------------------------------------------
 
 const POINTS_PER_DECADE: f64 = 200.0;
-
-fn grid_above_reference() -> impl Iterator<Item = f64> {
-    let decades = (SWEEP_HIGH_HZ / REFERENCE_HZ).log10();
-    let steps = (decades * POINTS_PER_DECADE).ceil() as usize;
-    (0..=steps).map(move |k| (REFERENCE_HZ * 10f64.powf(k as f64 / POINTS_PER_DECADE)).min(SWEEP_HIGH_HZ))
-}
-
-/// First frequency above 1 GHz where a gain in dB falls 3 dB below its
-/// 1 GHz value, log-interpolated; (30 GHz, false) when it never does.
-pub fn crossing_3db(gain_db: impl Fn(f64) -> f64) -> (f64, bool) {
-    let target = gain_db(REFERENCE_HZ) - 3.0;
-    let mut previous = (REFERENCE_HZ, gain_db(REFERENCE_HZ));
-    for f in grid_above_reference().skip(1) {
-        let value = gain_db(f);
-        if value <= target {
-            let weight = (previous.1 - target) / (previous.1 - value);
-            return (previous.0 * (f / previous.0).powf(weight), true);
-        }
-        previous = (f, value);
-    }
-    (SWEEP_HIGH_HZ, false)
-}
 
 /// 180 degrees plus the phase of the return ratio -T where |T| first falls
 /// through 1, searched from 1 MHz to 1 THz.
@@ -845,7 +800,7 @@ mod tests {
         v.c_in = 1.0e-6;
         let op = OperatingPoint::solve(&v, &Ideal).unwrap();
         let q1 = Ideal.point(10, op.ic1, op.vce1()).unwrap();
-        let q2 = combined(&Ideal.point(10, op.ic2, op.vce2()).unwrap(), 3);
+        let q2 = Ideal.point(10, op.ic2, op.vce2()).unwrap().in_parallel(3);
         let analysis = Analysis::from_points(v, op, q1, q2, 27.0);
 
         let r_in2 = q2.rpi + 101.0 * v.r_e2;
@@ -871,7 +826,7 @@ mod tests {
         let v = values();
         let op = OperatingPoint::solve(&v, &Ideal).unwrap();
         let q1 = Ideal.point(10, op.ic1, op.vce1()).unwrap();
-        let q2 = combined(&Ideal.point(10, op.ic2, op.vce2()).unwrap(), 3);
+        let q2 = Ideal.point(10, op.ic2, op.vce2()).unwrap().in_parallel(3);
         let budget = Analysis::from_points(v, op, q1, q2, 27.0).noise_budget();
         let share = |name: &str| budget.iter().find(|(n, _)| *n == name).unwrap().1;
         assert!((share("Rf") - 0.129_375).abs() < 1e-5, "{}", share("Rf"));
@@ -881,16 +836,5 @@ mod tests {
         // 4 k 290 K 50 ohm, times (1 + 50 / 400)^2
         let hand = 2.0 * 1.602e-19 * VT * VT / op.ic1 / (4.0 * BOLTZMANN * 290.0 * 50.0) * 1.125f64.powi(2);
         assert!((share("Q1 collector shot") / hand - 1.0).abs() < 1e-3);
-    }
-
-    // single pole at 10 GHz: 3 dB down at 10 GHz
-    #[test]
-    fn bandwidth_of_single_pole() {
-        let (f, crossed) = crossing_3db(|f| -10.0 * (1.0 + (f / 10.0e9).powi(2)).log10());
-        assert!(crossed);
-        // the 1 GHz reference is already 0.04 dB down
-        let expected = 10.0e9 * (10f64.powf(0.1 * (3.0 + 10.0 * 1.01f64.log10())) - 1.0).sqrt();
-        assert!((f / expected - 1.0).abs() < 1e-3, "{f} {expected}");
-        assert!(!crossing_3db(|_| 0.0).1);
     }
 }

@@ -7,16 +7,12 @@ use num_complex::Complex64;
 
 use crate::analysis::corner::Passives;
 use crate::analysis::hbt::{HbtModel, HbtPoint};
-use crate::analysis::prediction::Prediction;
+use crate::analysis::prediction::{bandwidth, Bandwidth, Prediction, REFERENCE_HZ};
 use crate::analysis::twoport::{db, s_matrix, SMatrix};
 use crate::design::{Design, Device, Kind};
 
 pub const TOPOLOGY: &str = "feedback_stage";
 pub const Z0: f64 = 50.0;
-pub const REFERENCE_HZ: f64 = 1.0e9;
-pub const HIGHEST_HZ: f64 = 30.0e9;
-pub const DROP_DB: f64 = 3.0;
-pub const POINTS_PER_DECADE: f64 = 40.0;
 
 // Newton on Ic
 const DC_ITERATIONS: usize = 50;
@@ -44,14 +40,6 @@ pub struct Bias {
     /// Supply current through Rc, which is Ic + Ib
     pub icc: f64,
     pub point: HbtPoint,
-}
-
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Bandwidth {
-    pub hz: f64,
-    /// False when S21 stays within 3 dB of its 1 GHz value up to 30 GHz,
-    /// in which case `hz` is 30 GHz.
-    pub crossed: bool,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -109,7 +97,7 @@ pub fn analyse(
     let hybrid = hybrid(&bias.point, stage.copies);
 
     let s_reference = s_parameters(&stage, &hybrid, REFERENCE_HZ)?;
-    let bandwidth = bandwidth(&stage, &hybrid)?;
+    let bandwidth = bandwidth(|hz| Ok(db(s_parameters(&stage, &hybrid, hz)?[1][0])))?;
     let prediction = Prediction {
         s21_db: db(s_reference[1][0]),
         rin_ohm: port_resistance(s_reference[0][0]),
@@ -322,15 +310,8 @@ fn checked_point(model: &dyn HbtModel, nx: u32, ic: f64, vce: f64) -> Result<Hbt
 }
 
 fn hybrid(point: &HbtPoint, copies: u32) -> Hybrid {
-    let n = copies as f64;
-    Hybrid {
-        gm: point.gm * n,
-        rpi: point.rpi / n,
-        cpi: point.cpi * n,
-        cmu: point.cmu * n,
-        rb: point.rb / n,
-        re: point.re / n,
-    }
+    let all = point.in_parallel(copies);
+    Hybrid { gm: all.gm, rpi: all.rpi, cpi: all.cpi, cmu: all.cmu, rb: all.rb, re: all.re }
 }
 
 // ---------------------------------------------------------------------------
@@ -442,42 +423,6 @@ fn solve(mut a: Vec<Vec<Complex64>>, mut b: Vec<Complex64>) -> Result<Vec<Comple
 
 // ---------------------------------------------------------------------------
 // Bandwidth
-// ---------------------------------------------------------------------------
-// S21 is solved on a 40-a-decade grid from 1 GHz, with 30 GHz added as the
-// last point, and the crossing is interpolated linearly in dB against log
-// frequency, as the sp bench does on ngspice data.
-
-fn bandwidth(stage: &Stage, q: &Hybrid) -> Result<Bandwidth> {
-    let reference = db(s_parameters(stage, q, REFERENCE_HZ)?[1][0]);
-    let target = reference - DROP_DB;
-
-    let mut frequencies = Vec::new();
-    for step in 1.. {
-        let hz = REFERENCE_HZ * 10f64.powf(step as f64 / POINTS_PER_DECADE);
-        if hz >= HIGHEST_HZ {
-            break;
-        }
-        frequencies.push(hz);
-    }
-    frequencies.push(HIGHEST_HZ);
-
-    let mut previous = (REFERENCE_HZ, reference);
-    for hz in frequencies {
-        let value = db(s_parameters(stage, q, hz)?[1][0]);
-        if value <= target {
-            let weight = (previous.1 - target) / (previous.1 - value);
-            return Ok(Bandwidth {
-                hz: previous.0 * (hz / previous.0).powf(weight),
-                crossed: true,
-            });
-        }
-        previous = (hz, value);
-    }
-    Ok(Bandwidth {
-        hz: HIGHEST_HZ,
-        crossed: false,
-    })
-}
 
 // ---------------------------------------------------------------------------
 // Tests
@@ -486,6 +431,7 @@ fn bandwidth(stage: &Stage, q: &Hybrid) -> Result<Bandwidth> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::analysis::prediction::HIGHEST_HZ;
     use crate::analysis::hbt::HbtLimits;
     use crate::design::parse;
     use std::collections::BTreeMap;

@@ -40,6 +40,25 @@ impl HbtPoint {
     pub fn r_e_dynamic(&self) -> f64 {
         1.0 / self.gm
     }
+
+    /// Repeated devices in parallel, as one transistor.
+    pub fn in_parallel(&self, count: u32) -> HbtPoint {
+        let n = count as f64;
+        HbtPoint {
+            ic: self.ic * n,
+            ib: self.ib * n,
+            gm: self.gm * n,
+            rpi: self.rpi / n,
+            cpi: self.cpi * n,
+            cmu: self.cmu * n,
+            rb: self.rb / n,
+            re: self.re / n,
+            in_c: self.in_c * n,
+            in_b: self.in_b * n,
+            vn_rb: self.vn_rb / n,
+            ..*self
+        }
+    }
 }
 
 /// Characterised range of one Nx: collector current per device, in A, and Vce.

@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
+pub use crate::analysis::prediction::Bandwidth;
 use crate::analysis::twoport::{db, mu, rollett_k, s_matrix, SMatrix};
 use crate::measure::data::Table;
 
@@ -43,11 +44,6 @@ pub struct Sweep {
     pub s: Vec<SMatrix>,
 }
 
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Bandwidth {
-    pub hz: f64,
-    pub crossed: bool,
-}
 
 impl Sweep {
     pub fn read(path: &Path) -> Result<Sweep> {
