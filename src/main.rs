@@ -122,7 +122,7 @@ fn run(cli: Cli) -> Result<()> {
             let pdk_root = kit_root(pdk_root)?;
             let hbt = out.join(characterize::TABLE);
             write(&hbt, &characterize::hbt_table(&pdk_root, &work)?)?;
-            let passives = out.join("passives.csv");
+            let passives = out.join(letloop::report::predict::PASSIVE_TABLE);
             write(&passives, &kit::passives_table(&pdk_root)?)?;
             println!("wrote {} and {}", hbt.display(), passives.display());
             Ok(())
@@ -156,7 +156,7 @@ fn run_compare(
     for path in designs {
         let design = design::load(path)?;
         let netlist = views::netlist::write(&design, &path.display().to_string());
-        subjects.push(compare::Subject { source: path.clone(), design, netlist });
+        subjects.push(compare::Subject { design, netlist });
     }
 
     let predict = |design: &design::Design, corner: &corner::Corner| tables.predict(design, corner);

@@ -377,10 +377,8 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, netlist: &str, pdk_root: &Pa
 // Command
 // ---------------------------------------------------------------------------
 
-/// One design to compare: its description file, the loaded design and
-/// its schematic netlist.
+/// One design to compare and its schematic netlist.
 pub struct Subject {
-    pub source: PathBuf,
     pub design: crate::design::Design,
     pub netlist: String,
 }

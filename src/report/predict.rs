@@ -14,7 +14,7 @@ use crate::analysis::passives::PassiveTable;
 use crate::analysis::prediction::Prediction;
 use crate::design::Design;
 
-pub const HBT_TABLE: &str = "npn13g2.csv";
+pub use crate::analysis::characterize::TABLE as HBT_TABLE;
 pub const PASSIVE_TABLE: &str = "passives.csv";
 
 /// The committed characterisation tables.
