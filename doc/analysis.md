@@ -106,7 +106,10 @@ ngspice.
 The noise figure reads 0.46 to 0.55 dB below ngspice at the three corners
 where a prediction is made (2.87 against 3.42 dB at tt_27). The shares left
 out are correlation, the bias node, Re1 and the output network beyond Rf.
-How the difference splits among them was not measured.
+ngspice's list of noise sources for darlington_active at tt_27 also holds a
+source for rbp, the VBIC parasitic base resistance, which the table's rb
+(rbx plus rbi) leaves out. How the difference splits among these was not
+measured.
 
 ## 4 Corners
 
