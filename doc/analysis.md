@@ -54,7 +54,7 @@ avalanche.
 ## 2 Results at the typical corner
 
 The table below was printed by `make compare` (`letloop compare` with the
-three descriptions and `--corners`) on 2026-12-24 at commit b3239e6, on the
+three descriptions and `--corners`) on 2026-12-24 at commit a18d38f, on the
 schematic netlists at tt_27. Bandwidth reads 30 GHz where S21 does not fall
 3 dB by the end of the sweep.
 
