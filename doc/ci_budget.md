@@ -78,3 +78,23 @@ given below.
 | `signoff run` | 71 s (drc 7 s, spec rows 55 s, faults 15 s) | 252 s (drc 14 s, spec rows 216 s, faults 36 s) |
 | Total | 217 s | 448 s |
 
+
+## 4 Device tables and comparison
+
+`make test` now writes the device tables into build/tables with
+`letloop characterize` and runs `letloop compare` with `--corners` ahead of
+the extractions, and signoff's rebuilt check compares the tables with the
+committed ones. Two runs of `.ci/run` were made on 2026-12-24 at commit
+7ee241d under the conditions of section 3, one on eight cores and one pinned
+to two. Both ended SIGNOFF OPEN and left TMPDIR empty.
+
+| Step | Eight cores | Two cores |
+|---|---|---|
+| apt packages, crates and venv | 29 s | 25 s |
+| unit tests | 22 s | 69 s |
+| views | 2 s | 2 s |
+| tables and comparison | 8 s | 11 s |
+| fallback extraction and signoff's pex check | 4 s | 3 s |
+| klayout-pex extraction | 97 s | 93 s |
+| `signoff run` | 70 s (drc 7 s, spec rows 50 s, faults 20 s) | 262 s (drc 12 s, spec rows 214 s, faults 48 s) |
+| Total | 232 s | 466 s |
