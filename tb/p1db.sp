@@ -1,0 +1,41 @@
+* darlington compression testbench
+
+* ---------------------------------------------------------------------------
+* p1db.sp : one tone at 2 GHz in 1 dB steps
+* ---------------------------------------------------------------------------
+
+xdut        in out vcc vss darlington
+
+* supply and ground
+vcc_ext     vcc  0    dc {vdd}
+vss_ext     vss  0    dc 0
+
+* The available power starts at first_dbm and rises by 1 dB every hold of
+* 12 periods. Each step falls on a zero of the tone, so the source has no
+* jump, and the last 4 ns of every hold are measured.
+.param first_dbm = -20
+.param levels    = 20
+.param hold      = 6n
+.param first_v   = {sqrt(8 * 50 * 1e-3 * pwr(10, first_dbm / 10))}
+.csparam stop     = {levels * hold}
+
+bsrc_ext    src  0    v = {first_v} * pwr(10, floor(time / {hold}) / 20) * sin(2 * pi * 2e9 * time)
+rsrc_ext    src  p1   50
+cblk1_ext   p1   in   1u
+cblk2_ext   out  p2   1u
+rload_ext   p2   0    50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* Q1 is c1 and e1, every Q2 is out and e2, and the bias diodes are bias,
+* d1 and d1, d2.
+tran 10p $&stop 0 10p
+linearize v(src) v(p2) v(xdut.c1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.bias) v(xdut.d1) v(xdut.d2)
+wrdata p1db.dat v(src) v(p2) v(xdut.c1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.bias) v(xdut.d1) v(xdut.d2)
+.endc
+
+.end

@@ -1,0 +1,39 @@
+* darlington two-tone testbench
+
+* ---------------------------------------------------------------------------
+* twotone.sp : third-order intermodulation at 2 GHz
+* ---------------------------------------------------------------------------
+
+xdut        in out vcc vss darlington
+
+* supply and ground
+vcc_ext     vcc  0    dc {vdd}
+vss_ext     vss  0    dc 0
+
+* Tones at 1.99 and 2.01 GHz lie on a 10 MHz grid, so every 100 ns span
+* holds whole periods of the tones and of their products. Each tone is at
+* tone_dbm of available power until 120 ns and 10 dB higher after it.
+.param tone_dbm = -30
+.param tone_v   = {sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))}
+.param step_at  = 120n
+
+bsrc_ext    src  0    v = {tone_v} * (time < {step_at} ? 1 : sqrt(10)) *
++                         (sin(2 * pi * 1.99e9 * time) + sin(2 * pi * 2.01e9 * time))
+rsrc_ext    src  p1   50
+cblk1_ext   p1   in   1u
+cblk2_ext   out  p2   1u
+rload_ext   p2   0    50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* windows from 20 to 120 ns and from 140 to 240 ns
+tran 10p 240n 0 10p
+linearize v(src) v(p2)
+wrdata twotone.dat v(src) v(p2)
+.endc
+
+.end
