@@ -29,12 +29,63 @@ pub fn measure(bench: &str, dir: &Path) -> Result<Vec<(String, f64)>> {
 /// Committed run folders whose data files are damaged, one way each.
 #[cfg(test)]
 pub(crate) mod cases {
+    use std::fs;
     use std::path::{Path, PathBuf};
+    use std::process::Command;
+    use std::sync::atomic::{AtomicUsize, Ordering};
 
     pub const DAMAGED: [&str; 6] = ["none", "empty", "garbled", "truncated", "nan", "missing_column"];
 
     pub fn dir(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/measure").join(name)
+    }
+
+    /// A new folder in the temporary folder, removed when dropped.
+    pub struct Scratch(pub PathBuf);
+
+    impl Drop for Scratch {
+        fn drop(&mut self) {
+            let _ = fs::remove_dir_all(&self.0);
+        }
+    }
+
+    /// Runs the deck tb/BENCH.sp with `cell` (a subcircuit named darlington
+    /// with ports IN OUT VCC VSS) in place of the block, as signoff would:
+    /// the title line gives way to the parameters and the cell. Panics when
+    /// ngspice fails.
+    pub fn run_bench(bench: &str, cell: &str, params: &[(&str, &str)]) -> Scratch {
+        static COUNT: AtomicUsize = AtomicUsize::new(0);
+        let dir = std::env::temp_dir().join(format!(
+            "letloop-{bench}-{}-{}",
+            std::process::id(),
+            COUNT.fetch_add(1, Ordering::SeqCst)
+        ));
+        fs::create_dir_all(&dir).unwrap();
+        let scratch = Scratch(dir);
+
+        let deck_path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tb").join(format!("{bench}.sp"));
+        let deck = fs::read_to_string(&deck_path).unwrap();
+        let (_, body) = deck.split_once('\n').unwrap();
+        let mut text = format!("* {bench} bench on a test cell\n.param vdd=3.3\n");
+        for (name, value) in params {
+            text.push_str(&format!(".param {name}={value}\n"));
+        }
+        text.push_str(cell);
+        text.push('\n');
+        text.push_str(body);
+        fs::write(scratch.0.join("run.sp"), text).unwrap();
+
+        let output = Command::new("ngspice")
+            .args(["-b", "run.sp"])
+            .current_dir(&scratch.0)
+            .output()
+            .expect("ngspice is on PATH");
+        let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+        assert!(
+            output.status.success() && !log.to_lowercase().contains("error"),
+            "ngspice failed on {bench}:\n{log}"
+        );
+        scratch
     }
 
     /// Runs a bench's measurement on every damaged folder and requires an
