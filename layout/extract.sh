@@ -10,6 +10,7 @@ schematic=build/netlist/$cell.spice
 config=signoff/$cell.toml
 labels=${PEX_LABELS:-}
 kpex_version=0.11.1
+reduce_tau=0.1p
 python=${KPEX_PYTHON:-/root/.pyenv/versions/3.12.1/bin/python}
 venv=build/venv-kpex
 out=build/pex
@@ -36,7 +37,7 @@ check_inputs() {
     [[ -n $labels ]] || labels=$(target/release/letloop probes "design/$cell.toml") ||
         { echo "extract.sh: no probed nets from letloop" >&2; exit 1; }
     mkdir -p "$out"
-    rm -f "$out/$cell.spice" "$out/extractor.txt"
+    rm -f "$out/$cell.spice" "$out/$cell.full.spice" "$out/extractor.txt"
 }
 
 # ---------------------------------------------------------------------------
@@ -72,16 +73,24 @@ run_kpex() {
     rm -f "$out/kpex_result.json"
 
     # Without --blackbox the MIM plates come out as wiring capacitance and the
-    # cap_cmim devices are dropped.
+    # cap_cmim devices are dropped. The full RC network has about 5000 nodes,
+    # which makes a transient bench run minutes at each corner, so TICER
+    # removes the nodes whose time constant is below 0.1 ps. klayout-pex's
+    # own admittance check of the reduction cannot run at this size, so the
+    # full netlist is kept beside the reduced one for comparison.
     if ! "$venv/bin/kpex" extract --pdk ihp-sg13g2 --threads 2 \
             --gds "$gds" --schematic "$out/labelled.spice" --cell "$cell" \
             --2.5D --mode RC --blackbox y --check y --out-dir "$run" \
+            --reduce ticer --reduce-tau "$reduce_tau" \
             --out-result "$out/kpex_result.json" > "$out/kpex.log" 2>&1; then
         echo "extract.sh: klayout-pex failed, see $out/kpex.log" >&2
     fi
 
     # the run result says whether the netlist is whole
     "$venv/bin/python" "$here/pex_netlist.py" netlist --cell "$cell" \
+        --schematic "$schematic" --labels "$labels" \
+        --result "$out/kpex_result.json" --out "$out/$cell.full.spice" || return 1
+    "$venv/bin/python" "$here/pex_netlist.py" netlist --cell "$cell" --reduced \
         --schematic "$schematic" --labels "$labels" \
         --result "$out/kpex_result.json" --out "$out/$cell.kpex.spice" || return 1
     mv "$out/$cell.kpex.spice" "$out/$cell.spice" || return 1

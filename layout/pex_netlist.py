@@ -338,7 +338,7 @@ def kit_form(name, kind, nodes, model, params):
 # ---------------------------------------------------------------------------
 # Run result
 # ---------------------------------------------------------------------------
-def netlist_of_result(path):
+def netlist_of_result(path, reduced=False):
     try:
         result = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
@@ -349,10 +349,18 @@ def netlist_of_result(path):
                        f"with exit code {result.get('exit_code')}: {'; '.join(problems)}")
     netlists = [entry["path"] for entry in result.get("files", [])
                 if entry.get("kind") == "netlist" and entry.get("engine") == "KPEX/2.5D"
-                and entry.get("format", "spice") == "spice" and not entry.get("reduced")]
+                and entry.get("format", "spice") == "spice" and bool(entry.get("reduced")) == reduced]
+    kind = "reduced " if reduced else ""
     if len(netlists) != 1:
-        raise Unusable(f"run result lists {len(netlists)} 2.5D netlists")
-    return netlists[0], f"klayout-pex {result.get('kpex_version')} (2.5D, {result.get('mode')})"
+        raise Unusable(f"run result lists {len(netlists)} {kind}2.5D netlists")
+    extractor = f"klayout-pex {result.get('kpex_version')} (2.5D, {result.get('mode')}"
+    if reduced:
+        arguments = result.get("arguments") or []
+        if "--reduce-tau" not in arguments[:-1]:
+            raise Unusable("run result holds a reduced netlist but no --reduce-tau")
+        tau = arguments[arguments.index("--reduce-tau") + 1]
+        extractor += f", TICER {tau}s"
+    return netlists[0], extractor + ")"
 
 
 # ---------------------------------------------------------------------------
@@ -365,6 +373,7 @@ def main():
     parser.add_argument("--cell", required=True)
     parser.add_argument("--labels", default="")
     parser.add_argument("--result")
+    parser.add_argument("--reduced", action="store_true")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     labels = args.labels.split()
@@ -376,7 +385,7 @@ def main():
         else:
             if not args.result:
                 raise Unusable("--result is needed")
-            netlist, extractor = netlist_of_result(args.result)
+            netlist, extractor = netlist_of_result(args.result, args.reduced)
             text = convert(Path(netlist).read_text(), schematic_text, args.cell, labels, extractor)
     except (Unusable, OSError) as error:
         print(f"pex_netlist: {error}", file=sys.stderr)

@@ -124,6 +124,19 @@ class Result(unittest.TestCase):
         path = self.write({"exit_code": 0, "stage": "done", "kpex_version": "0.11.1", "mode": "RC",
                            "files": [{"kind": "netlist", "engine": "KPEX/2.5D", "path": "x.spice", "reduced": False}]})
         self.assertEqual(pn.netlist_of_result(path), ("x.spice", "klayout-pex 0.11.1 (2.5D, RC)"))
+    def test_reduced(self):
+        files = [{"kind": "netlist", "engine": "KPEX/2.5D", "path": "x.spice", "reduced": False},
+                 {"kind": "netlist", "engine": "KPEX/2.5D", "path": "x_reduced.spice", "reduced": True}]
+        path = self.write({"exit_code": 0, "stage": "done", "kpex_version": "0.11.1", "mode": "RC",
+                           "arguments": ["extract", "--reduce", "ticer", "--reduce-tau", "0.1p"], "files": files})
+        self.assertEqual(pn.netlist_of_result(path), ("x.spice", "klayout-pex 0.11.1 (2.5D, RC)"))
+        self.assertEqual(pn.netlist_of_result(path, reduced=True),
+                         ("x_reduced.spice", "klayout-pex 0.11.1 (2.5D, RC, TICER 0.1ps)"))
+    def test_reduced_missing(self):
+        path = self.write({"exit_code": 0, "stage": "done", "kpex_version": "0.11.1", "mode": "RC",
+                           "files": [{"kind": "netlist", "engine": "KPEX/2.5D", "path": "x.spice", "reduced": False}]})
+        with self.assertRaisesRegex(pn.Unusable, "0 reduced 2.5D netlists"):
+            pn.netlist_of_result(path, reduced=True)
     def test_failed_run(self):
         path = self.write({"exit_code": 1, "stage": "2.5d", "check_problems": ["the schematic has pins without port in the netlist: c1"]})
         with self.assertRaisesRegex(pn.Unusable, "pins without port"):
