@@ -4,19 +4,23 @@
 
 pub mod data;
 pub mod dc;
+pub mod noise;
 pub mod sp;
+pub mod twotone;
 
 use std::path::Path;
 
 use anyhow::{bail, Result};
 
-pub const BENCHES: [&str; 2] = ["sp", "dc"];
+pub const BENCHES: [&str; 4] = ["sp", "dc", "noise", "twotone"];
 
 /// Figures of one run of a bench, read from what its deck wrote in `dir`.
 pub fn measure(bench: &str, dir: &Path) -> Result<Vec<(String, f64)>> {
     let figures = match bench {
         "sp" => sp::measure(dir)?,
         "dc" => dc::measure(dir)?,
+        "noise" => noise::measure(dir)?,
+        "twotone" => twotone::measure(dir)?,
         _ => bail!("unknown bench '{bench}' (known: {})", BENCHES.join(", ")),
     };
 

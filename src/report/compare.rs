@@ -14,15 +14,12 @@ use crate::analysis::corner::Corner;
 use crate::analysis::prediction::Prediction;
 use crate::analysis::twoport::{db, input_resistance, output_resistance, Z0_OHM};
 use crate::measure::data::Table;
+use crate::measure::noise::noise_figure_db;
 use crate::measure::sp::{Sweep, REFERENCE_HZ};
 
 pub const GAIN_LIMIT_DB: f64 = 1.0;
 pub const RELATIVE_LIMIT: f64 = 0.20;
 pub const PENDING_PREFIX: &str = "letloop:compare:";
-pub const NOISE_HZ: f64 = 2.0e9;
-
-const BOLTZMANN: f64 = 1.380_649e-23;
-const T0_K: f64 = 290.0;
 
 // ---------------------------------------------------------------------------
 // Figures and the judge
@@ -190,7 +187,7 @@ pub fn judge(rows: &[Comparison], listed: &BTreeSet<String>) -> Judgement {
 
 pub const SPARAM: &str = "sparam.dat";
 pub const OP: &str = "op.dat";
-pub const NOISE: &str = "noise.dat";
+pub const NOISE: &str = crate::measure::noise::DATA;
 
 /// What ngspice gave for one design at one corner.
 #[derive(Debug, Clone, PartialEq)]
@@ -230,25 +227,6 @@ fn single(table: &Table, name: &str) -> Result<f64> {
         [value] => Ok(*value),
         _ => bail!("{}: column {name} holds {} values, one expected", table.path.display(), values.len()),
     }
-}
-
-/// Noise figure at 2 GHz from the input-referred noise of a run whose
-/// source resistor is noiseless, referred to a 290 K source.
-pub fn noise_figure_db(dir: &Path) -> Result<f64> {
-    let path = dir.join(NOISE);
-    let table = Table::read(&path)?;
-    let frequency = table.real("frequency")?;
-    let inoise = table.real("inoise_spectrum")?;
-    let index = frequency
-        .windows(2)
-        .position(|pair| pair[0] <= NOISE_HZ && NOISE_HZ <= pair[1])
-        .with_context(|| format!("{}: the sweep does not hold {} GHz", path.display(), NOISE_HZ / 1e9))?;
-    let weight = (NOISE_HZ / frequency[index]).ln() / (frequency[index + 1] / frequency[index]).ln();
-    let density = (inoise[index].ln() + weight * (inoise[index + 1].ln() - inoise[index].ln())).exp();
-    if !(density > 0.0) {
-        bail!("{}: input noise of {density} at {} GHz", path.display(), NOISE_HZ / 1e9);
-    }
-    Ok(10.0 * (1.0 + density.powi(2) / (4.0 * BOLTZMANN * T0_K * Z0_OHM)).log10())
 }
 
 // ---------------------------------------------------------------------------
@@ -667,28 +645,6 @@ mod tests {
         for name in ["none", "empty", "garbled", "truncated", "nan", "missing_column"] {
             let error = format!("{:#}", simulated(&case(name)).unwrap_err());
             assert!(error.contains(SPARAM) || error.contains(OP), "{name}: {error}");
-        }
-    }
-
-    fn compare_case(name: &str) -> PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/compare").join(name)
-    }
-
-    // the case holds an input noise of sqrt(4 k 290 K 50 ohm) at 2 GHz, the
-    // source's own noise, so F = 2 and NF = 3.0103 dB; at 1 GHz it holds
-    // half that density, which an index off by one would pick up (0.97 dB)
-    #[test]
-    fn noise_figure_of_a_doubled_source() {
-        let nf = noise_figure_db(&compare_case("noise_3db")).unwrap();
-        assert!((nf - 3.0103).abs() < 1e-3, "{nf}");
-    }
-
-    #[test]
-    fn noise_figure_needs_two_gigahertz_and_a_readable_file() {
-        let error = format!("{:#}", noise_figure_db(&compare_case("noise_short")).unwrap_err());
-        assert!(error.contains("does not hold 2 GHz"), "{error}");
-        for name in ["none", "garbled"] {
-            assert!(noise_figure_db(&case(name)).is_err(), "{name}");
         }
     }
 }
