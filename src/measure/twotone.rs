@@ -37,7 +37,7 @@ pub const LEVEL_STEP_MIN_DB: f64 = 3.0;
 
 const MILLIWATT: f64 = 1e-3;
 
-// bins of the output: both tones, then the lower and upper products
+// output bins hold the tones first and the products after
 const OUTPUT_BINS: [f64; 4] = [F1_HZ, F2_HZ, LOWER_IM3_HZ, UPPER_IM3_HZ];
 const SOURCE_BINS: [f64; 2] = [F1_HZ, F2_HZ];
 
