@@ -5,18 +5,20 @@
 pub mod data;
 pub mod dc;
 pub mod sp;
+pub mod startup;
 
 use std::path::Path;
 
 use anyhow::{bail, Result};
 
-pub const BENCHES: [&str; 2] = ["sp", "dc"];
+pub const BENCHES: [&str; 3] = ["sp", "dc", "startup"];
 
 /// Figures of one run of a bench, read from what its deck wrote in `dir`.
 pub fn measure(bench: &str, dir: &Path) -> Result<Vec<(String, f64)>> {
     let figures = match bench {
         "sp" => sp::measure(dir)?,
         "dc" => dc::measure(dir)?,
+        "startup" => startup::measure(dir)?,
         _ => bail!("unknown bench '{bench}' (known: {})", BENCHES.join(", ")),
     };
 
