@@ -220,3 +220,450 @@ pub fn measure(dir: &Path) -> Result<Vec<(String, f64)>> {
     let run = Table::read(&dir.join(DATA))?;
     figures(&op, &run)
 }
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::f64::consts::PI;
+
+    const LEVEL: f64 = 0.272;
+    const BR1: f64 = 0.872;
+    const BR2: f64 = 0.841;
+    const BR10: f64 = 0.789;
+
+    const OP_HEADER: [&str; 5] = ["xdut.d2", "v(out)", "v(br1)", "v(br2)", "v(br10)"];
+    const RUN_HEADER: [&str; 10] = [
+        "time",
+        "v(vcc)",
+        "v(out)",
+        "v(xdut.c1)",
+        "v(xdut.b1)",
+        "v(xdut.e1)",
+        "v(xdut.e2)",
+        "v(xdut.bias)",
+        "v(xdut.d1)",
+        "v(xdut.d2)",
+    ];
+
+    fn table(name: &str, header: &[&str], rows: Vec<Vec<f64>>) -> Table {
+        Table {
+            path: Path::new("case").join(name),
+            names: header.iter().map(|name| name.to_string()).collect(),
+            rows,
+        }
+    }
+
+    fn operating_point() -> OperatingPoint {
+        let row = vec![0.099, LEVEL, BR1, BR2, BR10];
+        OperatingPoint::new(&table(OPERATING_POINT, &OP_HEADER, vec![row])).unwrap()
+    }
+
+    // ---------------------------------------------------------------------------
+    // Node voltages
+    // ---------------------------------------------------------------------------
+
+    #[derive(Clone, Copy, Default)]
+    struct Sample {
+        time: f64,
+        out: f64,
+        c1: f64,
+        b1: f64,
+        e1: f64,
+        e2: f64,
+        bias: f64,
+        d1: f64,
+        d2: f64,
+    }
+
+    impl Sample {
+        fn row(&self) -> Vec<f64> {
+            vec![
+                self.time, 3.3, self.out, self.c1, self.b1, self.e1, self.e2, self.bias, self.d1,
+                self.d2,
+            ]
+        }
+    }
+
+    fn run(samples: &[Sample]) -> Table {
+        table(DATA, &RUN_HEADER, samples.iter().map(Sample::row).collect())
+    }
+
+    // Every HBT off, with the output at `out`
+    fn idle(time: f64, out: f64) -> Sample {
+        Sample {
+            time,
+            out,
+            ..Sample::default()
+        }
+    }
+
+    fn q1_on(time: f64, vbe: f64, vce: f64) -> Sample {
+        let e1 = 0.1;
+        Sample {
+            time,
+            out: LEVEL,
+            c1: e1 + vce,
+            b1: e1 + vbe,
+            e1,
+            e2: e1,
+            ..Sample::default()
+        }
+    }
+
+    fn q2_on(time: f64, vbe: f64, vce: f64) -> Sample {
+        let e2 = 0.05;
+        let e1 = e2 + vbe;
+        Sample {
+            time,
+            out: e2 + vce,
+            c1: e1,
+            b1: e1,
+            e1,
+            e2,
+            ..Sample::default()
+        }
+    }
+
+    fn vce_on(samples: &[Sample]) -> Result<(f64, &'static str)> {
+        vce_on_max(&operating_point(), &run(samples))
+    }
+
+    // ---------------------------------------------------------------------------
+    // Vce while conducting
+    // ---------------------------------------------------------------------------
+
+    #[test]
+    fn vce_picks_the_larger_in_both_orders() {
+        for (vce1, vce2, name) in [(1.4, 1.1, "Q1"), (1.1, 1.4, "Q2")] {
+            let samples = [
+                idle(0.0, 0.0),
+                q1_on(1e-6, 0.85, vce1),
+                q2_on(2e-6, 0.85, vce2),
+                idle(30e-6, LEVEL),
+            ];
+            let (vce, found) = vce_on(&samples).unwrap();
+            assert!((vce - 1.4).abs() < 1e-12, "{vce}");
+            assert_eq!(found, name);
+        }
+    }
+
+    #[test]
+    fn vce_peak_below_the_threshold_is_ignored() {
+        for (vbe, expected) in [(BR10 - 1e-3, 1.1), (BR10 + 1e-3, 2.0)] {
+            let samples = [
+                q2_on(0.0, 0.85, 1.1),
+                q1_on(1e-6, vbe, 2.0),
+                idle(30e-6, LEVEL),
+            ];
+            let (vce, _) = vce_on(&samples).unwrap();
+            assert!((vce - expected).abs() < 1e-12, "Vbe {vbe}: {vce}");
+        }
+    }
+
+    #[test]
+    fn diodes_take_their_own_replicas() {
+        // Qd2 at Nx = 2 is judged against v(br2), not v(br1)
+        let d2 = 0.1;
+        let d1 = d2 + (BR2 + BR1) / 2.0;
+        let samples = [
+            Sample {
+                time: 0.0,
+                bias: d1 + 0.5,
+                d1,
+                d2,
+                ..Sample::default()
+            },
+            idle(30e-6, LEVEL),
+        ];
+        let (vce, found) = vce_on(&samples).unwrap();
+        assert_eq!(found, "Qd2");
+        assert!((vce - (d1 - d2)).abs() < 1e-12);
+    }
+
+    #[test]
+    fn no_conduction_fails() {
+        let samples = [
+            idle(0.0, 0.0),
+            q1_on(1e-6, BR10 - 1e-3, 2.0),
+            idle(30e-6, LEVEL),
+        ];
+        let error = vce_on(&samples).unwrap_err().to_string();
+        assert!(error.contains("case/startup.dat"), "{error}");
+    }
+
+    // ---------------------------------------------------------------------------
+    // Ringing
+    // ---------------------------------------------------------------------------
+
+    // Step response of a second-order system, starting at -1 and settling
+    // to 0, with extremes at k pi / w in the ratio exp(-a pi / w).
+    fn step(ratio: f64, omega: f64, time: f64) -> f64 {
+        let alpha = -ratio.ln() * omega / PI;
+        -(-alpha * time).exp() * ((omega * time).cos() + alpha / omega * (omega * time).sin())
+    }
+
+    // About 200 samples a period with steps from 0.2 to 1.8 times the mean
+    fn uneven_grid(period: f64, periods: f64) -> Vec<f64> {
+        let mean = period / 200.0;
+        let mut time = vec![0.0];
+        let mut index: f64 = 0.0;
+        while time[time.len() - 1] < periods * period {
+            index += 1.0;
+            time.push(time[time.len() - 1] + mean * (1.0 + 0.8 * (1.7 * index).sin()));
+        }
+        time
+    }
+
+    #[test]
+    fn ring_ratio_of_damped_steps() {
+        let omega = 2.0 * PI * 1e6;
+        for ratio in [0.1, 0.5] {
+            let out: Vec<f64> = uneven_grid(1e-6, 20.0)
+                .iter()
+                .map(|&time| LEVEL + 0.3 * step(ratio, omega, time))
+                .collect();
+            let found = ring_ratio(&out);
+            assert!((found / ratio - 1.0).abs() < 0.01, "{ratio}: {found}");
+        }
+    }
+
+    #[test]
+    fn monotonic_settle_has_no_ring() {
+        let out: Vec<f64> = uneven_grid(1e-6, 20.0)
+            .iter()
+            .map(|&time| LEVEL * (1.0 - (-time / 1e-6).exp()))
+            .collect();
+        assert_eq!(ring_ratio(&out), 0.0);
+    }
+
+    #[test]
+    fn second_lobe_at_the_floor() {
+        // Samples land on the extremes, so each lobe shows its exact peak
+        let omega = 2.0 * PI * 1e6;
+        let ratio = 0.2;
+        let mut grid = uneven_grid(1e-6, 20.0);
+        grid.extend((1..40).map(|k| k as f64 * PI / omega));
+        grid.sort_by(f64::total_cmp);
+
+        for (second_v, expected) in [(0.99e-3, 0.0), (1.01e-3, ratio)] {
+            let amplitude = second_v / ratio;
+            let out: Vec<f64> = grid
+                .iter()
+                .map(|&time| LEVEL + amplitude * step(ratio, omega, time))
+                .collect();
+            let found = ring_ratio(&out);
+            assert!(
+                (found - expected).abs() < 1e-6,
+                "second lobe {second_v} V: {found}"
+            );
+        }
+    }
+
+    // ---------------------------------------------------------------------------
+    // Final level and settling
+    // ---------------------------------------------------------------------------
+
+    // Output rising as a straight line from 0 to `end` over 10 us, then
+    // flat to 30 us, with Q1 conducting throughout
+    fn ramp_run(end: f64) -> Table {
+        let samples: Vec<Sample> = (0..=300)
+            .map(|step| {
+                let time = step as f64 * 0.1e-6;
+                let out = end * (time / 10e-6).min(1.0);
+                Sample {
+                    out,
+                    ..q1_on(time, 0.85, 1.0)
+                }
+            })
+            .collect();
+        run(&samples)
+    }
+
+    fn figure(figures: &[(String, f64)], name: &str) -> Option<f64> {
+        figures
+            .iter()
+            .find(|(known, _)| known == name)
+            .map(|(_, value)| *value)
+    }
+
+    #[test]
+    fn output_error_just_past_the_limit_in_both_signs() {
+        for error_v in [20.1e-3, -20.1e-3] {
+            let figures = figures(&operating_point(), &ramp_run(LEVEL + error_v)).unwrap();
+            let error_mv = figure(&figures, "out_error_mv").unwrap();
+            assert!((error_mv - 20.1).abs() < 1e-9, "{error_v}: {error_mv}");
+            assert_eq!(figure(&figures, "settle_us"), None);
+        }
+    }
+
+    #[test]
+    fn settle_of_a_ramp() {
+        // the ramp enters the band at (LEVEL - 20 mV) / LEVEL of its 10 us
+        let figures = figures(&operating_point(), &ramp_run(LEVEL)).unwrap();
+        let expected_us = 10.0 * (LEVEL - 0.02) / LEVEL;
+        let settle_us = figure(&figures, "settle_us").unwrap();
+        assert!((settle_us - expected_us).abs() < 1e-9, "{settle_us}");
+        assert_eq!(figure(&figures, "out_error_mv"), Some(0.0));
+        assert_eq!(figure(&figures, "ring_ratio"), Some(0.0));
+    }
+
+    #[test]
+    fn settle_after_the_last_exit() {
+        // 0.3 V step ringing at 0.5 a lobe: the deviation leaves the band
+        // for the last time at the lobe of 37.5 mV, 3 pi / w after the start
+        let omega = 2.0 * PI * 1e6;
+        let time = uneven_grid(1e-6, 20.0);
+        let out: Vec<f64> = time
+            .iter()
+            .map(|&time| LEVEL + 0.3 * step(0.5, omega, time))
+            .collect();
+        let settle = settle_time(&time, &out, LEVEL).unwrap();
+        assert!(
+            settle > 3.0 * PI / omega && settle < 4.0 * PI / omega,
+            "{settle}"
+        );
+        for (&time, &value) in time.iter().zip(&out) {
+            if time > settle {
+                assert!((value - LEVEL).abs() <= SETTLE_BAND_V);
+            }
+        }
+    }
+
+    #[test]
+    fn settle_of_an_exponential() {
+        let tau = 1e-6;
+        let time = uneven_grid(1e-6, 30.0);
+        let out: Vec<f64> = time
+            .iter()
+            .map(|&time| LEVEL * (1.0 - (-time / tau).exp()))
+            .collect();
+        let settle = settle_time(&time, &out, LEVEL).unwrap();
+        let expected = tau * (LEVEL / SETTLE_BAND_V).ln();
+        assert!((settle / expected - 1.0).abs() < 1e-3, "{settle}");
+    }
+
+    #[test]
+    fn no_settle_when_the_end_is_outside() {
+        let time = [0.0, 10e-6, 30e-6];
+        assert_eq!(
+            settle_time(&time, &[0.0, LEVEL, LEVEL + 0.021], LEVEL),
+            None
+        );
+        assert_eq!(
+            settle_time(&time, &[0.0, LEVEL, LEVEL - 0.021], LEVEL),
+            None
+        );
+        let inside = settle_time(&time, &[0.0, LEVEL, LEVEL + 0.019], LEVEL).unwrap();
+        assert!(
+            (inside - 10e-6 * (LEVEL - 0.02) / LEVEL).abs() < 1e-15,
+            "{inside}"
+        );
+    }
+
+    // ---------------------------------------------------------------------------
+    // Damaged runs
+    // ---------------------------------------------------------------------------
+
+    #[test]
+    fn operating_point_with_two_rows_fails() {
+        let row = vec![0.099, LEVEL, BR1, BR2, BR10];
+        let table = table(OPERATING_POINT, &OP_HEADER, vec![row.clone(), row]);
+        let error = OperatingPoint::new(&table).err().unwrap().to_string();
+        assert!(
+            error.contains("case/startup_op.dat") && error.contains("2 rows"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn short_or_misplaced_transients_fail() {
+        let complete = ramp_run(LEVEL);
+        let mut short = complete.clone();
+        short.rows.truncate(150);
+        let mut late = complete.clone();
+        late.rows.remove(0);
+        let mut stalled = complete.clone();
+        stalled.rows[20][0] = stalled.rows[19][0];
+
+        for table in [short, late, stalled] {
+            assert!(figures(&operating_point(), &table).is_err());
+        }
+    }
+
+    fn measure_with_good_operating_point(dir: &Path) -> Result<Vec<(String, f64)>> {
+        figures(&operating_point(), &Table::read(&dir.join(DATA))?)
+    }
+
+    fn measure_with_good_run(dir: &Path) -> Result<Vec<(String, f64)>> {
+        let op = OperatingPoint::new(&Table::read(&dir.join(OPERATING_POINT))?)?;
+        figures(&op, &ramp_run(LEVEL))
+    }
+
+    #[test]
+    fn damaged_files_fail_and_name_the_file() {
+        crate::measure::cases::each_fails(OPERATING_POINT, measure);
+        crate::measure::cases::each_fails(OPERATING_POINT, measure_with_good_run);
+        crate::measure::cases::each_fails(DATA, measure_with_good_operating_point);
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Deck on a test cell
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod deck {
+    use super::*;
+    use crate::measure::cases::run_bench;
+
+    // A Darlington pair with the named nets of the block and a diode bias,
+    // sized only to settle near the block's operating point
+    const CELL: &str = "\
+.subckt darlington IN OUT VCC VSS
+rd1   VCC  bias  4k
+xqd1  bias bias  d1   VSS npn13G2 Nx=1
+xqd2  d1   d1    d2   VSS npn13G2 Nx=2
+rd2   d2   VSS   50
+rb    bias b1    1k
+rc1   VCC  c1    1k
+xq1   c1   b1    e1   VSS npn13G2 Nx=10
+re1   e1   VSS   500
+xq2_1 OUT  e1    e2   VSS npn13G2 Nx=10
+xq2_2 OUT  e1    e2   VSS npn13G2 Nx=10
+xq2_3 OUT  e1    e2   VSS npn13G2 Nx=10
+re2   e2   VSS   20
+rbias VCC  OUT   150
+rf    OUT  IN    500
+.ends darlington
+";
+
+    #[test]
+    fn deck_output_measures() {
+        let root = std::env::var("PDK_ROOT")
+            .expect("PDK_ROOT must name the kit, the deck uses its HBT model");
+        let models = Path::new(&root).join("ihp-sg13g2/libs.tech/ngspice/models");
+        let cell = format!(
+            "{}\n.lib {}/cornerHBT.lib hbt_typ\n",
+            CELL.trim_end(),
+            models.display()
+        );
+        let run = run_bench("startup", &cell, &[("cblock_ext", "100p")]);
+
+        let figures = measure(&run.0).unwrap();
+        let names: Vec<&str> = figures.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(
+            names,
+            ["vce_on_max_v", "ring_ratio", "out_error_mv", "settle_us"],
+            "{figures:?}"
+        );
+
+        let value = |name: &str| figures.iter().find(|(known, _)| known == name).unwrap().1;
+        assert!(value("vce_on_max_v") > 0.0 && value("vce_on_max_v") < 3.3);
+        assert!(value("out_error_mv") < 20.0);
+        assert!(value("settle_us") > 0.0 && value("settle_us") < 20.3);
+    }
+}
