@@ -6,13 +6,14 @@ pub mod data;
 pub mod dc;
 pub mod noise;
 pub mod sp;
+pub mod startup;
 pub mod twotone;
 
 use std::path::Path;
 
 use anyhow::{bail, Result};
 
-pub const BENCHES: [&str; 4] = ["sp", "dc", "noise", "twotone"];
+pub const BENCHES: [&str; 5] = ["sp", "dc", "noise", "twotone", "startup"];
 
 /// Figures of one run of a bench, read from what its deck wrote in `dir`.
 pub fn measure(bench: &str, dir: &Path) -> Result<Vec<(String, f64)>> {
@@ -21,6 +22,7 @@ pub fn measure(bench: &str, dir: &Path) -> Result<Vec<(String, f64)>> {
         "dc" => dc::measure(dir)?,
         "noise" => noise::measure(dir)?,
         "twotone" => twotone::measure(dir)?,
+        "startup" => startup::measure(dir)?,
         _ => bail!("unknown bench '{bench}' (known: {})", BENCHES.join(", ")),
     };
 
