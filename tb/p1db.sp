@@ -31,9 +31,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* The step limit is a quarter of the output grid because linearize
+* interpolates linearly. At 10 ps that loses 0.005 to 0.017 dB of the 2 GHz
+* tone, varying with the steps taken, which is more than the 0.01 dB the
+* post allows on each 1 dB step of the source.
+tran 10p $&stop 0 2.5p
+
 * Q1 is c1 and e1, every Q2 is out and e2, and the bias diodes are bias,
 * d1 and d1, d2.
-tran 10p $&stop 0 10p
 linearize v(src) v(p2) v(xdut.c1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.bias) v(xdut.d1) v(xdut.d2)
 wrdata p1db.dat v(src) v(p2) v(xdut.c1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.bias) v(xdut.d1) v(xdut.d2)
 .endc

@@ -4,19 +4,21 @@
 
 pub mod data;
 pub mod dc;
+pub mod p1db;
 pub mod sp;
 
 use std::path::Path;
 
 use anyhow::{bail, Result};
 
-pub const BENCHES: [&str; 2] = ["sp", "dc"];
+pub const BENCHES: [&str; 3] = ["sp", "dc", "p1db"];
 
 /// Figures of one run of a bench, read from what its deck wrote in `dir`.
 pub fn measure(bench: &str, dir: &Path) -> Result<Vec<(String, f64)>> {
     let figures = match bench {
         "sp" => sp::measure(dir)?,
         "dc" => dc::measure(dir)?,
+        "p1db" => p1db::measure(dir)?,
         _ => bail!("unknown bench '{bench}' (known: {})", BENCHES.join(", ")),
     };
 
