@@ -166,6 +166,9 @@ pub struct Compression {
 }
 
 pub fn compression(path: &Path, levels: &[Level]) -> Result<Compression> {
+    if levels.is_empty() {
+        bail!("{}: no power levels", path.display());
+    }
     let small_signal_db = levels[0].gain_db();
     let compressed = |level: &Level| small_signal_db - level.gain_db();
 
