@@ -5,6 +5,7 @@
 pub mod data;
 pub mod dc;
 pub mod noise;
+pub mod p1db;
 pub mod sp;
 pub mod startup;
 pub mod twotone;
@@ -13,7 +14,7 @@ use std::path::Path;
 
 use anyhow::{bail, Result};
 
-pub const BENCHES: [&str; 5] = ["sp", "dc", "noise", "twotone", "startup"];
+pub const BENCHES: [&str; 6] = ["sp", "dc", "noise", "twotone", "p1db", "startup"];
 
 /// Figures of one run of a bench, read from what its deck wrote in `dir`.
 pub fn measure(bench: &str, dir: &Path) -> Result<Vec<(String, f64)>> {
@@ -22,6 +23,7 @@ pub fn measure(bench: &str, dir: &Path) -> Result<Vec<(String, f64)>> {
         "dc" => dc::measure(dir)?,
         "noise" => noise::measure(dir)?,
         "twotone" => twotone::measure(dir)?,
+        "p1db" => p1db::measure(dir)?,
         "startup" => startup::measure(dir)?,
         _ => bail!("unknown bench '{bench}' (known: {})", BENCHES.join(", ")),
     };
