@@ -99,6 +99,35 @@ kpex is not served), installed into a venv of pyenv's Python 3.12.1. The
 fallback is `signoff extract`, which runs Magic with signoff's corrections
 for npn13G2 and gives the wires no resistance.
 
+The full RC network of the block has about 5,100 nodes, 9,950 resistors and
+11,900 capacitors. A 240 ns transient on it took 788 s at one corner (121 s
+with KLU), against the plan's 60 s for the two-tone bench. klayout-pex
+therefore reduces the network with TICER, removing every node whose time
+constant is below 0.1 ps, which leaves 662 nodes. The full netlist is kept
+as build/pex/darlington.full.spice. klayout-pex's own admittance check of the
+reduction stops at this size (it exceeds its limit of one million coupling
+updates), so the reduction was compared by simulation instead. The table
+below gives the largest difference at the nine corners between the two
+netlists (`signoff sim` of the sp and dc benches with `-D pex=` pointing at
+each, 2026-12-24, extraction of commit f05de28).
+
+| Figure | Largest difference, reduced minus full |
+|---|---|
+| s21_1g_db | -0.0001 dB |
+| s11_max_db | +0.004 dB |
+| s22_max_db | +0.0007 dB |
+| s12_max_db | +0.00002 dB |
+| bw_3db_ghz | -0.002 GHz |
+| mu_min | +0.0001 |
+| icc_ma | -0.0002 mA |
+
+A two-tone transient at tt_27 (-30 dBm a tone, 120 ns, steps of 25 ps) gave
+the same tone powers on both netlists to 0.01 dB and ran in 4.8 s instead of
+121 s. Its third-order products read -79.9 and -80.8 dBm on the full netlist
+and -82.1 and -82.2 dBm on the reduced one. The full netlist with 10 ps
+steps gave -82.4 dBm on both sides, so most of that gap is the step size,
+and the bench uses 10 ps steps.
+
 ## 6 Tools
 
 The tools below must be on the machine. CI installs the Rust crates, the
