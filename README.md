@@ -57,6 +57,32 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending`, which lists each unmet row with its figure
 and every part of the plan that is not built yet.
 
+The benches in tb/ are plain ngspice decks, and `letloop measure BENCH`
+turns what each deck writes into the figures of the table below. Every
+bench runs at the nine corners on the extracted netlist, and the start-up
+bench at both external block values.
+
+| Bench | Figures | Method |
+|---|---|---|
+| dc | icc_ma, hbt_vce_max_v | operating point |
+| sp | s21_1g_db, bw_3db_ghz, s11_max_db, s22_max_db, s12_max_db, flatness_db, mu_min, k_min | `sp` from 0.05 to 30 GHz, 40 points a decade |
+| noise | nf_2g_db | `.noise` with noiseless source and load resistors, source counted at 290 K |
+| twotone | oip3_2g_dbm, im3_slope | tones at 1.99 and 2.01 GHz at -30 and -20 dBm each, one 100 ns window at each level, 10 ps samples; OIP3 at the lower level, worse side |
+| p1db | p1db_dbm, vce_max_v, vce1_max_v, vce2_max_v | one tone at 2 GHz from -20 dBm in 1 dB steps of 6 ns; Vce of every HBT up to the first step past 1 dB compression |
+| startup | vce_on_max_v, ring_ratio, out_error_mv, settle_us | VCC ramp from 0 to 3.3 V in 1 us, blocks of 100 pF and 1 uF, Gear integration |
+
+An HBT counts as conducting in the start-up bench while its Vbe exceeds
+that of a replica of its own size in the bench carrying 1 mA at about 1.5 V,
+because the extracted netlist gives no device currents by name. ring_ratio
+counts the start of the run as the first peak, so for a second-order
+settling it is the overshoot.
+
+Each measurement is checked against a known answer in `cargo test`. The
+noise bench runs on a 6 dB resistive pad at 290 K (6.000 dB) and at 125 C
+(7.070 dB against 7.069 dB). The two-tone bench runs on a behavioural cubic
+(20.22 dBm against 20.18 dBm), the p1db bench on a behavioural hard clipper
+(within 0.2 dB of the describing-function answer), and ring_ratio is taken on second-order step responses of known damping.
+
 Rows keyed `letloop:draw:NAME` record resistor values from a random draw
 that changed no row the design meets. A draw is a score and gates nothing.
 Its row is removed when a rerun of the same change fails a row that the
