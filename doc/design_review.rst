@@ -7,7 +7,7 @@ Design review of the Darlington gain block
 ==========================================
 
 1 Findings of the plan's design review
-=====================================
+======================================
 
 The plan's design review lists ten findings. Each row below gives the failing
 case in short, the severity, the fix that the design carries and the test or
@@ -28,19 +28,21 @@ its pending key in ``signoff/pending``.
        upward swing ends only when Q2 cuts off.
      - high
      - Rest point near 0.85 V, Rbias near 150 ohm, Vceil at most 1.45 V.
-     - Not built. The p1db bench (row vce_p1db) and the sizing test are
-       pending (``darlington:spec:vce_p1db``, ``letloop:sizing``).
-       Operating points on the klayout-pex netlist (2026-12-24) give Vceil
-       of 1.30 V at tt_27 but 1.57 V at hbt_wcs_res_bcs_m40 and 1.49 V at
-       hbt_wcs_res_bcs_125, because the bias stand-in lets OUT move from
-       0.41 to 1.11 V. The servo must hold OUT to close this.
+     - The p1db bench prints vce_max_v at the nine corners on the
+       extracted netlist, up to the first step past 1 dB compression. The
+       run of commit b7b01ba gave 1.552 V at hbt_wcs_res_bcs_m40 and
+       1.458 V at hbt_wcs_res_bcs_125 (Q2 in both), because the bias
+       stand-in rests OUT at 1.11 and 1.02 V there. Row vce_p1db stands in
+       ``darlington:spec:vce_p1db`` until the servo holds OUT. The sizing
+       test is pending (``letloop:sizing``).
    * - 1.2
      - Rc1 carried Q1's signal current, and Vce1 reached 1.86 V one step
        past compression.
      - high
      - Cc1 from c1 to VSS, Vce1 at rest at most 1.0 V at the hot corners.
-     - Cc1 is in the description and the layout. The figure vce1_max_v of
-       the p1db bench is pending (``darlington:spec:vce_p1db``).
+     - Cc1 is in the description and the layout. The p1db bench prints
+       vce1_max_v at the nine corners. The run of commit b7b01ba gave at
+       most 1.04 V (hbt_wcs_res_wcs_125).
    * - 1.3
      - Benches could not name the HBT terminals on the extracted netlist.
      - high
@@ -63,14 +65,21 @@ its pending key in ``signoff/pending``.
      - The servo loop closed through the external DC blocks.
      - high
      - Cin on chip isolates Q1's base, so the bias loop stays on chip.
-     - Not built. Q1's base is biased by a diode-referenced divider for now
-       (``letloop:servo``). The startup rows and servo_margin are pending.
+     - The servo is not built. Q1's base is biased by a diode-referenced
+       divider for now (``letloop:servo``). The startup bench runs the
+       three start-up rows at 100 pF and 1 uF on the extracted netlist.
+       The run of commit b7b01ba met startup_state (at most 6.0 mV) and
+       missed startup_ring at every corner with 100 pF blocks (0.86 to
+       3.32, ``darlington:spec:startup_ring``). servo_margin is pending.
    * - 1.6
      - At power-up Q2 conducted with Vce near VCC.
      - high
      - Cin on chip, so the bias node charges in well under a microsecond.
-     - Not built. Row vce_startup is pending
-       (``darlington:spec:vce_startup``).
+     - The startup bench prints vce_on_max_v at both block values. The run
+       of commit b7b01ba gave 1.73 to 2.27 V at the nine corners with
+       100 pF blocks and at most 1.07 V with 1 uF, because OUT follows VCC
+       through Rbias before Q2 turns on. Row vce_startup stands in
+       ``darlington:spec:vce_startup`` until the start-up clamp is built.
    * - 1.7
      - Magic's own extraction misreads npn13G2, so the fallback could never
        match.
@@ -98,9 +107,11 @@ its pending key in ``signoff/pending``.
        2 GHz, kept as shares of F - 1 at the circuit's temperature, beside
        ngspice's ``.noise`` result on the schematic (doc/analysis.md
        sections 1 and 4). The prediction reads 0.46 to 0.55 dB low at the
-       three corners it covers. Row nf_2g on the extracted netlist and the
-       hand calculation of its measurement are pending
-       (``darlington:spec:nf_2g``).
+       three corners it covers. The noise bench prints nf_2g_db at the
+       nine corners on the extracted netlist, and its measurement gives a
+       6 dB pad's loss at 290 K in ``cargo test``. The run of commit
+       b7b01ba gave 3.85 to 4.97 dB at -40 C and 27 C and 5.71 to 6.43 dB
+       at the four 125 C corners (``darlington:spec:nf_2g``).
    * - 1.10
      - A series feedback capacitor and a small Rs set mu below 1.
      - high

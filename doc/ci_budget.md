@@ -98,3 +98,43 @@ to two. Both ended SIGNOFF OPEN and left TMPDIR empty.
 | klayout-pex extraction | 97 s | 93 s |
 | `signoff run` | 70 s (drc 7 s, spec rows 50 s, faults 20 s) | 262 s (drc 12 s, spec rows 214 s, faults 48 s) |
 | Total | 232 s | 466 s |
+
+## 5 Noise, two-tone, compression and start-up benches
+
+The four benches of this step run at the nine corners on the extracted
+netlist, and the start-up bench at both block values, 18 runs. They are
+affordable because the extraction is now reduced with TICER (README section
+5). On the full network one two-tone run took 788 s. Two runs of `.ci/run`
+were made on 2026-12-24 at commit b7b01ba under the conditions of section 3,
+one pinned to two cores and one to the other six cores of the machine, side
+by side. Both ended SIGNOFF OPEN, with make test exiting 0, and left TMPDIR
+empty.
+
+| Step | Six cores | Two cores |
+|---|---|---|
+| apt packages, crates and venv | 42 s | 38 s |
+| unit tests | 35 s | 91 s |
+| views | 2 s | 3 s |
+| tables and comparison | 10 s | 15 s |
+| fallback extraction and signoff's pex check | 6 s | 5 s |
+| klayout-pex extraction | 122 s | 113 s |
+| `signoff run` | 286 s (drc 8 s, spec rows 258 s, faults 28 s) | 704 s (drc 13 s, spec rows 652 s, faults 50 s) |
+| Total | 503 s | 969 s |
+
+The time of one run of each bench, from its deck's start to the end of its
+post, is given below for the two-core run. Each ngspice run uses one
+thread, so these are close to core seconds.
+
+| Bench | Runs | Median | Longest | Sum | Plan budget for one run |
+|---|---|---|---|---|---|
+| dc | 9 | 1.1 s | 8.8 s | 24 s | 2 s |
+| sp | 29 | 0.5 s | 1.0 s | 16 s | 5 s |
+| noise | 9 | 0.4 s | 0.7 s | 4 s | 5 s |
+| twotone | 9 | 43 s | 53 s | 382 s | 60 s |
+| p1db | 9 | 81 s | 100 s | 731 s | 90 s |
+| startup | 18 | 8.2 s | 11.2 s | 143 s | 30 s |
+
+The sign-off stays well inside its 33 minutes on two cores, so no bench was
+shortened. The p1db bench is the longest, because it limits its steps to
+2.5 ps so that the linear interpolation of its samples costs less than
+0.001 dB of the tone.
