@@ -178,6 +178,18 @@ impl Table {
         Ok(self.rows.iter().map(|row| row[column]).collect())
     }
 
+    /// The one value of a column of an operating point.
+    pub fn single(&self, name: &str) -> Result<f64, DataError> {
+        let values = self.real(name)?;
+        match values.as_slice() {
+            [value] => Ok(*value),
+            _ => Err(DataError::Invalid {
+                path: self.path.clone(),
+                message: format!("{} rows, an operating point has one", values.len()),
+            }),
+        }
+    }
+
     pub fn complex(&self, name: &str) -> Result<Vec<Complex64>, DataError> {
         let column = self.position(name)?;
         let count = self.occurrences(name);
@@ -247,6 +259,13 @@ mod tests {
         assert!(error
             .to_string()
             .contains("/nonexistent/letloop/sparam.dat"));
+    }
+
+    #[test]
+    fn single_needs_exactly_one_row() {
+        assert_eq!(parse(" a b\n 1 2\n").unwrap().single("b").unwrap(), 2.0);
+        assert!(parse(" a b\n 1 2\n 3 4\n").unwrap().single("b").is_err());
+        assert!(parse(" a b\n 1 2\n").unwrap().single("c").is_err());
     }
 
     #[test]

@@ -4,7 +4,7 @@
 
 use std::path::Path;
 
-use anyhow::{bail, Result};
+use anyhow::Result;
 
 use crate::measure::data::Table;
 
@@ -26,25 +26,13 @@ pub const HBTS: [Hbt; 4] = [
     Hbt { name: "Qd2", collector: "v(xdut.d1)",   emitter: "v(xdut.d2)" },
 ];
 
-fn single(table: &Table, name: &str) -> Result<f64> {
-    let values = table.real(name)?;
-    if values.len() != 1 {
-        bail!(
-            "{}: {} rows, an operating point has one",
-            table.path.display(),
-            values.len()
-        );
-    }
-    Ok(values[0])
-}
-
 pub fn figures(table: &Table) -> Result<Vec<(String, f64)>> {
     // ngspice gives a source's current flowing into its positive node
-    let icc_ma = -1e3 * single(table, SUPPLY)?;
+    let icc_ma = -1e3 * table.single(SUPPLY)?;
 
     let mut vce = Vec::with_capacity(HBTS.len());
     for hbt in &HBTS {
-        vce.push(single(table, hbt.collector)? - single(table, hbt.emitter)?);
+        vce.push(table.single(hbt.collector)? - table.single(hbt.emitter)?);
     }
     let vce_max = vce.into_iter().fold(f64::NEG_INFINITY, f64::max);
 

@@ -53,18 +53,6 @@ pub const HBTS: [Hbt; 4] = [
 // Inputs
 // ---------------------------------------------------------------------------
 
-fn single(table: &Table, name: &str) -> Result<f64> {
-    let values = table.real(name)?;
-    if values.len() != 1 {
-        bail!(
-            "{}: {} rows, an operating point has one",
-            table.path.display(),
-            values.len()
-        );
-    }
-    Ok(values[0])
-}
-
 /// Output level and replica thresholds of the operating point, in the
 /// order of `HBTS`.
 pub struct OperatingPoint {
@@ -76,10 +64,10 @@ impl OperatingPoint {
     pub fn new(table: &Table) -> Result<OperatingPoint> {
         let mut thresholds = [0.0; HBTS.len()];
         for (threshold, hbt) in thresholds.iter_mut().zip(&HBTS) {
-            *threshold = single(table, &hbt.threshold())?;
+            *threshold = table.single(&hbt.threshold())?;
         }
         Ok(OperatingPoint {
-            out: single(table, "v(out)")?,
+            out: table.single("v(out)")?,
             thresholds,
         })
     }

@@ -204,8 +204,8 @@ pub fn simulated(dir: &Path) -> Result<Simulated> {
     let bandwidth = sweep.bandwidth();
 
     let op = Table::read(&dir.join(OP))?;
-    let v_out = single(&op, "v(out)")?;
-    let icc = -single(&op, "i(vcc_ext)")?;
+    let v_out = op.single("v(out)")?;
+    let icc = -op.single("i(vcc_ext)")?;
 
     Ok(Simulated {
         figures: Prediction {
@@ -219,14 +219,6 @@ pub fn simulated(dir: &Path) -> Result<Simulated> {
         v_out,
         icc,
     })
-}
-
-fn single(table: &Table, name: &str) -> Result<f64> {
-    let values = table.real(name)?;
-    match values.as_slice() {
-        [value] => Ok(*value),
-        _ => bail!("{}: column {name} holds {} values, one expected", table.path.display(), values.len()),
-    }
 }
 
 // ---------------------------------------------------------------------------
