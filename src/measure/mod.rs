@@ -57,19 +57,24 @@ pub(crate) mod cases {
         }
     }
 
+    /// A new, empty folder in the temporary folder, unique to the call.
+    pub fn scratch(name: &str) -> Scratch {
+        static COUNT: AtomicUsize = AtomicUsize::new(0);
+        let dir = std::env::temp_dir().join(format!(
+            "letloop-{name}-{}-{}",
+            std::process::id(),
+            COUNT.fetch_add(1, Ordering::SeqCst)
+        ));
+        fs::create_dir_all(&dir).unwrap();
+        Scratch(dir)
+    }
+
     /// Runs the deck tb/BENCH.sp with `cell` (a subcircuit named darlington
     /// with ports IN OUT VCC VSS) in place of the block, as signoff would:
     /// the title line gives way to the parameters and the cell. Panics when
     /// ngspice fails.
     pub fn run_bench(bench: &str, cell: &str, params: &[(&str, &str)]) -> Scratch {
-        static COUNT: AtomicUsize = AtomicUsize::new(0);
-        let dir = std::env::temp_dir().join(format!(
-            "letloop-{bench}-{}-{}",
-            std::process::id(),
-            COUNT.fetch_add(1, Ordering::SeqCst)
-        ));
-        fs::create_dir_all(&dir).unwrap();
-        let scratch = Scratch(dir);
+        let scratch = scratch(bench);
 
         let deck_path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tb").join(format!("{bench}.sp"));
         let deck = fs::read_to_string(&deck_path).unwrap();

@@ -54,12 +54,11 @@ pub fn measure(dir: &Path) -> Result<Vec<(String, f64)>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::measure::cases::{dir, each_fails, run_bench, Scratch};
+    use crate::measure::cases::{dir, each_fails, run_bench, scratch, Scratch};
     use std::fs;
 
     fn written(name: &str, text: &str) -> Scratch {
-        let scratch = Scratch(std::env::temp_dir().join(format!("letloop-noise-{}-{name}", std::process::id())));
-        fs::create_dir_all(&scratch.0).unwrap();
+        let scratch = scratch(&format!("noise-{name}"));
         fs::write(scratch.0.join(DATA), text).unwrap();
         scratch
     }

@@ -269,11 +269,10 @@ pub fn measure(dir: &Path) -> Result<Vec<(String, f64)>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::measure::cases::{each_fails, run_bench, Scratch};
+    use crate::measure::cases::{each_fails, run_bench, scratch, Scratch};
     use std::f64::consts::PI;
     use std::fmt::Write as _;
     use std::fs;
-    use std::sync::atomic::{AtomicUsize, Ordering};
 
     // y = a1 x + a3 x^3 from the input port voltage x to the load voltage
     // with 1 V per volt of output, driven as the deck drives the block
@@ -342,15 +341,9 @@ mod tests {
         }
 
         fn write(&self) -> Scratch {
-            static COUNT: AtomicUsize = AtomicUsize::new(0);
-            let dir = std::env::temp_dir().join(format!(
-                "letloop-twotone-synthetic-{}-{}",
-                std::process::id(),
-                COUNT.fetch_add(1, Ordering::SeqCst)
-            ));
-            fs::create_dir_all(&dir).unwrap();
-            fs::write(dir.join(DATA), self.text()).unwrap();
-            Scratch(dir)
+            let scratch = scratch("twotone-synthetic");
+            fs::write(scratch.0.join(DATA), self.text()).unwrap();
+            scratch
         }
 
         fn record(&self) -> (Scratch, Result<Record>) {
