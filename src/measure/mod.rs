@@ -6,6 +6,7 @@ pub mod data;
 pub mod dc;
 pub mod noise;
 pub mod p1db;
+pub mod power;
 pub mod sp;
 pub mod startup;
 pub mod twotone;

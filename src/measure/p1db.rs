@@ -8,9 +8,9 @@ use std::path::Path;
 use anyhow::{bail, Result};
 use num_complex::Complex64;
 
-use crate::analysis::twoport::Z0_OHM;
 use crate::measure::data::Table;
 use crate::measure::dc::HBTS;
+use crate::measure::power::{available_dbm, delivered_dbm};
 
 pub const DATA: &str = "p1db.dat";
 
@@ -35,22 +35,8 @@ const LOAD: &str = "v(p2)";
 const TIME_TOLERANCE: f64 = 1e-3;
 
 // ---------------------------------------------------------------------------
-// Power helpers
+// Tone amplitude
 // ---------------------------------------------------------------------------
-
-fn dbm(watts: f64) -> f64 {
-    10.0 * (watts / 1e-3).log10()
-}
-
-/// Power delivered into Z0 by a tone of this peak amplitude.
-fn delivered_dbm(peak_v: f64) -> f64 {
-    dbm(peak_v * peak_v / (2.0 * Z0_OHM))
-}
-
-/// Available power of a source of this open-circuit peak amplitude behind Z0.
-fn available_dbm(peak_v: f64) -> f64 {
-    dbm(peak_v * peak_v / (8.0 * Z0_OHM))
-}
 
 /// Peak amplitude of the tone, from a single DFT bin over uniformly spaced
 /// samples that span whole periods.
@@ -259,6 +245,7 @@ pub fn measure(dir: &Path) -> Result<Vec<(String, f64)>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::analysis::twoport::Z0_OHM;
     use std::fs;
 
     use crate::measure::cases::{each_fails, run_bench};

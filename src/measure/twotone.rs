@@ -8,8 +8,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Result};
 use num_complex::Complex64;
 
-use crate::analysis::twoport::Z0_OHM;
 use crate::measure::data::Table;
+use crate::measure::power::{available_dbm, delivered_dbm};
 
 pub const DATA: &str = "twotone.dat";
 
@@ -35,21 +35,9 @@ pub const TONE_FLOOR_V: f64 = 1e-6;
 pub const IM3_FLOOR_DBC: f64 = -140.0;
 pub const LEVEL_STEP_MIN_DB: f64 = 3.0;
 
-const MILLIWATT: f64 = 1e-3;
-
 // output bins hold the tones first and the products after
 const OUTPUT_BINS: [f64; 4] = [F1_HZ, F2_HZ, LOWER_IM3_HZ, UPPER_IM3_HZ];
 const SOURCE_BINS: [f64; 2] = [F1_HZ, F2_HZ];
-
-/// Power in dBm into Z0 of a peak amplitude.
-pub fn dbm(peak_v: f64) -> f64 {
-    10.0 * (peak_v * peak_v / (2.0 * Z0_OHM) / MILLIWATT).log10()
-}
-
-/// Available power in dBm of an open-circuit peak amplitude behind Z0.
-pub fn available_dbm(peak_v: f64) -> f64 {
-    10.0 * (peak_v * peak_v / (8.0 * Z0_OHM) / MILLIWATT).log10()
-}
 
 // Peak amplitude at a whole number of cycles over the samples, which span
 // exactly one period. The phase index is reduced modulo the sample count to
@@ -213,7 +201,7 @@ impl Window {
     }
 
     pub fn output_dbm(&self) -> [f64; 4] {
-        self.output_v.map(dbm)
+        self.output_v.map(delivered_dbm)
     }
 
     pub fn oip3_dbm(&self) -> Sides {
@@ -269,6 +257,8 @@ pub fn measure(dir: &Path) -> Result<Vec<(String, f64)>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::analysis::twoport::Z0_OHM;
+    use crate::measure::power::MILLIWATT;
     use crate::measure::cases::{each_fails, run_bench, scratch, Scratch};
     use std::f64::consts::PI;
     use std::fmt::Write as _;
@@ -361,7 +351,7 @@ mod tests {
     // output power at the small-signal intercept of the cubic
     fn known_oip3_dbm(a1: f64, a3: f64) -> f64 {
         let input = (4.0 / 3.0 * (a1 / a3).abs()).sqrt();
-        dbm(a1.abs() * input)
+        delivered_dbm(a1.abs() * input)
     }
 
     fn figure(figures: &[(String, f64)], name: &str) -> f64 {
@@ -379,13 +369,6 @@ mod tests {
             assert!((cycles - cycles.round()).abs() < 1e-6, "{hz}");
         }
         assert_eq!(OUTPUT_BINS.map(cycles), [199, 201, 197, 203]);
-    }
-
-    // 0.1 V peak into 50 ohm is 0.1 mW; 0.2 V behind 50 ohm offers the same
-    #[test]
-    fn power_conversions() {
-        assert!((dbm(0.1) + 10.0).abs() < 1e-12);
-        assert!((available_dbm(0.2) + 10.0).abs() < 1e-12);
     }
 
     // ---------------------------------------------------------------------------
