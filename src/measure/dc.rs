@@ -14,16 +14,19 @@ pub const SUPPLY: &str = "i(vcc_ext)";
 pub struct Hbt {
     pub name: &'static str,
     pub collector: &'static str,
+    pub base: &'static str,
     pub emitter: &'static str,
+    pub nx: u32,
 }
 
-// Every Q2 instance shares OUT and e2, so one entry covers them all.
+// Every Q2 instance shares OUT, e1 and e2 and carries a third of the
+// current, so one entry of a single Nx = 10 device covers them all.
 #[rustfmt::skip]
 pub const HBTS: [Hbt; 4] = [
-    Hbt { name: "Q1",  collector: "v(xdut.c1)",   emitter: "v(xdut.e1)" },
-    Hbt { name: "Q2",  collector: "v(out)",       emitter: "v(xdut.e2)" },
-    Hbt { name: "Qd1", collector: "v(xdut.bias)", emitter: "v(xdut.d1)" },
-    Hbt { name: "Qd2", collector: "v(xdut.d1)",   emitter: "v(xdut.d2)" },
+    Hbt { name: "Q1",  collector: "v(xdut.c1)",   base: "v(xdut.b1)",   emitter: "v(xdut.e1)", nx: 10 },
+    Hbt { name: "Q2",  collector: "v(out)",       base: "v(xdut.e1)",   emitter: "v(xdut.e2)", nx: 10 },
+    Hbt { name: "Qd1", collector: "v(xdut.bias)", base: "v(xdut.bias)", emitter: "v(xdut.d1)", nx: 1  },
+    Hbt { name: "Qd2", collector: "v(xdut.d1)",   base: "v(xdut.d1)",   emitter: "v(xdut.d2)", nx: 2  },
 ];
 
 pub fn figures(table: &Table) -> Result<Vec<(String, f64)>> {

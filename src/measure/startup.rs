@@ -7,6 +7,7 @@ use std::path::Path;
 use anyhow::{bail, Result};
 
 use crate::measure::data::Table;
+use crate::measure::dc::{Hbt, HBTS};
 
 pub const DATA: &str = "startup.dat";
 pub const OPERATING_POINT: &str = "startup_op.dat";
@@ -18,36 +19,11 @@ const SHORTEST_RUN_S: f64 = 20e-6;
 const LOBE_FLOOR_V: f64 = 1e-3;
 const SETTLE_BAND_V: f64 = 20e-3;
 
-// ---------------------------------------------------------------------------
-// Devices
-// ---------------------------------------------------------------------------
-
-pub struct Hbt {
-    pub name: &'static str,
-    pub collector: &'static str,
-    pub base: &'static str,
-    pub emitter: &'static str,
-    pub nx: u32,
+// Column of the operating point that holds the Vbe of a replica of the
+// HBT's own size carrying 1 mA.
+fn replica_column(hbt: &Hbt) -> String {
+    format!("v(br{})", hbt.nx)
 }
-
-impl Hbt {
-    /// Column of the operating point that holds the Vbe of a replica of
-    /// this size carrying 1 mA.
-    pub fn threshold(&self) -> String {
-        format!("v(br{})", self.nx)
-    }
-}
-
-// The three Q2 share all their nets, so one row stands for each of them.
-// Every instance carries its own third of the current, so its replica is
-// the single Nx = 10 device.
-#[rustfmt::skip]
-pub const HBTS: [Hbt; 4] = [
-    Hbt { name: "Q1",  collector: "v(xdut.c1)",   base: "v(xdut.b1)",   emitter: "v(xdut.e1)", nx: 10 },
-    Hbt { name: "Q2",  collector: "v(out)",       base: "v(xdut.e1)",   emitter: "v(xdut.e2)", nx: 10 },
-    Hbt { name: "Qd1", collector: "v(xdut.bias)", base: "v(xdut.bias)", emitter: "v(xdut.d1)", nx: 1  },
-    Hbt { name: "Qd2", collector: "v(xdut.d1)",   base: "v(xdut.d1)",   emitter: "v(xdut.d2)", nx: 2  },
-];
 
 // ---------------------------------------------------------------------------
 // Inputs
@@ -64,7 +40,7 @@ impl OperatingPoint {
     pub fn new(table: &Table) -> Result<OperatingPoint> {
         let mut thresholds = [0.0; HBTS.len()];
         for (threshold, hbt) in thresholds.iter_mut().zip(&HBTS) {
-            *threshold = table.single(&hbt.threshold())?;
+            *threshold = table.single(&replica_column(hbt))?;
         }
         Ok(OperatingPoint {
             out: table.single("v(out)")?,
