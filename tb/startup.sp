@@ -45,8 +45,10 @@ option numdgt=9
 * ramp at 125 C, so the stiff run uses Gear integration.
 option method=gear
 
+* The stop time and step go out with the operating point, so that the
+* post can tell a transient cut short from a whole one.
 op
-wrdata startup_op.dat v(out) v(br1) v(br2) v(br10)
+wrdata startup_op.dat v(out) v(br1) v(br2) v(br10) stop most
 
 * Q1 is c1, b1, e1, every Q2 is out, e1, e2, and the bias diodes are
 * bias, d1 and d1, d2.

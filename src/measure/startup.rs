@@ -12,10 +12,6 @@ use crate::measure::dc::{Hbt, HBTS};
 pub const DATA: &str = "startup.dat";
 pub const OPERATING_POINT: &str = "startup_op.dat";
 
-// The deck runs 20 us plus the charging time of the blocks, so a shorter
-// run means that ngspice gave up part of the way.
-const SHORTEST_RUN_S: f64 = 20e-6;
-
 const LOBE_FLOOR_V: f64 = 1e-3;
 const SETTLE_BAND_V: f64 = 20e-3;
 
@@ -30,10 +26,13 @@ fn replica_column(hbt: &Hbt) -> String {
 // ---------------------------------------------------------------------------
 
 /// Output level and replica thresholds of the operating point, in the
-/// order of `HBTS`.
+/// order of `HBTS`, with the stop time and largest step of the transient
+/// that the deck asked for.
 pub struct OperatingPoint {
     pub out: f64,
     pub thresholds: [f64; HBTS.len()],
+    pub stop: f64,
+    pub step: f64,
 }
 
 impl OperatingPoint {
@@ -42,14 +41,21 @@ impl OperatingPoint {
         for (threshold, hbt) in thresholds.iter_mut().zip(&HBTS) {
             *threshold = table.single(&replica_column(hbt))?;
         }
+        let stop = table.single("stop")?;
+        let step = table.single("most")?;
+        if !(stop > 0.0 && step > 0.0 && step < stop) {
+            bail!("{}: stop time {stop} s and step {step} s do not make a transient", table.path.display());
+        }
         Ok(OperatingPoint {
             out: table.single("v(out)")?,
             thresholds,
+            stop,
+            step,
         })
     }
 }
 
-fn time(run: &Table) -> Result<Vec<f64>> {
+fn time(op: &OperatingPoint, run: &Table) -> Result<Vec<f64>> {
     let name = run.path.display();
     let time = run.real("time")?;
     if time.len() < 2 {
@@ -62,9 +68,11 @@ fn time(run: &Table) -> Result<Vec<f64>> {
         bail!("{name}: time does not rise at {} s", pair[1]);
     }
 
+    // ngspice lands on the stop time, so a record that ends more than one
+    // step short of it was cut off
     let end = time[time.len() - 1];
-    if end < SHORTEST_RUN_S {
-        bail!("{name}: transient ends at {end} s, before the {SHORTEST_RUN_S} s that every run covers");
+    if end < op.stop - op.step {
+        bail!("{name}: transient ends at {end} s, more than one {} s step before its stop time of {} s", op.step, op.stop);
     }
     Ok(time)
 }
@@ -156,7 +164,7 @@ pub fn settle_time(time: &[f64], out: &[f64], level: f64) -> Option<f64> {
 
 pub fn figures(op: &OperatingPoint, run: &Table) -> Result<Vec<(String, f64)>> {
     let level = op.out;
-    let time = time(run)?;
+    let time = time(op, run)?;
     let out = run.real("v(out)")?;
     let (vce_on_max_v, _) = vce_on_max(op, run)?;
 
@@ -199,7 +207,10 @@ mod tests {
     const BR2: f64 = 0.841;
     const BR10: f64 = 0.789;
 
-    const OP_HEADER: [&str; 5] = ["xdut.d2", "v(out)", "v(br1)", "v(br2)", "v(br10)"];
+    const STOP: f64 = 30e-6;
+    const STEP: f64 = STOP / 4000.0;
+
+    const OP_HEADER: [&str; 7] = ["xdut.d2", "v(out)", "v(br1)", "v(br2)", "v(br10)", "stop", "most"];
     const RUN_HEADER: [&str; 10] = [
         "time",
         "v(vcc)",
@@ -221,9 +232,13 @@ mod tests {
         }
     }
 
-    fn operating_point() -> OperatingPoint {
-        let row = vec![0.099, LEVEL, BR1, BR2, BR10];
+    fn operating_point_until(stop: f64) -> OperatingPoint {
+        let row = vec![0.099, LEVEL, BR1, BR2, BR10, stop, stop / 4000.0];
         OperatingPoint::new(&table(OPERATING_POINT, &OP_HEADER, vec![row])).unwrap()
+    }
+
+    fn operating_point() -> OperatingPoint {
+        operating_point_until(STOP)
     }
 
     // ---------------------------------------------------------------------------
@@ -534,7 +549,7 @@ mod tests {
 
     #[test]
     fn operating_point_with_two_rows_fails() {
-        let row = vec![0.099, LEVEL, BR1, BR2, BR10];
+        let row = vec![0.099, LEVEL, BR1, BR2, BR10, STOP, STEP];
         let table = table(OPERATING_POINT, &OP_HEADER, vec![row.clone(), row]);
         let error = OperatingPoint::new(&table).err().unwrap().to_string();
         assert!(
@@ -555,6 +570,43 @@ mod tests {
 
         for table in [short, late, stalled] {
             assert!(figures(&operating_point(), &table).is_err());
+        }
+    }
+
+    // A 60 us run cut at half its length still passes the 20 us that every
+    // run covers, so only the stop time tells it from a whole one
+    #[test]
+    fn run_cut_at_half_its_length_fails() {
+        let mut whole = ramp_run(LEVEL);
+        for row in whole.rows.iter_mut() {
+            row[0] *= 2.0;
+        }
+        let op = operating_point_until(2.0 * STOP);
+        assert!(figures(&op, &whole).is_ok());
+
+        let mut half = whole.clone();
+        half.rows.truncate(whole.rows.len() / 2 + 1);
+        let error = figures(&op, &half).unwrap_err().to_string();
+        assert!(error.contains("case/startup.dat") && error.contains("stop time"), "{error}");
+    }
+
+    #[test]
+    fn end_one_step_short_of_the_stop() {
+        for (short_by, passes) in [(0.99 * STEP, true), (1.01 * STEP, false)] {
+            let mut run = ramp_run(LEVEL);
+            let last = run.rows.len() - 1;
+            run.rows[last][0] = STOP - short_by;
+            assert_eq!(figures(&operating_point(), &run).is_ok(), passes, "short by {short_by}");
+        }
+    }
+
+    #[test]
+    fn stop_time_that_makes_no_transient_fails() {
+        for (stop, step) in [(0.0, STEP), (STOP, 0.0), (STOP, 2.0 * STOP), (f64::NAN, STEP)] {
+            let row = vec![0.099, LEVEL, BR1, BR2, BR10, stop, step];
+            let table = table(OPERATING_POINT, &OP_HEADER, vec![row]);
+            let error = OperatingPoint::new(&table).err().expect("no transient").to_string();
+            assert!(error.contains("case/startup_op.dat"), "{error}");
         }
     }
 
