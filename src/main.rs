@@ -67,6 +67,9 @@ enum Command {
         pending: PathBuf,
         #[arg(long, default_value = "build/compare")]
         work: PathBuf,
+        /// Folder of the benches, whose noise deck the comparison runs
+        #[arg(long, default_value = "tb")]
+        benches: PathBuf,
         /// Kit root (default: $PDK_ROOT)
         #[arg(long)]
         pdk_root: Option<PathBuf>,
@@ -91,8 +94,8 @@ fn main() -> ExitCode {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Compare { designs, limits, tables, pending, work, pdk_root, corners, jobs } => {
-            run_compare(&designs, &limits, &tables, &pending, &work, pdk_root, corners, jobs)
+        Command::Compare { designs, limits, tables, pending, work, benches, pdk_root, corners, jobs } => {
+            run_compare(&designs, &limits, &tables, &pending, &work, &benches, pdk_root, corners, jobs)
         }
         Command::Build { design, out, netlist_only } => build(&design, &out, netlist_only),
         Command::Cells { design } => {
@@ -144,6 +147,7 @@ fn run_compare(
     tables: &Path,
     pending: &Path,
     work: &Path,
+    benches: &Path,
     pdk_root: Option<PathBuf>,
     corners: bool,
     jobs: usize,
@@ -151,6 +155,8 @@ fn run_compare(
     let tables = Tables::read(tables)?;
     let corner_list = corner::load(limits)?;
     let pending_text = std::fs::read_to_string(pending).with_context(|| format!("{}: cannot be read", pending.display()))?;
+    let noise = benches.join("noise.sp");
+    let noise_bench = std::fs::read_to_string(&noise).with_context(|| format!("{}: cannot be read", noise.display()))?;
 
     let mut subjects = Vec::new();
     for path in designs {
@@ -166,6 +172,7 @@ fn run_compare(
         pending: pending_text,
         work: work.to_path_buf(),
         pdk_root: kit_root(pdk_root)?,
+        noise_bench,
         predict: &predict,
     };
 

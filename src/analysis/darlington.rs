@@ -548,12 +548,11 @@ impl Analysis {
     }
 
     pub fn prediction(&self) -> Prediction {
-        let bw_hz = self.bandwidth().hz;
         Prediction {
             s21_db: 20.0 * self.s21(REFERENCE_HZ).norm().log10(),
             rin_ohm: self.z_in(REFERENCE_HZ).re,
             rout_ohm: self.z_out(REFERENCE_HZ).re,
-            bw_hz,
+            bandwidth: self.bandwidth(),
             phase_margin_deg: self.phase_margin(),
         }
     }

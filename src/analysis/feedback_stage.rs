@@ -102,7 +102,7 @@ pub fn analyse(
         s21_db: db(s_reference[1][0]),
         rin_ohm: port_resistance(s_reference[0][0]),
         rout_ohm: port_resistance(s_reference[1][1]),
-        bw_hz: bandwidth.hz,
+        bandwidth,
         phase_margin_deg: f64::NAN,
     };
 
@@ -110,7 +110,7 @@ pub fn analyse(
         ("S21", prediction.s21_db),
         ("input resistance", prediction.rin_ohm),
         ("output resistance", prediction.rout_ohm),
-        ("bandwidth", prediction.bw_hz),
+        ("bandwidth", prediction.bandwidth.hz),
     ] {
         if !value.is_finite() {
             bail!("{}: predicted {name} is {value}", design.name);
@@ -420,9 +420,6 @@ fn solve(mut a: Vec<Vec<Complex64>>, mut b: Vec<Complex64>) -> Result<Vec<Comple
     }
     Ok(x)
 }
-
-// ---------------------------------------------------------------------------
-// Bandwidth
 
 // ---------------------------------------------------------------------------
 // Tests
@@ -859,28 +856,28 @@ mod tests {
         let expected = pole * (10f64.powf(0.3) * (1.0 + (1e9 / pole).powi(2)) - 1.0).sqrt();
         assert!(close(expected, 10e9, 1e-9));
         assert!(
-            close(analysis.prediction.bw_hz, 10e9, 0.05),
+            close(analysis.prediction.bandwidth.hz, 10e9, 0.05),
             "{}",
-            analysis.prediction.bw_hz
+            analysis.prediction.bandwidth.hz
         );
     }
 
     #[test]
-    fn corner_just_below_30_ghz_is_found() {
-        let (analysis, _) = single_pole(29e9);
+    fn corner_just_inside_the_span_is_found() {
+        let (analysis, _) = single_pole(0.97 * HIGHEST_HZ);
         assert!(analysis.bandwidth.crossed);
         assert!(
-            close(analysis.prediction.bw_hz, 29e9, 0.02),
+            close(analysis.prediction.bandwidth.hz, 0.97 * HIGHEST_HZ, 0.02),
             "{}",
-            analysis.prediction.bw_hz
+            analysis.prediction.bandwidth.hz
         );
     }
 
     #[test]
-    fn corner_just_past_30_ghz_is_capped_and_flagged() {
-        let (analysis, _) = single_pole(31e9);
+    fn corner_just_past_the_span_is_capped_and_flagged() {
+        let (analysis, _) = single_pole(1.03 * HIGHEST_HZ);
         assert!(!analysis.bandwidth.crossed);
-        assert_eq!(analysis.prediction.bw_hz, HIGHEST_HZ);
+        assert_eq!(analysis.prediction.bandwidth.hz, HIGHEST_HZ);
     }
 
     #[test]

@@ -5,7 +5,10 @@
 use anyhow::Result;
 
 pub const REFERENCE_HZ: f64 = 1.0e9;
-pub const HIGHEST_HZ: f64 = 30.0e9;
+
+// The comparison sweeps ngspice to the same frequency, far enough that the
+// bandwidth of each compared circuit falls inside it.
+pub const HIGHEST_HZ: f64 = 100.0e9;
 pub const DROP_DB: f64 = 3.0;
 const POINTS_PER_DECADE: f64 = 200.0;
 
@@ -19,8 +22,8 @@ pub struct Prediction {
     pub rin_ohm: f64,
     /// Output resistance at 1 GHz, ohm
     pub rout_ohm: f64,
-    /// First frequency above 1 GHz where S21 falls 3 dB below its 1 GHz value, Hz
-    pub bw_hz: f64,
+    /// First frequency above 1 GHz where S21 falls 3 dB below its 1 GHz value
+    pub bandwidth: Bandwidth,
     /// Phase margin of the loop transmission, degrees
     pub phase_margin_deg: f64,
 }
@@ -29,7 +32,8 @@ pub struct Prediction {
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Bandwidth {
     pub hz: f64,
-    /// False when S21 stays within 3 dB up to 30 GHz, and `hz` is 30 GHz.
+    /// False when S21 stays within 3 dB up to the end of the span searched,
+    /// and `hz` is that end.
     pub crossed: bool,
 }
 

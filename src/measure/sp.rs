@@ -165,17 +165,36 @@ impl Sweep {
         self.db_at(REFERENCE_HZ, OUTPUT, INPUT)
     }
 
-    /// First frequency above 1 GHz where S21 is 3 dB below its 1 GHz value.
+    /// First frequency above 1 GHz where S21 is 3 dB below its 1 GHz value,
+    /// searched up to the end of the bench's span.
     pub fn bandwidth(&self) -> Bandwidth {
+        self.fall(SWEEP_HIGH_HZ)
+    }
+
+    /// The same, searched up to `high_hz`, which the sweep must reach.
+    pub fn bandwidth_to(&self, high_hz: f64) -> Result<Bandwidth> {
+        let last = self.frequency[self.frequency.len() - 1];
+        if last < high_hz * (1.0 - EDGE_TOLERANCE) {
+            bail!(
+                "{}: sweep ends at {:.4} GHz, it must reach {} GHz",
+                self.path.display(),
+                last / 1e9,
+                high_hz / 1e9
+            );
+        }
+        Ok(self.fall(high_hz))
+    }
+
+    fn fall(&self, high_hz: f64) -> Bandwidth {
         let target = self.s21_reference_db() - DROP_DB;
         let mut previous = (REFERENCE_HZ, self.s21_reference_db());
 
         let points = self
-            .inside(REFERENCE_HZ, SWEEP_HIGH_HZ)
+            .inside(REFERENCE_HZ, high_hz)
             .map(|index| (self.frequency[index], db(self.s[index][OUTPUT][INPUT])))
             .chain(std::iter::once((
-                SWEEP_HIGH_HZ,
-                self.db_at(SWEEP_HIGH_HZ, OUTPUT, INPUT),
+                high_hz,
+                self.db_at(high_hz, OUTPUT, INPUT),
             )));
 
         for (hz, value) in points {
@@ -190,7 +209,7 @@ impl Sweep {
             previous = (hz, value);
         }
         Bandwidth {
-            hz: SWEEP_HIGH_HZ,
+            hz: high_hz,
             crossed: false,
         }
     }
@@ -343,6 +362,34 @@ mod tests {
             "{} against {hand}",
             bandwidth.hz
         );
+    }
+
+    // S21 holds 15 dB to 40 GHz and is 12.5 dB at 60 GHz, so the 12 dB
+    // point lies past the bench's 30 GHz, a fifth of the way from 60 to
+    // 100 GHz in log frequency
+    #[test]
+    fn fall_past_the_bench_span() {
+        let frequency = vec![0.05e9, 1.0e9, 10.0e9, 30.0e9, 40.0e9, 60.0e9, 100.0e9];
+        let gains = [15.0, 15.0, 15.0, 15.0, 15.0, 12.5, 10.0];
+        let s = gains
+            .iter()
+            .map(|&gain| {
+                let mut matrix = quiet();
+                matrix[1][0] = from_db(gain);
+                matrix
+            })
+            .collect();
+        let sweep = sweep(frequency, s);
+
+        assert!(!sweep.bandwidth().crossed);
+        let found = sweep.bandwidth_to(100e9).unwrap();
+        assert!(found.crossed);
+        let hand = 60e9 * (100.0f64 / 60.0).powf(0.2);
+        assert!((found.hz - hand).abs() < 1.0, "{} against {hand}", found.hz);
+
+        let flat = dip(0.0);
+        let error = flat.bandwidth_to(100e9).unwrap_err().to_string();
+        assert!(error.contains("case/sparam.dat") && error.contains("must reach 100 GHz"), "{error}");
     }
 
     // single pole

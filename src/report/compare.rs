@@ -11,7 +11,7 @@ use std::process::Command;
 use anyhow::{bail, Context, Result};
 
 use crate::analysis::corner::Corner;
-use crate::analysis::prediction::Prediction;
+use crate::analysis::prediction::{Prediction, HIGHEST_HZ};
 use crate::analysis::twoport::{db, input_resistance, output_resistance, Z0_OHM};
 use crate::measure::data::Table;
 use crate::measure::noise::noise_figure_db;
@@ -53,12 +53,73 @@ impl Figure {
         }
     }
 
-    fn of(self, prediction: &Prediction) -> f64 {
-        match self {
+    fn of(self, prediction: &Prediction) -> Reading {
+        let value = match self {
             Figure::S21 => prediction.s21_db,
             Figure::Rin => prediction.rin_ohm,
             Figure::Rout => prediction.rout_ohm,
-            Figure::Bandwidth => prediction.bw_hz / 1e9,
+            Figure::Bandwidth if !prediction.bandwidth.crossed => {
+                return Reading::NoFall(prediction.bandwidth.hz / 1e9);
+            }
+            Figure::Bandwidth => prediction.bandwidth.hz / 1e9,
+        };
+        if value.is_finite() {
+            Reading::Value(value)
+        } else {
+            Reading::Missing
+        }
+    }
+}
+
+/// A figure as one side of the comparison states it.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Reading {
+    Value(f64),
+    /// S21 stays within 3 dB of its 1 GHz value up to this frequency, GHz
+    NoFall(f64),
+    /// No prediction, or a value that is not finite
+    Missing,
+}
+
+impl Reading {
+    fn value(self) -> Option<f64> {
+        match self {
+            Reading::Value(value) => Some(value),
+            _ => None,
+        }
+    }
+
+    fn cell(self) -> String {
+        match self {
+            Reading::Value(value) => significant(value),
+            Reading::NoFall(end) => format!("> {}", significant(end)),
+            Reading::Missing => "none".into(),
+        }
+    }
+
+    fn text(self, unit: &str) -> String {
+        match self {
+            Reading::Value(value) => format!("{} {unit}", significant(value)),
+            Reading::NoFall(end) => format!("none (no 3 dB fall by {} GHz)", significant(end)),
+            Reading::Missing => "none".into(),
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Verdict {
+    Agrees,
+    Misses,
+    /// One side or both state no figure
+    NotCompared,
+}
+
+impl Verdict {
+    pub fn text(self) -> &'static str {
+        match self {
+            Verdict::Agrees => "agrees",
+            Verdict::Misses => "miss",
+            Verdict::NotCompared => "not compared",
         }
     }
 }
@@ -67,8 +128,8 @@ impl Figure {
 pub struct Comparison {
     pub design: String,
     pub figure: Figure,
-    pub predicted: f64,
-    pub simulated: f64,
+    pub predicted: Reading,
+    pub simulated: Reading,
 }
 
 impl Comparison {
@@ -77,53 +138,59 @@ impl Comparison {
     }
 
     /// Disagreement as a share of the allowance: 1 dB for gain, 20 percent
-    /// of the simulated value for the rest. Above 1 is a miss.
-    pub fn excess(&self) -> f64 {
-        if !(self.predicted.is_finite() && self.simulated.is_finite()) {
-            return f64::INFINITY;
-        }
-        match self.figure {
-            Figure::S21 => (self.predicted - self.simulated).abs() / GAIN_LIMIT_DB,
-            _ => (self.predicted - self.simulated).abs() / (RELATIVE_LIMIT * self.simulated.abs()),
+    /// of the simulated value for the rest. None when either side states
+    /// no figure.
+    pub fn excess(&self) -> Option<f64> {
+        let (predicted, simulated) = (self.predicted.value()?, self.simulated.value()?);
+        Some(match self.figure {
+            Figure::S21 => (predicted - simulated).abs() / GAIN_LIMIT_DB,
+            _ => (predicted - simulated).abs() / (RELATIVE_LIMIT * simulated.abs()),
+        })
+    }
+
+    pub fn verdict(&self) -> Verdict {
+        match self.excess() {
+            None => Verdict::NotCompared,
+            Some(excess) if excess <= 1.0 => Verdict::Agrees,
+            Some(_) => Verdict::Misses,
         }
     }
 
+    /// A miss or a figure not compared, each of which signoff/pending must
+    /// hold.
     pub fn misses(&self) -> bool {
-        !(self.excess() <= 1.0)
+        self.verdict() != Verdict::Agrees
     }
 
     pub fn difference(&self) -> String {
-        match self.figure {
-            Figure::S21 => format!("{:+.2} dB", self.predicted - self.simulated),
-            _ => format!("{:+.1} %", 100.0 * (self.predicted / self.simulated - 1.0)),
+        match (self.figure, self.predicted.value(), self.simulated.value()) {
+            (Figure::S21, Some(predicted), Some(simulated)) => format!("{:+.2} dB", predicted - simulated),
+            (_, Some(predicted), Some(simulated)) => format!("{:+.1} %", 100.0 * (predicted / simulated - 1.0)),
+            _ => "-".into(),
         }
     }
 
     /// The pending row that a miss needs, with both figures.
     pub fn pending_row(&self, corner: &str) -> String {
-        let predicted = if self.predicted.is_finite() {
-            format!("{} {}", significant(self.predicted), self.figure.unit())
-        } else {
-            "none".to_string()
-        };
+        let unit = self.figure.unit();
         format!(
-            "{:<36} predicted {predicted}, simulated {} {} ({corner}, schematic netlist)",
+            "{:<36} predicted {}, simulated {} ({corner}, schematic netlist)",
             self.key(),
-            significant(self.simulated),
-            self.figure.unit()
+            self.predicted.text(unit),
+            self.simulated.text(unit)
         )
     }
 }
 
 /// Rows of one design. A design that the analysis cannot predict gives a
-/// row for every figure with no predicted value, so every one misses.
+/// row for every figure with no predicted value, so none is compared.
 pub fn comparisons(design: &str, prediction: Option<&Prediction>, simulated: &Simulated) -> Vec<Comparison> {
     Figure::ALL
         .iter()
         .map(|&figure| Comparison {
             design: design.to_string(),
             figure,
-            predicted: prediction.map_or(f64::NAN, |p| figure.of(p)),
+            predicted: prediction.map_or(Reading::Missing, |p| figure.of(p)),
             simulated: figure.of(&simulated.figures),
         })
         .collect()
@@ -162,10 +229,12 @@ impl Judgement {
         self.unlisted.is_empty() && self.stale.is_empty()
     }
 
-    /// The miss farthest past its allowance.
+    /// The miss farthest past its allowance, where a figure not compared
+    /// counts as the farthest.
     pub fn worst(&self) -> Option<&Comparison> {
+        let excess = |row: &Comparison| row.excess().unwrap_or(f64::INFINITY);
         self.misses.iter().fold(None, |worst: Option<&Comparison>, row| match worst {
-            Some(w) if w.excess() >= row.excess() => Some(w),
+            Some(w) if excess(w) >= excess(row) => Some(w),
             _ => Some(row),
         })
     }
@@ -193,15 +262,16 @@ pub const NOISE: &str = crate::measure::noise::DATA;
 #[derive(Debug, Clone, PartialEq)]
 pub struct Simulated {
     pub figures: Prediction,
-    pub bw_crossed: bool,
     pub v_out: f64,
     pub icc: f64,
 }
 
+/// Figures of a comparison run, whose sweep must reach the end of the
+/// span that the prediction searches.
 pub fn simulated(dir: &Path) -> Result<Simulated> {
     let sweep = Sweep::read(&dir.join(SPARAM))?;
     let s = sweep.s_at(REFERENCE_HZ);
-    let bandwidth = sweep.bandwidth();
+    let bandwidth = sweep.bandwidth_to(HIGHEST_HZ)?;
 
     let op = Table::read(&dir.join(OP))?;
     let v_out = op.single("v(out)")?;
@@ -212,10 +282,9 @@ pub fn simulated(dir: &Path) -> Result<Simulated> {
             s21_db: db(s[1][0]),
             rin_ohm: input_resistance(&s, Z0_OHM)?,
             rout_ohm: output_resistance(&s, Z0_OHM)?,
-            bw_hz: bandwidth.hz,
+            bandwidth,
             phase_margin_deg: f64::NAN,
         },
-        bw_crossed: bandwidth.crossed,
         v_out,
         icc,
     })
@@ -234,6 +303,7 @@ fn process(corner: &Corner) -> Result<&'static str> {
     })
 }
 
+// title, models, temperature, supply and the cell
 fn header(title: &str, corner: &Corner, models: &Path, cell: &str) -> Result<String> {
     let models = models.display();
     let mut deck = String::new();
@@ -244,18 +314,22 @@ fn header(title: &str, corner: &Corner, models: &Path, cell: &str) -> Result<Str
     writeln!(deck, ".lib {models}/cornerCAP.lib cap_{}", corner.cap)?;
     writeln!(deck, ".lib {models}/cornerHBT.lib hbt_{}", corner.hbt)?;
     writeln!(deck, ".temp {}", corner.temp_c)?;
+    writeln!(deck, ".param vdd={}", corner.vdd)?;
     writeln!(deck, ".include netlist.spice")?;
-    writeln!(deck)?;
-    writeln!(deck, "xdut        in out vcc vss {cell}")?;
-    writeln!(deck, "vcc_ext     vcc  0    dc {}", corner.vdd)?;
-    writeln!(deck, "vss_ext     vss  0    dc 0")?;
     Ok(deck)
 }
 
+/// S-parameters from 50 MHz to past the end of the prediction's span.
+/// Forty points a decade from 50 MHz put the first point past 100 GHz at
+/// 105.7 GHz.
 pub fn sp_deck(corner: &Corner, models: &Path, cell: &str) -> Result<String> {
     let mut deck = header("S-parameters", corner, models, cell)?;
+    writeln!(deck)?;
+    writeln!(deck, "xdut        in out vcc vss {cell}")?;
     deck.push_str(
-        "vport1_ext  p1   0    dc 0 ac 1 portnum 1 z0 50
+        "vcc_ext     vcc  0    dc {vdd}
+vss_ext     vss  0    dc 0
+vport1_ext  p1   0    dc 0 ac 1 portnum 1 z0 50
 cblk1_ext   p1   in   1u
 vport2_ext  p2   0    dc 0 ac 0 portnum 2 z0 50
 cblk2_ext   out  p2   1u
@@ -267,7 +341,7 @@ set wr_vecnames
 option numdgt=9
 op
 wrdata op.dat v(out) i(vcc_ext)
-sp dec 40 50e6 31.6e9
+sp dec 40 50e6 106e9
 wrdata sparam.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 
@@ -277,28 +351,31 @@ wrdata sparam.dat S_1_1 S_2_1 S_1_2 S_2_2
     Ok(deck)
 }
 
-pub fn noise_deck(corner: &Corner, models: &Path, cell: &str) -> Result<String> {
+/// Cell that the benches of tb/ instantiate as xdut
+pub const BENCH_CELL: &str = "darlington";
+
+/// The noise bench's own deck (tb/noise.sp, given as `bench`), with the
+/// corner's models, temperature and supply in place of its title line and
+/// `cell` in place of the bench's cell, so that the comparison's noise
+/// figure is the bench's.
+pub fn noise_deck(corner: &Corner, models: &Path, cell: &str, bench: &str) -> Result<String> {
+    let (_, body) = bench.split_once('\n').context("the noise bench has nothing after its title line")?;
     let mut deck = header("noise", corner, models, cell)?;
-    deck.push_str(
-        "vsrc_ext    src  0    dc 0 ac 1
-rsrc_ext    src  p1   50 noisy=0
-cblk1_ext   p1   in   1u
-cblk2_ext   out  p2   1u
-rload_ext   p2   0    50
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-noise v(p2) vsrc_ext dec 20 1e9 4e9
-setplot noise1
-wrdata noise.dat inoise_spectrum
-.endc
-
-.end
-",
-    );
+    let mut placed = 0;
+    for line in body.lines() {
+        let instance = line.trim_end();
+        match instance.strip_suffix(BENCH_CELL) {
+            Some(head) if instance.starts_with("xdut ") && head.ends_with(char::is_whitespace) => {
+                writeln!(deck, "{head}{cell}")?;
+                placed += 1;
+            }
+            _ => writeln!(deck, "{line}")?,
+        }
+    }
+    if placed != 1 {
+        bail!("the noise bench places xdut as {BENCH_CELL} {placed} times, not once");
+    }
     Ok(deck)
 }
 
@@ -359,6 +436,8 @@ pub struct Options<'a> {
     pub pending: String,
     pub work: PathBuf,
     pub pdk_root: PathBuf,
+    /// Text of the noise bench, tb/noise.sp
+    pub noise_bench: String,
     pub predict: &'a (dyn Fn(&crate::design::Design, &Corner) -> Result<Prediction> + Sync),
 }
 
@@ -397,7 +476,11 @@ pub fn compare(options: &Options) -> Result<Judgement> {
     });
 
     let mut rows = Vec::new();
-    println!("Predicted against ngspice, schematic netlist at {}", corner.name);
+    println!(
+        "Predicted against ngspice, schematic netlist at {}, swept to {} GHz",
+        corner.name,
+        HIGHEST_HZ / 1e9
+    );
     println!();
     println!("{:<16} {:<9} {:>11} {:>11} {:>11}  {}", "design", "figure", "predicted", "simulated", "difference", "verdict");
     for (subject, result) in options.subjects.iter().zip(results) {
@@ -406,15 +489,14 @@ pub fn compare(options: &Options) -> Result<Judgement> {
             println!("{:<16} no prediction: {reason:#}", subject.design.name);
         }
         for comparison in comparisons(&subject.design.name, predicted.as_ref().ok(), &simulated) {
-            let note = if comparison.figure == Figure::Bandwidth && !simulated.bw_crossed { " (no 3 dB fall by 30 GHz)" } else { "" };
             println!(
-                "{:<16} {:<9} {:>11} {:>11} {:>11}  {}{note}",
+                "{:<16} {:<9} {:>11} {:>11} {:>11}  {}",
                 comparison.design,
                 comparison.figure.key(),
-                significant(comparison.predicted),
-                significant(comparison.simulated),
+                comparison.predicted.cell(),
+                comparison.simulated.cell(),
                 comparison.difference(),
-                if comparison.misses() { "miss" } else { "agrees" }
+                comparison.verdict().text()
             );
             rows.push(comparison);
         }
@@ -444,10 +526,11 @@ pub fn compare(options: &Options) -> Result<Judgement> {
             println!("  {}", miss.pending_row(&corner.name));
         }
         if let Some(worst) = judgement.worst() {
-            if worst.excess().is_finite() {
-                println!("Worst: {} {} at {:.2} times its allowance.", worst.design, worst.figure.key(), worst.excess());
-            } else {
-                println!("Worst: {} {}, which has no predicted or simulated figure.", worst.design, worst.figure.key());
+            match worst.excess() {
+                Some(excess) if excess.is_finite() => {
+                    println!("Worst: {} {} at {excess:.2} times its allowance.", worst.design, worst.figure.key())
+                }
+                _ => println!("Worst: {} {}, which is not compared.", worst.design, worst.figure.key()),
             }
         }
     }
@@ -473,7 +556,7 @@ pub fn corners(
     let work = |corner: &Corner| -> Result<(Result<(f64, f64)>, Simulated, f64)> {
         let simulated = simulate_sp(options, subject, corner)?;
         let dir = options.work.join(&subject.design.name).join(&corner.name);
-        let deck = noise_deck(corner, &models, &subject.design.name)?;
+        let deck = noise_deck(corner, &models, &subject.design.name, &options.noise_bench)?;
         run_deck(&dir, "noise", &deck, &subject.netlist, &options.pdk_root)?;
         let nf = noise_figure_db(&dir)?;
         Ok((predict(corner), simulated, nf))
@@ -531,9 +614,20 @@ pub fn corners(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::analysis::prediction::Bandwidth;
+    use crate::measure::cases::{scratch, Scratch};
+    use num_complex::Complex64;
+
+    fn reading(value: f64) -> Reading {
+        if value.is_finite() {
+            Reading::Value(value)
+        } else {
+            Reading::Missing
+        }
+    }
 
     fn row(design: &str, figure: Figure, predicted: f64, simulated: f64) -> Comparison {
-        Comparison { design: design.into(), figure, predicted, simulated }
+        Comparison { design: design.into(), figure, predicted: reading(predicted), simulated: reading(simulated) }
     }
 
     fn keys(list: &[&str]) -> BTreeSet<String> {
@@ -626,6 +720,161 @@ mod tests {
         let text = row("darlington", Figure::Bandwidth, 41.234, 28.42).pending_row("tt_27");
         assert!(text.starts_with("letloop:compare:darlington:bw_3db "));
         assert!(text.contains("predicted 41.2 GHz") && text.contains("simulated 28.4 GHz"), "{text}");
+    }
+
+    // ---------------------------------------------------------------------------
+    // Bandwidth
+    // ---------------------------------------------------------------------------
+
+    #[test]
+    fn bandwidth_just_past_twenty_percent_either_way_misses() {
+        for (predicted, verdict) in [
+            (44.0, Verdict::Agrees),
+            (48.0, Verdict::Agrees),
+            (32.0, Verdict::Agrees),
+            (48.1, Verdict::Misses),
+            (31.9, Verdict::Misses),
+        ] {
+            assert_eq!(row("d", Figure::Bandwidth, predicted, 40.0).verdict(), verdict, "{predicted}");
+        }
+    }
+
+    fn predicted(bandwidth: Bandwidth) -> Prediction {
+        Prediction { s21_db: 14.0, rin_ohm: 50.0, rout_ohm: 50.0, bandwidth, phase_margin_deg: f64::NAN }
+    }
+
+    // ngspice's grid for the comparison deck, 40 points a decade from 50 MHz
+    fn grid(stop_hz: f64) -> Vec<f64> {
+        (0..).map(|k| 50e6 * 10f64.powf(k as f64 / 40.0)).take_while(|&hz| hz <= stop_hz).collect()
+    }
+
+    // A comparison run as ngspice writes it, matched, with S21 of
+    // 5 / (1 + j f / pole)
+    fn written_run(name: &str, pole_hz: f64, stop_hz: f64) -> Scratch {
+        let run = scratch(&format!("compare-{name}"));
+        let mut text = String::from(" frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2\n");
+        for hz in grid(stop_hz) {
+            let s21 = Complex64::new(5.0, 0.0) / Complex64::new(1.0, hz / pole_hz);
+            text.push_str(&format!(" {hz:e} 0 0 {:e} {:e} 0.01 0 0 0\n", s21.re, s21.im));
+        }
+        fs::write(run.0.join(SPARAM), text).unwrap();
+        fs::write(run.0.join(OP), " out v(out) i(vcc_ext)\n 0.85 0.85 -0.02\n").unwrap();
+        run
+    }
+
+    // a pole at 40 GHz is 3 dB below its 1 GHz value at
+    // 40 sqrt(10^0.3 (1 + 1/1600) - 1) = 39.93 GHz
+    #[test]
+    fn simulated_fall_inside_the_sweep_agrees() {
+        let run = written_run("pole", 40e9, 106e9);
+        let simulated = simulated(&run.0).unwrap();
+        let hand = 40e9 * (10f64.powf(0.3) * (1.0 + 1.0 / 1600.0) - 1.0).sqrt();
+        assert!(simulated.figures.bandwidth.crossed);
+        assert!((simulated.figures.bandwidth.hz / hand - 1.0).abs() < 1e-3, "{:?}", simulated.figures.bandwidth);
+
+        let prediction = predicted(Bandwidth { hz: 40e9, crossed: true });
+        let rows = comparisons("d", Some(&prediction), &simulated);
+        assert_eq!(rows[3].figure, Figure::Bandwidth);
+        assert_eq!(rows[3].verdict(), Verdict::Agrees);
+    }
+
+    #[test]
+    fn simulated_gain_that_never_falls_is_not_compared() {
+        let run = written_run("flat", f64::INFINITY, 106e9);
+        let simulated = simulated(&run.0).unwrap();
+        assert_eq!(simulated.figures.bandwidth, Bandwidth { hz: HIGHEST_HZ, crossed: false });
+
+        let prediction = predicted(Bandwidth { hz: 40e9, crossed: true });
+        let rows = comparisons("d", Some(&prediction), &simulated);
+        let bandwidth = &rows[3];
+        assert_eq!(bandwidth.verdict(), Verdict::NotCompared);
+        assert!(bandwidth.misses());
+        let text = bandwidth.pending_row("tt_27");
+        assert!(text.contains("predicted 40.0 GHz, simulated none (no 3 dB fall by 100 GHz)"), "{text}");
+
+        let judgement = judge(&rows, &keys(&[]));
+        assert_eq!(judgement.unlisted, vec!["letloop:compare:d:bw_3db".to_string()]);
+        let judgement = judge(&rows, &keys(&["letloop:compare:d:bw_3db"]));
+        assert!(judgement.passes() && judgement.stale.is_empty());
+    }
+
+    #[test]
+    fn predicted_gain_that_never_falls_is_not_compared() {
+        let flat = crate::analysis::prediction::bandwidth(|_| Ok(14.0)).unwrap();
+        assert!(!flat.crossed);
+        let run = written_run("pole-40", 40e9, 106e9);
+        let rows = comparisons("d", Some(&predicted(flat)), &simulated(&run.0).unwrap());
+        let bandwidth = &rows[3];
+        assert_eq!(bandwidth.verdict(), Verdict::NotCompared);
+        assert_eq!(bandwidth.difference(), "-");
+        assert_eq!(bandwidth.predicted.cell(), "> 100");
+        let text = bandwidth.pending_row("tt_27");
+        assert!(text.contains("predicted none (no 3 dB fall by 100 GHz), simulated 39.9 GHz"), "{text}");
+        assert!(!judge(&rows, &keys(&[])).passes());
+    }
+
+    #[test]
+    fn not_compared_is_the_worst_in_both_orders() {
+        let gain = row("d", Figure::S21, 30.0, 15.0);
+        let open = Comparison { predicted: Reading::NoFall(100.0), ..row("d", Figure::Bandwidth, 0.0, 40.0) };
+        for rows in [vec![gain.clone(), open.clone()], vec![open.clone(), gain.clone()]] {
+            assert_eq!(judge(&rows, &keys(&[])).worst().unwrap().figure, Figure::Bandwidth);
+        }
+    }
+
+    #[test]
+    fn sweep_short_of_the_span_or_damaged_fails_with_the_file_name() {
+        let bench_span = written_run("bench-span", 40e9, 31.6e9);
+        let error = format!("{:#}", simulated(&bench_span.0).unwrap_err());
+        let path = bench_span.0.join(SPARAM).display().to_string();
+        assert!(error.contains(&path) && error.contains("must reach 100 GHz"), "{error}");
+
+        let cut = written_run("cut", 40e9, 106e9);
+        let text = fs::read_to_string(cut.0.join(SPARAM)).unwrap();
+        fs::write(cut.0.join(SPARAM), &text[..text.len() / 2]).unwrap();
+        let error = format!("{:#}", simulated(&cut.0).unwrap_err());
+        assert!(error.contains(&cut.0.join(SPARAM).display().to_string()), "{error}");
+
+        let garbled = written_run("garbled", 40e9, 106e9);
+        let text = fs::read_to_string(garbled.0.join(SPARAM)).unwrap().replacen("e10 ", "l10 ", 1);
+        fs::write(garbled.0.join(SPARAM), text).unwrap();
+        let error = format!("{:#}", simulated(&garbled.0).unwrap_err());
+        assert!(error.contains(&garbled.0.join(SPARAM).display().to_string()), "{error}");
+    }
+
+    // ---------------------------------------------------------------------------
+    // Noise deck
+    // ---------------------------------------------------------------------------
+
+    fn corner() -> Corner {
+        Corner {
+            name: "tt_27".into(),
+            hbt: "typ".into(),
+            res: "typ".into(),
+            cap: "typ".into(),
+            temp_c: 27.0,
+            vdd: 3.3,
+        }
+    }
+
+    #[test]
+    fn noise_deck_is_the_bench_with_the_cell_in_place() {
+        let bench = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tb/noise.sp")).unwrap();
+        let deck = noise_deck(&corner(), Path::new("models"), "darlington_active", &bench).unwrap();
+        let (_, bench_body) = bench.split_once('\n').unwrap();
+        let (head, body) = deck.split_once(".include netlist.spice\n").unwrap();
+        assert!(head.contains(".temp 27") && head.contains(".param vdd=3.3") && head.contains("cornerHBT.lib hbt_typ"));
+        assert_eq!(body, bench_body.replace("vss darlington\n", "vss darlington_active\n"));
+    }
+
+    #[test]
+    fn noise_bench_without_one_cell_fails() {
+        let none = "* title\nrload_ext p2 0 50\n";
+        let twice = "* title\nxdut in out vcc vss darlington\nxdut in out vcc vss darlington\n";
+        let other = "* title\nxdut in out vcc vss notdarlington\n";
+        for bench in [none, twice, other, "* only a title"] {
+            assert!(noise_deck(&corner(), Path::new("models"), "cell", bench).is_err(), "{bench}");
+        }
     }
 
     fn case(name: &str) -> PathBuf {
