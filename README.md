@@ -71,11 +71,13 @@ bench at both external block values.
 | p1db | p1db_dbm, vce_max_v, vce1_max_v, vce2_max_v | one tone at 2 GHz from -20 dBm in 1 dB steps of 6 ns; Vce of every HBT up to the first step past 1 dB compression |
 | startup | vce_on_max_v, ring_ratio, out_error_mv, settle_us | VCC ramp from 0 to 3.3 V in 1 us, blocks of 100 pF and 1 uF, Gear integration |
 
-An HBT counts as conducting in the start-up bench while its Vbe exceeds
-that of a replica of its own size in the bench carrying 1 mA at about 1.5 V,
+An HBT counts as conducting in the start-up bench while its Vbe exceeds that
+of a replica of its own size in the bench carrying 1 mA at about 1.5 V,
 because the extracted netlist gives no device currents by name. ring_ratio
 counts the start of the run as the first peak, so for a second-order
-settling it is the overshoot.
+settling it is the overshoot. The start-up deck writes its stop time and
+largest step beside the operating point, and the post fails on a record that
+ends more than one step before that stop time.
 
 Each measurement is checked against a known answer in `cargo test`. The
 noise bench runs on a 6 dB resistive pad at 290 K (6.000 dB) and at 125 C
@@ -97,12 +99,19 @@ stage of the amplifier lecture notes are held against ngspice by
 design/darlington.toml, design/feedback_stage.toml and the test case
 tests/cases/compare/darlington_active.toml at tt_27 and sets predicted S21,
 input and output resistance and 3 dB bandwidth against the simulated ones.
-Agreement must be within 1 dB and 20 percent. Every miss must stand in
-`signoff/pending` under `letloop:compare:DESIGN:FIGURE` with both figures,
-and the command fails on a miss that is not listed and on a listed row that
-no longer misses. With `--corners` it also prints S21 and the noise figure
-of each Darlington at the nine corners, predicted and simulated. The results
-and their differences are in doc/analysis.md.
+Agreement must be within 1 dB and 20 percent. The comparison's own sweep
+runs from 50 MHz to 105.7 GHz (40 points a decade), and the prediction
+searches for the 3 dB fall up to 100 GHz, so that the bandwidth falls inside
+the span. The sp bench keeps its 30 GHz span. A figure that either side
+cannot state, such as a bandwidth with no fall by 100 GHz or a design that
+the analysis cannot predict, gets the verdict "not compared", which counts
+as a miss. Every miss must stand in `signoff/pending` under
+`letloop:compare:DESIGN:FIGURE` with both figures, and the command fails on
+a miss that is not listed and on a listed row that no longer misses. The
+simulated noise figure comes from the noise bench's own deck, tb/noise.sp.
+With `--corners` it also prints S21 and the noise figure of each Darlington
+at the nine corners, predicted and simulated. The results and their
+differences are in doc/analysis.md.
 
 The analysis reads two tables, both written by `letloop characterize` from
 the kit's models under PDK_ROOT and committed. tables/npn13g2.csv holds the

@@ -54,21 +54,23 @@ avalanche.
 ## 2 Results at the typical corner
 
 The table below was printed by `make compare` (`letloop compare` with the
-three descriptions and `--corners`) on 2026-12-24 at commit a18d38f, on the
-schematic netlists at tt_27. Bandwidth reads 30 GHz where S21 does not fall
-3 dB by the end of the sweep.
+three descriptions and `--corners`) on 2026-12-24 at commit e9f203c, on the
+schematic netlists at tt_27. The comparison's own sweep runs from 50 MHz to
+105.7 GHz, and the prediction searches for the 3 dB fall up to 100 GHz. A
+figure that one side cannot state is "not compared", which counts as a miss
+and stands in signoff/pending.
 
 | Design | Figure | Predicted | ngspice | Difference |
 |---|---|---|---|---|
 | feedback_stage | S21 at 1 GHz | 9.89 dB | 9.89 dB | -0.00 dB |
 | feedback_stage | Rin at 1 GHz | 65.7 ohm | 65.7 ohm | +0.0 % |
 | feedback_stage | Rout at 1 GHz | 53.3 ohm | 53.3 ohm | +0.1 % |
-| feedback_stage | 3 dB bandwidth | 30 GHz | 30 GHz | none, both capped |
+| feedback_stage | 3 dB bandwidth | 49.5 GHz | 50.2 GHz | -1.4 % |
 | darlington_active | S21 at 1 GHz | 16.0 dB | 16.0 dB | -0.06 dB |
 | darlington_active | Rin at 1 GHz | 49.0 ohm | 50.8 ohm | -3.6 % |
 | darlington_active | Rout at 1 GHz | 36.9 ohm | 35.8 ohm | +3.1 % |
-| darlington_active | 3 dB bandwidth | 30 GHz | 30 GHz | none, both capped |
-| darlington | every figure | none | 16.7 dB, 45.1 ohm, 31.1 ohm, 28.4 GHz | miss |
+| darlington_active | 3 dB bandwidth | no fall by 100 GHz | 37.8 GHz | not compared |
+| darlington | every figure | none | 16.7 dB, 45.1 ohm, 31.1 ohm, 28.4 GHz | not compared |
 
 The product description gives no prediction at tt_27. The stand-in bias was
 trimmed on the klayout-pex netlist, whose e2 wiring adds about 1.2 ohm to
@@ -81,7 +83,8 @@ schematic.
 
 tests/cases/compare/darlington_active.toml is the same block with Rd1 drawn
 at 15 um, so that OUT rests at 1.24 V and Q2 is active. It is compared in
-every CI run and agrees within 0.06 dB and 4 percent.
+every CI run. Gain and both port resistances agree within 0.06 dB and 4
+percent, and its bandwidth is not compared.
 
 ## 3 Differences by figure
 
@@ -94,17 +97,30 @@ high on the Darlington. The analysis leaves out Q2's output resistance (the
 table has no output conductance) and the direct path through Rf. Which of
 them makes which part of the difference was not measured.
 
-The 3 dB bandwidth cannot be compared on either circuit, because neither
-S21 falls 3 dB by 30 GHz in ngspice or in the prediction. On the product
-description ngspice gives 28.4 GHz with Q2 saturated.
+The 3 dB bandwidth of the feedback stage agrees within 1.4 percent. It is
+the only bandwidth that is compared. On darlington_active ngspice gives
+37.8 GHz, but the prediction does not fall 3 dB by 100 GHz. Its only poles
+are fT of Q1 and Q2 (207 and 222 GHz) and the base and output nodes of
+equation (9) (179 and 83 GHz), and with |T_mid| of 0.69 the predicted S21
+rises to 16.3 dB at 50 GHz before it falls. These figures come from the
+analysis at tt_27 on the committed tables. Which element the prediction
+lacks (Cmu across Rf, Q1's collector node or the wiring of the drawn block)
+was not found. On the product description ngspice gives 28.4 GHz with Q2
+saturated.
 
 The predicted loop transmission with both ports terminated stays below 1 at
 every frequency, so T(f) has no unity crossing and the phase margin is not
 defined (`letloop compare` prints "none"). No phase margin is measured in
 ngspice.
 
-The noise figure reads 0.46 to 0.55 dB below ngspice at the three corners
-where a prediction is made (2.87 against 3.42 dB at tt_27). The shares left
+The simulated noise figure comes from the noise bench's own deck
+(tb/noise.sp, with noiseless source and load resistors), so it is the
+bench's figure. For the product description at all nine corners it equalled
+what `signoff sim signoff/darlington.toml noise --schematic` printed to the
+bench's five digits (3.3233 dB at tt_27), in a run on 2026-12-24 at commit
+e9f203c. The earlier deck left the load resistor noisy and read 0.03 dB
+higher at tt_27. The prediction reads 0.42 to 0.51 dB below ngspice at the
+three corners where one is made (2.87 against 3.38 dB at tt_27). The shares left
 out are correlation, the bias node, Re1 and the output network beyond Rf.
 ngspice's list of noise sources for darlington_active at tt_27 also holds a
 source for rbp, the VBIC parasitic base resistance, which the table's rb
