@@ -327,10 +327,8 @@ mod tests {
         dir
     }
 
-    // S21 steps down from 1 GHz by the given drop and comes back up
-    fn dip(drop_db: f64) -> Sweep {
-        let frequency = vec![0.05e9, 0.5e9, 1.0e9, 2.0e9, 4.0e9, 8.0e9, 16.0e9, 30.0e9];
-        let gains = [15.0, 15.0, 15.0, 14.0, 15.0 - drop_db, 14.0, 13.0, 13.0];
+    // quiet but for S21, in dB at each frequency
+    fn with_gains(frequency: Vec<f64>, gains: &[f64]) -> Sweep {
         let s = gains
             .iter()
             .map(|&gain| {
@@ -340,6 +338,12 @@ mod tests {
             })
             .collect();
         sweep(frequency, s)
+    }
+
+    // S21 steps down from 1 GHz by the given drop and comes back up
+    fn dip(drop_db: f64) -> Sweep {
+        let frequency = vec![0.05e9, 0.5e9, 1.0e9, 2.0e9, 4.0e9, 8.0e9, 16.0e9, 30.0e9];
+        with_gains(frequency, &[15.0, 15.0, 15.0, 14.0, 15.0 - drop_db, 14.0, 13.0, 13.0])
     }
 
     #[test]
@@ -370,16 +374,7 @@ mod tests {
     #[test]
     fn fall_past_the_bench_span() {
         let frequency = vec![0.05e9, 1.0e9, 10.0e9, 30.0e9, 40.0e9, 60.0e9, 100.0e9];
-        let gains = [15.0, 15.0, 15.0, 15.0, 15.0, 12.5, 10.0];
-        let s = gains
-            .iter()
-            .map(|&gain| {
-                let mut matrix = quiet();
-                matrix[1][0] = from_db(gain);
-                matrix
-            })
-            .collect();
-        let sweep = sweep(frequency, s);
+        let sweep = with_gains(frequency, &[15.0, 15.0, 15.0, 15.0, 15.0, 12.5, 10.0]);
 
         assert!(!sweep.bandwidth().crossed);
         let found = sweep.bandwidth_to(100e9).unwrap();

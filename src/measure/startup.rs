@@ -573,8 +573,9 @@ mod tests {
         }
     }
 
-    // A 60 us run cut at half its length still passes the 20 us that every
-    // run covers, so only the stop time tells it from a whole one
+    // A 60 us run cut at half its length still lasts longer than the 20 us
+    // that the deck gives every block value, so only the stop time tells it
+    // from a whole one
     #[test]
     fn run_cut_at_half_its_length_fails() {
         let mut whole = ramp_run(LEVEL);

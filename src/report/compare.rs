@@ -303,7 +303,7 @@ fn process(corner: &Corner) -> Result<&'static str> {
     })
 }
 
-// title, models, temperature, supply and the cell
+// title, models, temperature, supply and the netlist
 fn header(title: &str, corner: &Corner, models: &Path, cell: &str) -> Result<String> {
     let models = models.display();
     let mut deck = String::new();
@@ -527,10 +527,8 @@ pub fn compare(options: &Options) -> Result<Judgement> {
         }
         if let Some(worst) = judgement.worst() {
             match worst.excess() {
-                Some(excess) if excess.is_finite() => {
-                    println!("Worst: {} {} at {excess:.2} times its allowance.", worst.design, worst.figure.key())
-                }
-                _ => println!("Worst: {} {}, which is not compared.", worst.design, worst.figure.key()),
+                Some(excess) => println!("Worst: {} {} at {excess:.2} times its allowance.", worst.design, worst.figure.key()),
+                None => println!("Worst: {} {}, which is not compared.", worst.design, worst.figure.key()),
             }
         }
     }
