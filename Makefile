@@ -11,7 +11,7 @@ DESIGN  := design/darlington.toml
 LETLOOP := target/release/letloop
 SOURCES := Cargo.toml $(wildcard Cargo.lock src/*.rs src/*/*.rs)
 
-COMPARED := design/darlington.toml design/feedback_stage.toml tests/cases/compare/darlington_active.toml
+COMPARED := design/darlington.toml design/feedback_stage.toml
 
 NETLIST := build/netlist/darlington.spice
 GDS     := build/gds/darlington.gds
@@ -42,7 +42,8 @@ kit:
 build/cells/stamp: layout/pcells.py $(DESIGN) | $(LETLOOP) kit
 	mkdir -p build/cells build/tmp
 	TMPDIR=$$PWD/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) \
-	    klayout -zz -r layout/pcells.py -rd nx="$$($(LETLOOP) cells $(DESIGN))" -rd out=build/cells
+	    klayout -zz -r layout/pcells.py -rd nx="$$($(LETLOOP) cells $(DESIGN))" \
+	    -rd rhigh="$$($(LETLOOP) cells --rhigh $(DESIGN))" -rd out=build/cells
 	touch $@
 
 gds: $(GDS)

@@ -29,12 +29,12 @@ its pending key in ``signoff/pending``.
      - high
      - Rest point near 0.85 V, Rbias near 150 ohm, Vceil at most 1.45 V.
      - The p1db bench prints vce_max_v at the nine corners on the
-       extracted netlist, up to the first step past 1 dB compression. The
-       run of commit b7b01ba gave 1.552 V at hbt_wcs_res_bcs_m40 and
-       1.458 V at hbt_wcs_res_bcs_125 (Q2 in both), because the bias
-       stand-in rests OUT at 1.11 and 1.02 V there. Row vce_p1db stands in
-       ``darlington:spec:vce_p1db`` until the servo holds OUT. The sizing
-       test is pending (``letloop:sizing``).
+       extracted netlist, up to the first step past 1 dB compression. With
+       the bias stand-in the run of commit b7b01ba gave 1.552 V at
+       hbt_wcs_res_bcs_m40, because OUT rested at 1.11 V there. With the
+       servo holding OUT the schematic run gave at most 1.337 V
+       (section 5). The dc bench prints vceil_v, which own row vceil holds
+       at 1.45 V. The sizing test is pending (``letloop:sizing``).
    * - 1.2
      - Rc1 carried Q1's signal current, and Vce1 reached 1.86 V one step
        past compression.
@@ -65,12 +65,11 @@ its pending key in ``signoff/pending``.
      - The servo loop closed through the external DC blocks.
      - high
      - Cin on chip isolates Q1's base, so the bias loop stays on chip.
-     - The servo is not built. Q1's base is biased by a diode-referenced
-       divider for now (``letloop:servo``). The startup bench runs the
-       three start-up rows at 100 pF and 1 uF on the extracted netlist.
-       The run of commit b7b01ba met startup_state (at most 6.0 mV) and
-       missed startup_ring at every corner with 100 pF blocks (0.86 to
-       3.32, ``darlington:spec:startup_ring``). servo_margin is pending.
+     - The servo of doc/bias.md drives Q1's base through Rb, and the own
+       row servo_margin holds its phase margin over 21 blocks from 100 pF
+       to 1 uF at every corner (section 5). The startup bench runs the
+       start-up rows at 100 pF, 63.1 nF and 1 uF; startup_ring still misses
+       with 100 pF blocks (``darlington:spec:startup_ring``).
    * - 1.6
      - At power-up Q2 conducted with Vce near VCC.
      - high
@@ -94,11 +93,9 @@ its pending key in ``signoff/pending``.
      - Each resistor keeps its kit model and corner in every run.
      - Row s21_1g at all nine corners and s21_1g_mc. ``letloop compare
        --corners`` prints the predicted S21 beside ngspice's at the nine
-       corners (doc/analysis.md section 4). On the schematic the product
-       gives no prediction, because the stand-in lets Q2 saturate or rest
-       below the HBT table's 0.6 V at every corner. The case
-       darlington_active is predicted at three corners, within 0.06 dB,
-       with a spread of 0.35 dB against 0.36 dB in ngspice.
+       corners (doc/analysis.md section 4). With the servo the product is
+       predicted at the five corners at 27 C and 125 C, within 0.23 to
+       0.39 dB; at -40 C Q1 rests below the HBT table's 0.6 V of Vce.
    * - 1.9
      - The noise budget summed in dB and missed 5 dB at 125 C.
      - high
@@ -121,10 +118,10 @@ its pending key in ``signoff/pending``.
 2 Cases from the second review
 ==============================
 
-The second review of the plan raised three cases about the servo. The servo
-is not built yet. The core is biased by a stand-in, a divider from VCC whose
-lower leg holds two diode-connected npn13G2 (Qd1, Qd2), so the cases were
-checked against the stand-in where that was possible.
+The second review of the plan raised three cases about the servo. They were
+first checked against the bias stand-in (a divider from VCC into two
+diode-connected npn13G2), which the servo and clamp of doc/bias.md have
+since replaced. The status column gives the finished bias.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +135,8 @@ checked against the stand-in where that was possible.
      - The external block's pole and zero cost the servo up to 34 degrees
        near 17 nF, between the two block values that the start-up rows
        run.
-     - Not built yet. Pending row ``letloop:servo_margin_sweep``.
+     - Built: own row servo_margin sweeps 21 blocks at every corner, with
+       50.7 degrees at worst on the schematic (section 5).
      - servo_margin sweeps the block from 100 pF to 1 uF at four points a
        decade or more and holds 45 degrees at the worst value. The start-up
        bench also runs at that value as an own check.
@@ -149,19 +147,110 @@ checked against the stand-in where that was possible.
        100 pF blocks, schematic netlist) gave one Q2 conducting 1 mA at a
        Vce of 2.05 V at tt_27, 2.23 V at hbt_wcs_res_wcs_m40 and 1.79 V at
        hbt_bcs_res_bcs_125, because OUT follows VCC through Rbias until the
-       bias reaches two Vbe. Still open, pending row
-       ``letloop:startup_clamp``.
+       bias reaches two Vbe. The clamp Qsh now holds OUT near 1.1 to 1.3 V
+       until Q2 conducts; vce_startup is measured at three block values.
      - A start-up clamp holds OUT above 0.85 V and below 1.5 V until the
        bias loop has turned Q2 on. It is proved with 100 pF blocks before
        the servo's layout.
    * - 3
      - Servo transistors carry well under 1 mA, so vce_on_max_v never
        counts them, and lv_stress does not look at start-up.
-     - Not built yet. Pending row ``letloop:servo_stress``. The stand-in's
-       diodes are diode-connected, so their Vce is one Vbe.
+     - The own row servo_vce_startup is built and misses (section 4.1).
+       lv_stress is not built, because the block holds no sg13_lv device
+       (``letloop:servo_stress``).
      - lv_stress also covers the start-up run at both block values, and an
        own check holds each servo HBT's Vce at 1.5 V while it carries more
        than a few percent of its rest current.
+
+4 Review of the servo and clamp
+===============================
+
+The servo and the start-up clamp (doc/bias.md) were given, with the
+specification and the plan's sections on headroom, bias loop and current
+budget, to a reviewer who had no part in them, with the instruction to
+break them with concrete cases on the schematic. The reviewer's decks lie
+under build/review/work, which is not committed. The table gives each fault
+that the reviewer could show, on the schematic as it stood then, with the
+change made and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 4.1
+     - Servo HBTs above 1.5 V of Vce while they carried more than 5 % of
+       their rest current during start-up: Qib 1.90 V at 0.88 us
+       (hbt_wcs_res_wcs_m40, 100 pF), Qka 1.83 V (hbt_bcs_res_bcs_m40,
+       1 uF), Qkb 2.43 V on a 1 ns supply step. cf followed VCC while rl
+       lagged behind Rfr.
+     - high
+     - The rail cf is one Vbe below VCC through the diode Qcd in place of a
+       resistor, and the start-up capacitor on gi (30 pF) was removed.
+       Still open: the schematic run of section 5 gives 1.65 to 2.25 V.
+     - Own row servo_vce_startup at 100 pF, 63.1 nF and 1 uF, every corner
+       (``darlington:spec:servo_vce_startup`` in signoff/pending).
+   * - 4.2
+     - With 100 pF blocks OUT fell to 0.1 V for about 120 us after the
+       clamp let go, because the start-up capacitors preset the integrator
+       at its upper end. The dip over the overshoot before it read 1.9 to
+       5.9, and 2.5 to 11.4 on a supply step.
+     - medium to high
+     - The 30 pF capacitor from VCC to gi was removed and Cst and Csb were
+       sized to start sl at 0.59 VCC. OUT still dips when Cbk lifts bias
+       past its rest level, so the row stays open.
+     - Rows startup_ring and startup_ring_worst
+       (``darlington:spec:startup_ring`` in signoff/pending).
+   * - 4.3
+     - Phase margin 44.5 degrees at 44.7 nF (hbt_bcs_res_wcs_m40), 43.7
+       degrees at 3.135 V.
+     - medium
+     - Rfs and Rfr from 6 to 8 Mohm, Cst and Csb larger than Rfr's share,
+       so the direct path lags the integrator slightly. The servo_margin
+       bench gives 50.7 degrees at worst on the schematic.
+     - Own row servo_margin (21 blocks from 100 pF to 1 uF, every corner).
+       The supply corners of 3.135 and 3.465 V are not run.
+   * - 4.4
+     - Crossover 104.7 kHz at hbt_bcs_res_bcs_m40 with 100 pF, 109.5 kHz at
+       3.465 V.
+     - low to medium
+     - The same change; 57.2 kHz at worst on the schematic.
+     - Own row servo_crossover.
+   * - 4.5
+     - Qsh drew 0.45 mA at rest at hbt_bcs_res_wcs_125, 0.94 mA at 3.465 V,
+       against the note's "a few hundred microamperes". Not a row.
+     - low
+     - The note gives the figure. Qsh's current is taken from Q2's.
+     - Row icc and the sp rows at that corner.
+   * - 4.6
+     - Qkb at 0.26 V of Vce at hbt_bcs_res_wcs_125 and 3.465 V; Qt and Q1
+       near 0.3 V at hbt_wcs_res_bcs_m40 and 3.135 V.
+     - low
+     - None yet.
+     - Own row vce_min at 3.3 V only; the supply corners are not run.
+
+The reviewer found no locked wrong state from four forced starting points
+at the nine corners, the rest point within 50 mV at the nine corners and
+both supply extremes, and the clamp changing the output at +3 dBm by at
+most 0.06 dB. The reviewer did not run mismatch, the extracted netlist or
+the P1dB sweep, and the forced-state transients did not simulate.
+
+5 Schematic runs of the finished bias
+=====================================
+
+The own rows were run with ``signoff sim signoff/darlington.toml BENCH
+--schematic`` on 2026-12-24 on the description as committed. OUT rests
+within 23.7 mV of 0.85 V at the nine corners and within 39.7 mV over the 20
+mismatch samples, the smallest Vce of any HBT is 0.40 V, Vceil is at most
+1.38 V, the servo's phase margin is at least 50.7 degrees and its crossover
+at most 57.2 kHz. An earlier start-up run on the schematic, before the
+divider and low-pass resistors were redrawn with shorter segments, gave
+vce_startup 0.99 to 1.50 V, startup_state at most 5.9 mV and startup_ring
+up to 22.8 with 100 pF blocks.
 
 3 Findings from extraction
 ==========================

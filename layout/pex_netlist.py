@@ -15,6 +15,13 @@ RESISTORS = {"rppd", "rsil", "rhigh"}
 CAPACITORS = {"cap_cmim"}
 PREFIX = {"hbt": "XQ", "resistor": "XR", "capacitor": "XC"}
 
+# rhigh PCell: SalBlock over poly (Sal.c), SalBlock space (Sal.d), default
+# poly space and the layout grid, in nm
+RHIGH_SAL_OVER = 200
+RHIGH_SAL_SPACE = 200
+RHIGH_PS = 180
+GRID = 5
+
 SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
             ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)]
 
@@ -103,11 +110,62 @@ def device_kind(model):
 
 
 # ---------------------------------------------------------------------------
+# rhigh lengths
+# ---------------------------------------------------------------------------
+# The kit's LVS reads a bent rhigh's l off the inner edge of an end segment,
+# plus w. The PCell draws that segment longer than l when it pushes the heads
+# out of the body (more than two segments at a poly space under Sal.c + Sal.d),
+# and shortens every segment by resshort to keep the sum. The schematic and
+# the model take the PCell's l, so lengths are converted on the way in and out.
+
+def nanometres(value):
+    return int(round(value * 1e9))
+
+
+def rhigh_stretch(w, b, ps):
+    """LVS length less the PCell's l, in nm, for width w and poly space ps in nm."""
+    if b == 0:
+        return 0
+    stretch = w
+    segments = b + 1
+    if ps < RHIGH_SAL_OVER + RHIGH_SAL_SPACE and segments > 2:
+        push = w + RHIGH_SAL_OVER
+        short = (2 * push) // segments // GRID * GRID + GRID
+        stretch += push - short
+    return stretch
+
+
+def rhigh_lengths(params):
+    """(w, b, ps) in nm and bends of an rhigh instance's parameters."""
+    w = nanometres(spice_number(params.get("w", "0.5u")))
+    b = int(round(spice_number(params.get("b", "0"))))
+    ps = nanometres(spice_number(params.get("ps", f"{RHIGH_PS}n")))
+    return w, b, ps
+
+
+def microns(nm):
+    text = f"{nm // 1000}.{nm % 1000:03d}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def lvs_rhigh(line):
+    """An rhigh line of the schematic with l as the kit's LVS reads it."""
+    _, _, _, params = split_instance(line)
+    if "l" not in params:
+        raise Unusable(f"rhigh without l: {line}")
+    w, b, ps = rhigh_lengths(params)
+    length = nanometres(spice_number(params["l"])) + rhigh_stretch(w, b, ps)
+    return re.sub(r"(?i)(\sl=)\S+", lambda match: match.group(1) + microns(length), line, count=1)
+
+
+# ---------------------------------------------------------------------------
 # Schematic with labelled inner nets as ports
 # ---------------------------------------------------------------------------
 def labelled_schematic(schematic_text, cell, labels):
     """klayout-pex turns every top-level text label into a port, and its check
-    refuses ports that the schematic lacks, so the labelled nets are added."""
+    refuses ports that the schematic lacks, so the labelled nets are added.
+    Its check also sums w·l of each class, so rhigh lengths are given as the
+    kit's LVS reads them."""
     ports, body = subcircuit(schematic_text, cell)
     nets = {node for line in body if line[0].lower() == "x"
             for node in split_instance(line)[1]}
@@ -117,7 +175,8 @@ def labelled_schematic(schematic_text, cell, labels):
         if label not in nets:
             raise Unusable(f"label {label} is no net of the schematic")
     header = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", re.IGNORECASE)
-    lines, skipping = [], False
+    bent = sum(1 for line in body if line[0].lower() == "x" and split_instance(line)[2].lower() == "rhigh")
+    lines, skipping, rewritten = [], False, 0
     for line in schematic_text.splitlines():
         if skipping and line.lstrip().startswith("+"):
             continue
@@ -125,7 +184,13 @@ def labelled_schematic(schematic_text, cell, labels):
         if header.match(line):
             line = f".subckt {cell} {' '.join(ports + labels)}"
             skipping = True
+        words = line.split()
+        if words and words[0][0].lower() == "x" and "rhigh" in [word.lower() for word in words]:
+            line = lvs_rhigh(line)
+            rewritten += 1
         lines.append(line)
+    if rewritten != bent:
+        raise Unusable("an rhigh instance of the schematic spans continuation lines")
     return "\n".join(lines) + "\n"
 
 
@@ -321,6 +386,12 @@ def kit_form(name, kind, nodes, model, params):
     keep = {"hbt": ["Nx"], "resistor": ["w", "l"], "capacitor": ["w", "l"]}[kind]
     if kind == "resistor" and spice_number(params.get("b", "0")) != 0:
         keep += ["b", "ps"]
+    if model.lower() == "rhigh" and "l" in params:
+        w, b, ps = rhigh_lengths(params)
+        length = nanometres(spice_number(params["l"])) - rhigh_stretch(w, b, ps)
+        if length <= 0:
+            raise Unusable(f"rhigh {name} is too short for its {b} bends")
+        params = {**params, "l": microns(length)}
     words = [name, *nodes, model]
     for key in keep:
         if key not in params:

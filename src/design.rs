@@ -46,6 +46,11 @@ pub const RPPD_W: Range = Range { min: 500, max: 100_000 };
 pub const RPPD_L: Range = Range { min: 500, max: 500_000 };
 pub const RSIL_W: Range = Range { min: 500, max: 100_000 };
 pub const RSIL_L: Range = Range { min: 500, max: 500_000 };
+/// rhigh segment length: the kit PCell's Lmin of 0.96 um; width as rppd.
+pub const RHIGH_W: Range = Range { min: 500, max: 100_000 };
+pub const RHIGH_L: Range = Range { min: 960, max: 500_000 };
+/// A bent rhigh keeps both heads on one side only with an odd bend count.
+pub const RHIGH_BENDS_MAX: u32 = 99;
 pub const CMIM_SIDE: Range = Range { min: 1_140, max: 75_000 };
 pub const CMIM_MAX_AREA_UM2: f64 = 5625.0;
 pub const NMOS_LV_W: Range = Range { min: 150, max: 100_000 };
@@ -60,6 +65,9 @@ pub const NPN_NX_MAX: u32 = 10;
 pub enum Kind {
     Rppd { w: Nm, l: Nm, segments: u32 },
     Rsil { w: Nm, l: Nm, segments: u32 },
+    /// Bent high-ohmic poly resistor from the kit PCell: `bends` + 1
+    /// segments of length `l`, both heads on one side.
+    Rhigh { w: Nm, l: Nm, bends: u32 },
     CapCmim { w: Nm, l: Nm, count: u32 },
     Npn13g2 { nx: u32, count: u32 },
     NmosLv { w: Nm, l: Nm, fingers: u32 },
@@ -69,7 +77,7 @@ pub enum Kind {
 impl Kind {
     pub fn terminals(&self) -> &'static [&'static str] {
         match self {
-            Kind::Rppd { .. } | Kind::Rsil { .. } => &["plus", "minus"],
+            Kind::Rppd { .. } | Kind::Rsil { .. } | Kind::Rhigh { .. } => &["plus", "minus"],
             Kind::CapCmim { .. } => &["top", "bottom"],
             Kind::Npn13g2 { .. } => &["c", "b", "e"],
             Kind::NmosLv { .. } | Kind::PmosLv { .. } => &["d", "g", "s", "body"],
@@ -81,7 +89,7 @@ impl Kind {
         match *self {
             Kind::Rppd { segments, .. } | Kind::Rsil { segments, .. } => segments,
             Kind::CapCmim { count, .. } | Kind::Npn13g2 { count, .. } => count,
-            Kind::NmosLv { .. } | Kind::PmosLv { .. } => 1,
+            Kind::NmosLv { .. } | Kind::PmosLv { .. } | Kind::Rhigh { .. } => 1,
         }
     }
 
@@ -89,6 +97,7 @@ impl Kind {
         match self {
             Kind::Rppd { .. } => "rppd",
             Kind::Rsil { .. } => "rsil",
+            Kind::Rhigh { .. } => "rhigh",
             Kind::CapCmim { .. } => "cap_cmim",
             Kind::Npn13g2 { .. } => "npn13G2",
             Kind::NmosLv { .. } => "sg13_lv_nmos",
@@ -234,6 +243,7 @@ fn parse_device(t: &Table, index: usize) -> Result<Device, DesignError> {
 
     let fields: &[&str] = match kind_name {
         "rppd" | "rsil" => &["w", "l", "segments"],
+        "rhigh" => &["w", "l", "bends"],
         "cap_cmim" => &["w", "l", "count"],
         "npn13g2" => &["nx", "count"],
         "nmos_lv" | "pmos_lv" => &["w", "l", "fingers"],
@@ -241,7 +251,7 @@ fn parse_device(t: &Table, index: usize) -> Result<Device, DesignError> {
             return Err(field_error(
                 &name,
                 "kind",
-                format!("unknown device kind {other} (rppd, rsil, cap_cmim, npn13g2, nmos_lv, pmos_lv)"),
+                format!("unknown device kind {other} (rppd, rsil, rhigh, cap_cmim, npn13g2, nmos_lv, pmos_lv)"),
             ))
         }
     };
@@ -262,6 +272,13 @@ fn parse_device(t: &Table, index: usize) -> Result<Device, DesignError> {
             l: size(t, &name, "l", &RSIL_L)?,
             segments: count(t, &name, "segments", 1, 64)?,
         },
+        "rhigh" => {
+            let bends = count(t, &name, "bends", 1, RHIGH_BENDS_MAX)?;
+            if bends % 2 == 0 {
+                return Err(field_error(&name, "bends", format!("{bends} is even; an odd count keeps both heads on one side")));
+            }
+            Kind::Rhigh { w: size(t, &name, "w", &RHIGH_W)?, l: size(t, &name, "l", &RHIGH_L)?, bends }
+        }
         "cap_cmim" => {
             let w = size(t, &name, "w", &CMIM_SIDE)?;
             let l = size(t, &name, "l", &CMIM_SIDE)?;

@@ -32,7 +32,12 @@ enum Command {
         netlist_only: bool,
     },
     /// Print the npn13G2 Nx values that the layout needs, comma separated
-    Cells { design: PathBuf },
+    Cells {
+        design: PathBuf,
+        /// Print the rhigh sizes instead, as W:L:B in nm
+        #[arg(long)]
+        rhigh: bool,
+    },
     /// Print the inner nets that the layout labels for benches to probe
     Probes { design: PathBuf },
     /// Print a bench's figures from the data its deck wrote
@@ -42,6 +47,8 @@ enum Command {
         #[arg(long)]
         dir: Option<PathBuf>,
     },
+    /// Servo loop gain over the block sweep, as a signoff command bench
+    ServoMargin,
     /// Run the kit's models in ngspice and write the device tables
     Characterize {
         /// Kit root (default: $PDK_ROOT)
@@ -98,9 +105,14 @@ fn run(cli: Cli) -> Result<()> {
             run_compare(&designs, &limits, &tables, &pending, &work, &benches, pdk_root, corners, jobs)
         }
         Command::Build { design, out, netlist_only } => build(&design, &out, netlist_only),
-        Command::Cells { design } => {
+        Command::Cells { design, rhigh } => {
             let design = design::load(&design)?;
-            println!("{}", views::layout::npn_sizes(&design).iter().map(u32::to_string).collect::<Vec<_>>().join(","));
+            let sizes: Vec<String> = if rhigh {
+                views::layout::rhigh_sizes(&design).iter().map(|(w, l, b)| format!("{w}:{l}:{b}")).collect()
+            } else {
+                views::layout::npn_sizes(&design).iter().map(u32::to_string).collect()
+            };
+            println!("{}", sizes.join(","));
             Ok(())
         }
         Command::Probes { design } => {
@@ -117,6 +129,12 @@ fn run(cli: Cli) -> Result<()> {
                 bail!("bench {bench} gave no figures");
             }
             for (name, value) in figures {
+                println!("{name} = {value}");
+            }
+            Ok(())
+        }
+        Command::ServoMargin => {
+            for (name, value) in measure::servo::run()? {
                 println!("{name} = {value}");
             }
             Ok(())

@@ -37,10 +37,9 @@ option numdgt=9
 * post allows on each 1 dB step of the source.
 tran 10p $&stop 0 2.5p
 
-* Q1 is c1 and e1, every Q2 is out and e2, and the bias diodes are bias,
-* d1 and d1, d2.
-linearize v(src) v(p2) v(xdut.c1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.bias) v(xdut.d1) v(xdut.d2)
-wrdata p1db.dat v(src) v(p2) v(xdut.c1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.bias) v(xdut.d1) v(xdut.d2)
+* the terminals of every HBT, core, clamp and servo
+linearize v(src) v(p2) v(vcc) v(xdut.c1) v(xdut.b1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.kn) v(vss) v(xdut.cf) v(xdut.sl) v(xdut.fa) v(xdut.rl) v(xdut.fb) v(xdut.m3) v(xdut.m2) v(xdut.m1) v(xdut.t) v(xdut.ka) v(xdut.kb) v(xdut.sd) v(xdut.kc) v(xdut.rd) v(xdut.gi) v(xdut.bias)
+wrdata p1db.dat v(src) v(p2) v(vcc) v(xdut.c1) v(xdut.b1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.kn) v(vss) v(xdut.cf) v(xdut.sl) v(xdut.fa) v(xdut.rl) v(xdut.fb) v(xdut.m3) v(xdut.m2) v(xdut.m1) v(xdut.t) v(xdut.ka) v(xdut.kb) v(xdut.sd) v(xdut.kc) v(xdut.rd) v(xdut.gi) v(xdut.bias)
 .endc
 
 .end

@@ -77,3 +77,33 @@ fn feedback_stage_loads_and_writes_no_multiplier() {
     assert!(text.contains("XCDEC_2 VCC VSS cap_cmim"), "{text}");
     assert!(!text.to_lowercase().contains(" m="), "{text}");
 }
+
+#[test]
+fn rhigh_under_minimum_width() {
+    let e = case("rhigh_narrow.toml");
+    assert!(e.contains("device Rl") && e.contains("field w") && e.contains("0.45"), "{e}");
+}
+
+#[test]
+fn rhigh_segment_under_the_pcell_minimum() {
+    let e = case("rhigh_short.toml");
+    assert!(e.contains("device Rl") && e.contains("field l") && e.contains("0.955"), "{e}");
+}
+
+#[test]
+fn rhigh_length_off_grid() {
+    let e = case("rhigh_off_grid.toml");
+    assert!(e.contains("device Rl") && e.contains("field l") && e.contains("grid"), "{e}");
+}
+
+#[test]
+fn rhigh_even_bends() {
+    let e = case("rhigh_even.toml");
+    assert!(e.contains("device Rl") && e.contains("field bends") && e.contains("even"), "{e}");
+}
+
+#[test]
+fn rhigh_missing_bends() {
+    let e = case("rhigh_no_bends.toml");
+    assert!(e.contains("device Rl") && e.contains("field bends") && e.contains("missing"), "{e}");
+}

@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 
 use letloop::design::load;
-use letloop::views::geometry::{layers::*, Cell, Library, Point, Rect};
+use letloop::views::geometry::{layers::*, Cell, Library, Orientation, Point, Rect};
 use letloop::views::{layout, netlist};
 
 /// Scratch folder of one test, new in the temporary folder.
@@ -36,6 +36,50 @@ fn fake_npn(dir: &Path, nx: u32) {
     let mut library = Library::new("npn");
     library.add(cell).unwrap();
     library.write(&dir.join(format!("{name}.gds"))).unwrap();
+}
+
+/// Stand-in for the kit's rhigh PCell cell with one bend: two unlabelled
+/// Metal1 pins on the lower edge, as the PCell draws them.
+fn fake_rhigh(dir: &Path) {
+    let name = "rhigh_w500_l1500_b1";
+    let mut cell = Cell::new(name);
+    cell.add(GATPOLY, Rect::um(0.0, -0.41, 1.18, 2.0).unwrap());
+    cell.add(PSD, Rect::um(-0.2, -0.61, 1.38, 2.2).unwrap());
+    for head in [Rect::um(0.02, -0.41, 0.48, -0.15).unwrap(), Rect::um(0.7, -0.41, 1.16, -0.15).unwrap()] {
+        cell.add(METAL1, head);
+        cell.add(METAL1.pin(), head);
+    }
+    let mut library = Library::new("rhigh");
+    library.add(cell).unwrap();
+    library.write(&dir.join(format!("{name}.gds"))).unwrap();
+}
+
+/// An HBT and a bent rhigh from OUT to VSS.
+fn rhigh_design(dir: &Path) -> PathBuf {
+    let path = dir.join("bent.toml");
+    let text = r#"
+name      = "bent"
+topology  = "darlington"
+ports     = ["IN", "OUT", "VCC", "VSS"]
+substrate = "VSS"
+
+[[device]]
+name  = "Q1"
+kind  = "npn13g2"
+nx    = 10
+count = 1
+nets  = { c = "VCC", b = "IN", e = "OUT" }
+
+[[device]]
+name  = "Rk"
+kind  = "rhigh"
+w     = 0.5
+l     = 1.5
+bends = 1
+nets  = { plus = "OUT", minus = "VSS" }
+"#;
+    std::fs::write(&path, text).unwrap();
+    path
 }
 
 fn case(name: &str) -> PathBuf {
@@ -89,5 +133,44 @@ fn missing_hbt_cell_fails() {
     let design = load(&case("valid.toml")).unwrap();
     let error = layout::write(&design, &dir, &dir.join("pair.gds")).unwrap_err();
     assert!(format!("{error:#}").contains("npn13G2_nx10.gds"), "{error:#}");
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn rhigh_heads_face_the_channel() {
+    let dir = scratch("layout_rhigh");
+    fake_npn(&dir, 10);
+    fake_rhigh(&dir);
+    let design = load(&rhigh_design(&dir)).unwrap();
+    assert_eq!(layout::rhigh_sizes(&design), vec![(500, 1500, 1)]);
+    assert!(netlist::write(&design, "bent.toml").contains("XRK OUT VSS VSS rhigh w=0.5u l=1.5u b=1"));
+
+    let gds = dir.join("bent.gds");
+    layout::write(&design, &dir, &gds).unwrap();
+    let library = Library::read(&gds).unwrap();
+    let top = library.cell("bent").expect("top cell");
+    let placed = top.instances.iter().find(|instance| instance.cell == "rhigh_w500_l1500_b1").expect("rhigh instance");
+    assert_eq!(placed.transform.orientation, Orientation::R180);
+    assert_eq!(placed.outline.bottom(), 0);
+
+    // one strap a head, rising from above the cell and well apart
+    let mut straps: Vec<&Rect> = top
+        .on_layer(METAL3)
+        .filter(|strap| strap.bottom() > placed.outline.top() && strap.bottom() < placed.outline.top() + 2_000)
+        .filter(|strap| strap.right() > placed.outline.left() - 2_000 && strap.left() < placed.outline.right() + 2_000)
+        .collect();
+    straps.sort_by_key(|strap| strap.left());
+    assert_eq!(straps.len(), 2, "{straps:?}");
+    assert!(straps[1].left() - straps[0].right() >= 1_000, "{straps:?}");
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn missing_rhigh_cell_fails() {
+    let dir = scratch("layout_no_rhigh");
+    fake_npn(&dir, 10);
+    let design = load(&rhigh_design(&dir)).unwrap();
+    let error = layout::write(&design, &dir, &dir.join("bent.gds")).unwrap_err();
+    assert!(format!("{error:#}").contains("rhigh_w500_l1500_b1.gds"), "{error:#}");
     std::fs::remove_dir_all(&dir).ok();
 }

@@ -4,10 +4,6 @@
 * Written by letloop build from design/darlington.toml. Do not edit.
 
 .subckt darlington IN OUT VCC VSS
-XRD2 d2 VSS VSS rppd w=0.5u l=0.5u
-XQD2 d1 d1 d2 VSS npn13G2 Nx=2
-XQD1 bias bias d1 VSS npn13G2 Nx=1
-XRD1 VCC bias VSS rppd w=0.5u l=11.9u
 XRB bias b1 VSS rppd w=0.5u l=1u
 XCIN_1 IN inb cap_cmim w=58u l=58u
 XCIN_2 IN inb cap_cmim w=58u l=58u
@@ -31,6 +27,42 @@ XRE2_5 e2 VSS VSS rppd w=15u l=0.5u
 XRE2_6 e2 VSS VSS rppd w=15u l=0.5u
 XRE2_7 e2 VSS VSS rppd w=15u l=0.5u
 XRE2_8 e2 VSS VSS rppd w=15u l=0.5u
+XQSH OUT kn VSS VSS npn13G2 Nx=10
+XRKT OUT kn VSS rppd w=0.5u l=6.2u
+XRKB kn VSS VSS rhigh w=0.5u l=1.5u b=1
+XRSA OUT sd VSS rhigh w=1u l=13.05u b=23
 XCDEC_1 VCC VSS cap_cmim w=58u l=58u
 XCDEC_2 VCC VSS cap_cmim w=58u l=58u
+XCK kn VSS cap_cmim w=26u l=26u
+XRSB VCC sd VSS rhigh w=1u l=13.05u b=27
+XRRA VCC rd VSS rhigh w=2u l=12.065u b=47
+XRRB rd VSS VSS rhigh w=2u l=11.815u b=71
+XRFS sd sl VSS rhigh w=0.5u l=26.73u b=99
+XRFR rd rl VSS rhigh w=0.5u l=26.73u b=99
+XQIA cf sl fa VSS npn13G2 Nx=4
+XQIB cf rl fb VSS npn13G2 Nx=4
+XRFEA fa VSS VSS rhigh w=0.5u l=14u b=11
+XRFEB fb VSS VSS rhigh w=0.5u l=14u b=11
+XRTR VCC m3 VSS rhigh w=0.5u l=8.5u b=3
+XQM3 m3 m3 m2 VSS npn13G2 Nx=1
+XQM2 m2 m2 m1 VSS npn13G2 Nx=1
+XQM1 m1 m1 VSS VSS npn13G2 Nx=10
+XQT t m1 VSS VSS npn13G2 Nx=10
+XQA ka fa t VSS npn13G2 Nx=4
+XQB kb fb t VSS npn13G2 Nx=4
+XQKA cf sd ka VSS npn13G2 Nx=1
+XQKB kc rd kb VSS npn13G2 Nx=1
+XRLB VCC gi VSS rhigh w=0.5u l=8.5u b=7
+XRXB gi kc VSS rhigh w=0.5u l=8.5u b=1
+XQF cf gi bias VSS npn13G2 Nx=1
+XQCD VCC VCC cf VSS npn13G2 Nx=1
+XRPD bias VSS VSS rhigh w=0.5u l=8.5u b=3
+XCM_1 gi rl cap_cmim w=58u l=58u
+XCM_2 gi rl cap_cmim w=58u l=58u
+XCRL rl VSS cap_cmim w=47u l=47u
+XCST VCC sl cap_cmim w=68u l=68u
+XCSB sl VSS cap_cmim w=56u l=56u
+XCBK_1 VCC bias cap_cmim w=58u l=58u
+XCBK_2 VCC bias cap_cmim w=58u l=58u
+XCBK_3 VCC bias cap_cmim w=58u l=58u
 .ends darlington

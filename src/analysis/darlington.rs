@@ -131,15 +131,13 @@ pub struct Values {
     pub r_c1: f64,
     pub r_bias: f64,
     pub r_b: f64,
-    pub r_d1: f64,
-    pub r_d2: f64,
+    /// Rest level of OUT that the servo holds
+    pub v_out: f64,
     pub c_in: f64,
     pub c_c1: f64,
     pub q1_nx: u32,
     pub q2_nx: u32,
     pub q2_count: u32,
-    pub qd1_nx: u32,
-    pub qd2_nx: u32,
     pub vcc: f64,
 }
 
@@ -171,8 +169,10 @@ impl Values {
             bail!("device Q1: the analysis takes one Q1, the description has {q1_count}");
         }
         let (q2_nx, q2_count) = npn(design, "Q2")?;
-        let (qd1_nx, _) = npn(design, "Qd1")?;
-        let (qd2_nx, _) = npn(design, "Qd2")?;
+        let v_out = *design
+            .targets
+            .get("vout_rest_v")
+            .with_context(|| format!("{}: no target vout_rest_v, the rest level the servo holds", design.name))?;
 
         Ok(Values {
             r_f: resistor("Rf")?,
@@ -182,15 +182,12 @@ impl Values {
             r_c1: resistor("Rc1")?,
             r_bias: resistor("Rbias")?,
             r_b: resistor("Rb")?,
-            r_d1: resistor("Rd1")?,
-            r_d2: resistor("Rd2")?,
+            v_out,
             c_in: capacitor("Cin")?,
             c_c1: capacitor("Cc1")?,
             q1_nx,
             q2_nx,
             q2_count,
-            qd1_nx,
-            qd2_nx,
             vcc,
         })
     }
@@ -200,13 +197,12 @@ impl Values {
 // Operating point
 // ---------------------------------------------------------------------------
 
-/// DC state of the block with the diode-referenced bias stand-in. Currents
-/// are per device.
+/// DC state of the block with OUT held at its rest level by the servo.
+/// Currents are per device; icc leaves out the servo and clamp.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct OperatingPoint {
     pub ic1: f64,
     pub ic2: f64,
-    pub id: f64,
     pub v_bias: f64,
     pub v_b1: f64,
     pub v_e1: f64,
@@ -214,36 +210,6 @@ pub struct OperatingPoint {
     pub v_c1: f64,
     pub v_out: f64,
     pub icc: f64,
-}
-
-const BISECTIONS: usize = 80;
-
-/// Root of an increasing function by bisection over [low, high], a fixed
-/// number of halvings. A root outside the bracket is an error.
-fn bisect(what: &str, low: f64, high: f64, f: impl Fn(f64) -> Result<f64>) -> Result<f64> {
-    let (mut a, mut b) = (low, high);
-    let (fa, fb) = (f(a)?, f(b)?);
-    if fa > 0.0 || fb < 0.0 {
-        bail!("{what}: no solution between {low:.4e} and {high:.4e} (residuals {fa:.3e} and {fb:.3e})");
-    }
-    for _ in 0..BISECTIONS {
-        let mid = 0.5 * (a + b);
-        if f(mid)? > 0.0 {
-            b = mid;
-        } else {
-            a = mid;
-        }
-    }
-    Ok(0.5 * (a + b))
-}
-
-/// Geometric bisection for currents, which span decades.
-fn bisect_log(what: &str, low: f64, high: f64, f: impl Fn(f64) -> Result<f64>) -> Result<f64> {
-    let (f_low, f_high) = (f(low)?, f(high)?);
-    if f_low > 0.0 || f_high < 0.0 {
-        bail!("{what}: no solution between {low:.4e} and {high:.4e} (residuals {f_low:.3e} and {f_high:.3e})");
-    }
-    bisect(what, low.ln(), high.ln(), |x| f(x.exp())).map(f64::exp)
 }
 
 /// Keeps trial points of the solve inside the characterised range. The
@@ -262,86 +228,44 @@ impl Clamped<'_> {
 }
 
 impl OperatingPoint {
-    /// Solves the DC state by bisection on Q2's current. Each trial current
-    /// fixes every level down the chain (Q2, Q1, the bias node), and the
-    /// residual is the current balance at the bias node through Rd1.
+    /// The servo holds OUT, so Rbias's current fixes Q2's, and every level
+    /// down the chain (Q1, Q1's base, the bias node) follows. The clamp
+    /// divider and the sense resistor take well under 1 % of Rbias's
+    /// current and are left out.
     pub fn solve(v: &Values, model: &dyn HbtModel) -> Result<OperatingPoint> {
         let clamped = Clamped { model };
         let count = v.q2_count as f64;
+        if !(v.v_out > 0.0 && v.v_out < v.vcc) {
+            bail!("rest level {} V of OUT is not between 0 and VCC {} V", v.v_out, v.vcc);
+        }
 
-        // diode stack current for a bias level
-        let diodes = |v_bias: f64| -> Result<(f64, f64)> {
-            let stack = |id: f64| -> Result<(f64, f64)> {
-                let d1 = clamped.point(v.qd1_nx, id, 0.85)?;
-                let d1 = clamped.point(v.qd1_nx, id, d1.vbe)?;
-                let d2 = clamped.point(v.qd2_nx, id, 0.85)?;
-                let d2 = clamped.point(v.qd2_nx, id, d2.vbe)?;
-                let branch = id + d1.ib + d2.ib;
-                Ok((d1.vbe + d2.vbe + branch * v.r_d2, branch))
-            };
-            let low = model.limits(v.qd1_nx)?.ic_min.max(model.limits(v.qd2_nx)?.ic_min);
-            let high = model.limits(v.qd1_nx)?.ic_max.min(model.limits(v.qd2_nx)?.ic_max);
-            // trial levels beyond the stack's range take the nearest end
-            let id = if stack(high)?.0 < v_bias {
-                high
-            } else if stack(low)?.0 > v_bias {
-                low
-            } else {
-                bisect_log("bias diode current", low, high, |id| Ok(stack(id)?.0 - v_bias))?
-            };
-            Ok((id, stack(id)?.1))
-        };
+        let v_out = v.v_out;
+        let ic2 = (v.vcc - v_out) / v.r_bias / count;
+        let mut point2 = clamped.point(v.q2_nx, ic2, 1.0)?;
+        let mut v_e2 = 0.0;
+        for _ in 0..3 {
+            v_e2 = count * (ic2 + point2.ib) * v.r_e2;
+            point2 = clamped.point(v.q2_nx, ic2, v_out - v_e2)?;
+        }
+        let v_e1 = v_e2 + point2.vbe;
 
-        // every level below the bias node for one Q2 current
-        let chain = |ic2: f64| -> Result<OperatingPoint> {
-            let v_out = v.vcc - v.r_bias * count * ic2;
-            let mut point2 = clamped.point(v.q2_nx, ic2, 1.0)?;
-            let mut v_e2 = 0.0;
-            for _ in 0..3 {
-                v_e2 = count * (ic2 + point2.ib) * v.r_e2;
-                point2 = clamped.point(v.q2_nx, ic2, v_out - v_e2)?;
-            }
-            let v_e1 = v_e2 + point2.vbe;
-
-            let ie1 = v_e1 / v.r_e1 + count * point2.ib;
-            let mut ic1 = ie1;
-            let mut point1 = clamped.point(v.q1_nx, ic1, 1.0)?;
-            let mut v_c1 = v.vcc;
-            for _ in 0..4 {
-                ic1 = ie1 - point1.ib;
-                v_c1 = v.vcc - v.r_c1 * ic1;
-                point1 = clamped.point(v.q1_nx, ic1, v_c1 - v_e1)?;
-            }
-            let v_b1 = v_e1 + point1.vbe;
-            let v_bias = v_b1 + v.r_b * point1.ib;
-            let (id, branch) = diodes(v_bias)?;
-            let icc = count * ic2 + ic1 + branch + point1.ib;
-            Ok(OperatingPoint { ic1, ic2, id, v_bias, v_b1, v_e1, v_e2, v_c1, v_out, icc })
-        };
-
-        let residual = |ic2: f64| -> Result<f64> {
-            let op = chain(ic2)?;
-            let point1 = clamped.point(v.q1_nx, op.ic1, op.vce1())?;
-            let (_, branch) = diodes(op.v_bias)?;
-            Ok(branch + point1.ib - (v.vcc - op.v_bias) / v.r_d1)
-        };
-
-        let limits = model.limits(v.q2_nx)?;
-        let ic2 = bisect_log("Q2 collector current", limits.ic_min, limits.ic_max, residual)?;
-        let op = chain(ic2)?;
+        let ie1 = v_e1 / v.r_e1 + count * point2.ib;
+        let mut ic1 = ie1;
+        let mut point1 = clamped.point(v.q1_nx, ic1, 1.0)?;
+        let mut v_c1 = v.vcc;
+        for _ in 0..4 {
+            ic1 = ie1 - point1.ib;
+            v_c1 = v.vcc - v.r_c1 * ic1;
+            point1 = clamped.point(v.q1_nx, ic1, v_c1 - v_e1)?;
+        }
+        let v_b1 = v_e1 + point1.vbe;
+        let v_bias = v_b1 + v.r_b * point1.ib;
+        let icc = count * ic2 + ic1 + point1.ib;
+        let op = OperatingPoint { ic1, ic2, v_bias, v_b1, v_e1, v_e2, v_c1, v_out, icc };
 
         // the solution, looked up without clamping
         model.point(v.q2_nx, op.ic2, op.vce2()).context("Q2 at the solved operating point")?;
         model.point(v.q1_nx, op.ic1, op.vce1()).context("Q1 at the solved operating point")?;
-        let mut stack = 0.0;
-        for (name, nx) in [("Qd1", v.qd1_nx), ("Qd2", v.qd2_nx)] {
-            let first = model.point(nx, op.id, 0.85).with_context(|| format!("{name} at the solved operating point"))?;
-            let point = model.point(nx, op.id, first.vbe).with_context(|| format!("{name} at the solved operating point"))?;
-            stack += point.vbe + (op.id + point.ib) * v.r_d2;
-        }
-        if (stack - op.id * v.r_d2 - op.v_bias).abs() > 1.0e-3 {
-            bail!("bias diodes: {:.4} V across the stack against a bias level of {:.4} V", stack, op.v_bias);
-        }
         Ok(op)
     }
 
@@ -400,7 +324,7 @@ impl Analysis {
         let r_in2 = q2.rb + q2.rpi + (beta2 + 1.0) * (q2.re + v.r_e2);
         let r_base1 = q1.rb + q1.rpi + (beta1 + 1.0) * (q1.re + parallel(v.r_e1, r_in2));
 
-        // Rb returns to the bias node, which the stand-in holds at AC ground
+        // Rb returns to the bias node, which the servo's follower holds at AC ground
         let z_base = parallel(r_base1, v.r_b);
         let r_in1 = |r_source: f64| parallel(r_source, v.r_s + z_base);
         let base_share = z_base / (v.r_s + z_base);
@@ -745,22 +669,19 @@ mod tests {
             r_c1: 500.0,
             r_bias: 180.0,
             r_b: 650.0,
-            r_d1: 2660.0,
-            r_d2: 50.0,
+            v_out: 0.85,
             c_in: 10.0e-12,
             c_c1: 10.0e-12,
             q1_nx: 10,
             q2_nx: 10,
             q2_count: 3,
-            qd1_nx: 1,
-            qd2_nx: 2,
             vcc: 3.3,
         }
     }
 
-    // every branch balances at the solution: Rd1 carries the diodes and
-    // Q1's base, Re1 carries Q1's emitter less Q2's bases, Re2 the Q2
-    // emitters, and the levels follow the ideal Vbe
+    // every branch balances at the solution: Rbias carries the Q2
+    // collectors at the rest level, Re1 carries Q1's emitter less Q2's
+    // bases, Re2 the Q2 emitters, and the levels follow the ideal Vbe
     #[test]
     fn operating_point_balances() {
         let v = values();
@@ -769,25 +690,31 @@ mod tests {
 
         let ib1 = op.ic1 / 100.0;
         let ib2 = op.ic2 / 100.0;
-        let branch = (v.vcc - op.v_bias) / v.r_d1;
-        assert!(((op.id * 1.02 + ib1) / branch - 1.0).abs() < 1e-6, "{op:?}");
+        assert!((3.0 * op.ic2 * v.r_bias - (v.vcc - 0.85)).abs() < 1e-12, "{op:?}");
+        assert!((op.v_out - 0.85).abs() < 1e-12);
         assert!((op.v_e2 - 3.0 * 1.01 * op.ic2 * v.r_e2).abs() < 1e-9);
         assert!((op.v_e1 - op.v_e2 - vbe(op.ic2, 10)).abs() < 1e-9);
         assert!((op.ic1 * 1.01 - (op.v_e1 / v.r_e1 + 3.0 * ib2)).abs() < 1e-9);
         assert!((op.v_b1 - op.v_e1 - vbe(op.ic1, 10)).abs() < 1e-9);
         assert!((op.v_bias - op.v_b1 - v.r_b * ib1).abs() < 1e-9);
-        let stack = vbe(op.id, 1) + vbe(op.id, 2) + op.id * 1.02 * v.r_d2;
-        assert!((op.v_bias - stack).abs() < 1e-6);
-        assert!((op.v_out - (v.vcc - v.r_bias * 3.0 * op.ic2)).abs() < 1e-12);
     }
 
-    // Rd1 ten times too small drives Q2 past the table's current
+    // Rbias ten times too small asks Q2 for more than the table holds
     #[test]
     fn operating_point_outside_table_fails() {
         let mut v = values();
-        v.r_d1 = 600.0;
+        v.r_bias = 18.0;
         let error = format!("{:#}", OperatingPoint::solve(&v, &Ideal).unwrap_err());
         assert!(error.contains("Q2"), "{error}");
+    }
+
+    #[test]
+    fn rest_level_outside_the_supply_fails() {
+        for level in [0.0, 3.3, f64::NAN] {
+            let mut v = values();
+            v.v_out = level;
+            assert!(OperatingPoint::solve(&v, &Ideal).is_err(), "{level}");
+        }
     }
 
     // hand calculation of (1) through the block's own terms: with the ideal

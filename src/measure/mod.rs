@@ -7,6 +7,7 @@ pub mod dc;
 pub mod noise;
 pub mod p1db;
 pub mod power;
+pub mod servo;
 pub mod sp;
 pub mod startup;
 pub mod twotone;

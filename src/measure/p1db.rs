@@ -250,16 +250,17 @@ mod tests {
 
     use crate::measure::cases::{each_fails, run_bench};
 
-    const HEADER: &str =
-        " time v(src) v(p2) v(xdut.c1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.bias) v(xdut.d1) v(xdut.d2)\n";
+    fn header() -> String {
+        format!(" time v(src) v(p2) {}\n", crate::measure::dc::hbt_vectors().join(" "))
+    }
 
     const LEVELS: usize = 20;
     const FIRST_DBM: f64 = -20.0;
     const PER_HOLD: usize = 600;
 
-    // quiet Vce of Q1 and Q2, and of both bias diodes
+    // quiet Vce of Q1 and Q2, and of the servo HBTs on the rail cf
     const QUIET_V: (f64, f64) = (0.5, 0.55);
-    const DIODE_V: f64 = 0.8;
+    const SERVO_V: f64 = 0.8;
 
     fn schedule() -> Vec<f64> {
         (0..LEVELS).map(|level| FIRST_DBM + level as f64).collect()
@@ -277,21 +278,31 @@ mod tests {
         load: impl Fn(usize, f64) -> f64,
         vce: impl Fn(usize) -> (f64, f64),
     ) -> String {
-        let mut text = HEADER.to_string();
+        let mut text = header();
         for sample in 0..=input_dbm.len() * PER_HOLD {
             let time = sample as f64 * SAMPLE_S;
             let level = (sample / PER_HOLD).min(input_dbm.len() - 1);
             let source = source_peak(input_dbm[level]) * (2.0 * PI * TONE_HZ * time).sin();
             let (vce1, vce2) = vce(sample);
-            let (e1, e2, d2) = (0.9, 0.05, 0.1);
-            let d1 = d2 + DIODE_V;
-            let bias = d1 + DIODE_V;
-            text.push_str(&format!(
-                " {time:.9e} {source:.9e} {:.9e} {:.9e} {e1:.9e} {:.9e} {e2:.9e} {bias:.9e} {d1:.9e} {d2:.9e}\n",
-                load(level, source),
-                e1 + vce1,
-                e2 + vce2,
-            ));
+            let (e1, e2) = (0.9, 0.05);
+
+            // Servo nodes sit at 0 V but for the rail cf, and VSS sits at
+            // e2, so that the clamp's Vce follows Q2's.
+            let mut row = format!(" {time:.9e} {source:.9e} {:.9e}", load(level, source));
+            for vector in crate::measure::dc::hbt_vectors() {
+                let value = match vector {
+                    "v(xdut.c1)" => e1 + vce1,
+                    "v(xdut.b1)" => e1 + 0.85,
+                    "v(xdut.e1)" => e1,
+                    "v(out)" => e2 + vce2,
+                    "v(xdut.e2)" | "v(vss)" => e2,
+                    "v(xdut.cf)" => SERVO_V,
+                    _ => 0.0,
+                };
+                row.push_str(&format!(" {value:.9e}"));
+            }
+            row.push('\n');
+            text.push_str(&row);
         }
         text
     }
@@ -559,9 +570,9 @@ mod tests {
     }
 
     #[test]
-    fn diodes_count_in_the_maximum() {
+    fn servo_hbts_count_in_the_maximum() {
         let figures = figures(&table(&text(&schedule(), clipper(10.0, 0.75), quiet))).unwrap();
-        assert!((figure(&figures, "vce_max_v") - DIODE_V).abs() < 1e-9);
+        assert!((figure(&figures, "vce_max_v") - SERVO_V).abs() < 1e-9);
         assert!((figure(&figures, "vce1_max_v") - QUIET_V.0).abs() < 1e-9);
         assert!((figure(&figures, "vce2_max_v") - QUIET_V.1).abs() < 1e-9);
     }
@@ -570,7 +581,7 @@ mod tests {
     fn peak_after_the_compressed_level_is_ignored() {
         let figures = peaks((6 * PER_HOLD, 3.0), (7 * PER_HOLD, 3.0), false);
         assert!(
-            (figure(&figures, "vce_max_v") - DIODE_V).abs() < 1e-9,
+            (figure(&figures, "vce_max_v") - SERVO_V).abs() < 1e-9,
             "{figures:?}"
         );
         assert!(
@@ -654,7 +665,8 @@ mod tests {
 
     // Matched input, open-circuit gain 20 clipped at 1.5 V behind 50 ohm, so
     // the load sees a gain of 10 from the matched input and clips at 0.75 V.
-    // Resistors set the probed nets: Q1 at 1.1 V, both diodes at 0.825 V.
+    // Resistors set the probed nets: Q1 at 1.1 V, the servo nets at e1 and
+    // the rail cf at c1, so that no servo HBT exceeds Q1's Vce.
     const CLIPPER: &str = "\
 .subckt darlington in out vcc vss
 rin     in    vss   50
@@ -664,10 +676,24 @@ rc1     vcc   c1    1k
 re1     c1    e1    1k
 rq1     e1    vss   1k
 re2     e2    vss   1k
-rbias   vcc   bias  1k
-rd1     bias  d1    1k
-rd2     d1    d2    1k
-rd3     d2    vss   1k
+rb1     e1    b1    1k
+rkn     e1    kn    1k
+rsl     e1    sl    1k
+rfa     e1    fa    1k
+rrl     e1    rl    1k
+rfb     e1    fb    1k
+rm3     e1    m3    1k
+rm2     e1    m2    1k
+rm1     e1    m1    1k
+rt      e1    t     1k
+rka     e1    ka    1k
+rkb     e1    kb    1k
+rsd     e1    sd    1k
+rkc     e1    kc    1k
+rrd     e1    rd    1k
+rgi     e1    gi    1k
+rbias   e1    bias  1k
+rcf     c1    cf    1k
 .ends";
 
     #[test]

@@ -7,7 +7,7 @@ use std::path::Path;
 use anyhow::{bail, Result};
 
 use crate::measure::data::Table;
-use crate::measure::dc::{Hbt, HBTS};
+use crate::measure::dc::{Hbt, Role, HBTS};
 
 pub const DATA: &str = "startup.dat";
 pub const OPERATING_POINT: &str = "startup_op.dat";
@@ -27,10 +27,13 @@ fn replica_column(hbt: &Hbt) -> String {
 
 /// Output level and replica thresholds of the operating point, in the
 /// order of `HBTS`, with the stop time and largest step of the transient
-/// that the deck asked for.
+/// that the deck asked for. `rest_vbe` is each HBT's own Vbe at rest and
+/// `fraction_step` the Vbe change for 5 percent of a current (Vt ln 0.05).
 pub struct OperatingPoint {
     pub out: f64,
     pub thresholds: [f64; HBTS.len()],
+    pub rest_vbe: [f64; HBTS.len()],
+    pub fraction_step: f64,
     pub stop: f64,
     pub step: f64,
 }
@@ -41,6 +44,18 @@ impl OperatingPoint {
         for (threshold, hbt) in thresholds.iter_mut().zip(&HBTS) {
             *threshold = table.single(&replica_column(hbt))?;
         }
+        let mut rest_vbe = [0.0; HBTS.len()];
+        for (vbe, hbt) in rest_vbe.iter_mut().zip(&HBTS) {
+            *vbe = table.single(hbt.base)? - table.single(hbt.emitter)?;
+        }
+        let fraction_step = table.single("v(dlo)")? - table.single("v(dhi)")?;
+        if !(-0.2..-0.02).contains(&fraction_step) {
+            bail!(
+                "{}: the 5 uA diode sits {:.1} mV from the 100 uA one, not about Vt ln 20 below it",
+                table.path.display(),
+                1e3 * fraction_step
+            );
+        }
         let stop = table.single("stop")?;
         let step = table.single("most")?;
         if !(stop > 0.0 && step > 0.0 && step < stop) {
@@ -49,6 +64,8 @@ impl OperatingPoint {
         Ok(OperatingPoint {
             out: table.single("v(out)")?,
             thresholds,
+            rest_vbe,
+            fraction_step,
             stop,
             step,
         })
@@ -110,6 +127,32 @@ pub fn vce_on_max(op: &OperatingPoint, run: &Table) -> Result<(f64, &'static str
     }
 }
 
+/// Largest Vce of any servo or clamp HBT at the samples where it carries
+/// more than 5 percent of its rest current, with the name of that HBT. An
+/// HBT that carries nothing at rest counts wherever it conducts at all.
+pub fn servo_vce_on_max(op: &OperatingPoint, run: &Table) -> Result<(f64, &'static str)> {
+    let mut worst: Option<(f64, &'static str)> = None;
+    for (index, hbt) in HBTS.iter().enumerate() {
+        if hbt.role == Role::Core {
+            continue;
+        }
+        let threshold = op.rest_vbe[index] + op.fraction_step;
+        let collector = run.real(hbt.collector)?;
+        let base = run.real(hbt.base)?;
+        let emitter = run.real(hbt.emitter)?;
+        for sample in 0..emitter.len() {
+            if base[sample] - emitter[sample] <= threshold {
+                continue;
+            }
+            let vce = collector[sample] - emitter[sample];
+            if worst.map_or(true, |(largest, _)| vce > largest) {
+                worst = Some((vce, hbt.name));
+            }
+        }
+    }
+    worst.ok_or_else(|| anyhow::anyhow!("{}: no servo or clamp HBT conducts at any sample", run.path.display()))
+}
+
 /// Largest ratio of the peak of a lobe of the deviation from the final
 /// value to the peak of the lobe before it, 0 with a single lobe.
 pub fn ring_ratio(out: &[f64]) -> f64 {
@@ -167,12 +210,14 @@ pub fn figures(op: &OperatingPoint, run: &Table) -> Result<Vec<(String, f64)>> {
     let time = time(op, run)?;
     let out = run.real("v(out)")?;
     let (vce_on_max_v, _) = vce_on_max(op, run)?;
+    let (servo_vce_on_max_v, _) = servo_vce_on_max(op, run)?;
 
     let end = out[out.len() - 1];
     let mut figures = vec![
         ("vce_on_max_v".to_string(), vce_on_max_v),
         ("ring_ratio".to_string(), ring_ratio(&out)),
         ("out_error_mv".to_string(), 1e3 * (end - level).abs()),
+        ("servo_vce_on_max_v".to_string(), servo_vce_on_max_v),
     ];
 
     match settle_time(&time, &out, level) {
@@ -202,27 +247,28 @@ mod tests {
     use super::*;
     use std::f64::consts::PI;
 
-    const LEVEL: f64 = 0.272;
+    const LEVEL: f64 = 0.85;
     const BR1: f64 = 0.872;
-    const BR2: f64 = 0.841;
     const BR10: f64 = 0.789;
+    const DHI: f64 = 0.79;
+    const STEP_5: f64 = -0.077;
 
     const STOP: f64 = 30e-6;
     const STEP: f64 = STOP / 4000.0;
 
-    const OP_HEADER: [&str; 7] = ["xdut.d2", "v(out)", "v(br1)", "v(br2)", "v(br10)", "stop", "most"];
-    const RUN_HEADER: [&str; 10] = [
-        "time",
-        "v(vcc)",
-        "v(out)",
-        "v(xdut.c1)",
-        "v(xdut.b1)",
-        "v(xdut.e1)",
-        "v(xdut.e2)",
-        "v(xdut.bias)",
-        "v(xdut.d1)",
-        "v(xdut.d2)",
+    // schematic rest point at tt_27, servo and clamp nodes
+    #[rustfmt::skip]
+    const REST: [(&str, f64); 18] = [
+        ("v(xdut.kn)", 0.6682), ("v(vss)", 0.0), ("v(xdut.cf)", 2.5366), ("v(xdut.sl)", 1.9576),
+        ("v(xdut.fa)", 1.2701), ("v(xdut.rl)", 1.9443), ("v(xdut.fb)", 1.2571), ("v(xdut.m3)", 2.1792),
+        ("v(xdut.m2)", 1.4528), ("v(xdut.m1)", 0.7264), ("v(xdut.t)", 0.5565), ("v(xdut.ka)", 1.2632),
+        ("v(xdut.kb)", 1.2623), ("v(xdut.sd)", 1.9766), ("v(xdut.kc)", 2.2242), ("v(xdut.rd)", 1.9628),
+        ("v(xdut.gi)", 2.4406), ("v(xdut.bias)", 1.6959),
     ];
+
+    fn rest(vector: &str) -> f64 {
+        REST.iter().find(|(name, _)| *name == vector).map_or(0.0, |(_, value)| *value)
+    }
 
     fn table(name: &str, header: &[&str], rows: Vec<Vec<f64>>) -> Table {
         Table {
@@ -232,9 +278,30 @@ mod tests {
         }
     }
 
+    fn op_header() -> Vec<&'static str> {
+        let mut header = vec!["v(br1)", "v(br4)", "v(br10)", "v(dhi)", "v(dlo)", "stop", "most"];
+        header.extend(crate::measure::dc::hbt_vectors());
+        header
+    }
+
+    fn op_row(stop: f64, step: f64) -> Vec<f64> {
+        let mut row = vec![BR1, 0.85, BR10, DHI, DHI + STEP_5, stop, step];
+        for vector in crate::measure::dc::hbt_vectors() {
+            row.push(match vector {
+                "v(out)" => LEVEL,
+                "v(vcc)" => 3.3,
+                "v(xdut.e1)" => 0.86,
+                "v(xdut.b1)" => 1.69,
+                "v(xdut.c1)" => 1.53,
+                "v(xdut.e2)" => 0.02,
+                other => rest(other),
+            });
+        }
+        row
+    }
+
     fn operating_point_until(stop: f64) -> OperatingPoint {
-        let row = vec![0.099, LEVEL, BR1, BR2, BR10, stop, stop / 4000.0];
-        OperatingPoint::new(&table(OPERATING_POINT, &OP_HEADER, vec![row])).unwrap()
+        OperatingPoint::new(&table(OPERATING_POINT, &op_header(), vec![op_row(stop, stop / 4000.0)])).unwrap()
     }
 
     fn operating_point() -> OperatingPoint {
@@ -245,7 +312,8 @@ mod tests {
     // Node voltages
     // ---------------------------------------------------------------------------
 
-    #[derive(Clone, Copy, Default)]
+    // Core nodes by field; servo and clamp nodes at rest unless moved
+    #[derive(Clone, Default)]
     struct Sample {
         time: f64,
         out: f64,
@@ -253,25 +321,35 @@ mod tests {
         b1: f64,
         e1: f64,
         e2: f64,
-        bias: f64,
-        d1: f64,
-        d2: f64,
+        moved: Vec<(&'static str, f64)>,
     }
 
     impl Sample {
         fn row(&self) -> Vec<f64> {
-            vec![
-                self.time, 3.3, self.out, self.c1, self.b1, self.e1, self.e2, self.bias, self.d1,
-                self.d2,
-            ]
+            let mut row = vec![self.time];
+            for vector in crate::measure::dc::hbt_vectors() {
+                let moved = self.moved.iter().find(|(name, _)| *name == vector).map(|(_, value)| *value);
+                row.push(moved.unwrap_or(match vector {
+                    "v(out)" => self.out,
+                    "v(vcc)" => 3.3,
+                    "v(xdut.c1)" => self.c1,
+                    "v(xdut.b1)" => self.b1,
+                    "v(xdut.e1)" => self.e1,
+                    "v(xdut.e2)" => self.e2,
+                    other => rest(other),
+                }));
+            }
+            row
         }
     }
 
     fn run(samples: &[Sample]) -> Table {
-        table(DATA, &RUN_HEADER, samples.iter().map(Sample::row).collect())
+        let mut header = vec!["time"];
+        header.extend(crate::measure::dc::hbt_vectors());
+        table(DATA, &header, samples.iter().map(Sample::row).collect())
     }
 
-    // Every HBT off, with the output at `out`
+    // Every core HBT off, with the output at `out`
     fn idle(time: f64, out: f64) -> Sample {
         Sample {
             time,
@@ -344,23 +422,66 @@ mod tests {
     }
 
     #[test]
-    fn diodes_take_their_own_replicas() {
-        // Qd2 at Nx = 2 is judged against v(br2), not v(br1)
-        let d2 = 0.1;
-        let d1 = d2 + (BR2 + BR1) / 2.0;
+    fn clamp_takes_the_nx10_replica() {
+        // Qsh at Nx = 10 is judged against v(br10), not v(br1)
+        let kn = (BR10 + BR1) / 2.0;
         let samples = [
-            Sample {
-                time: 0.0,
-                bias: d1 + 0.5,
-                d1,
-                d2,
-                ..Sample::default()
-            },
+            Sample { moved: vec![("v(xdut.kn)", kn)], ..idle(0.0, 1.3) },
             idle(30e-6, LEVEL),
         ];
         let (vce, found) = vce_on(&samples).unwrap();
-        assert_eq!(found, "Qd2");
-        assert!((vce - (d1 - d2)).abs() < 1e-12);
+        assert_eq!(found, "Qsh");
+        assert!((vce - 1.3).abs() < 1e-12);
+    }
+
+    fn servo_on(samples: &[Sample]) -> Result<(f64, &'static str)> {
+        servo_vce_on_max(&operating_point(), &run(samples))
+    }
+
+    #[test]
+    fn servo_vce_picks_the_larger_in_both_orders() {
+        // Qf's Vce rises as bias falls with gi, Qkb's as kc rises
+        for (drop, lift, name) in [(0.7, 1.5, "Qf"), (0.3, 1.6, "Qkb")] {
+            let qf = Sample { moved: vec![("v(xdut.gi)", 2.4406 - drop), ("v(xdut.bias)", 1.6959 - drop)], ..idle(1e-6, LEVEL) };
+            let qkb = Sample { moved: vec![("v(xdut.kc)", 1.2623 + lift)], ..idle(2e-6, LEVEL) };
+            let (vce, found) = servo_on(&[idle(0.0, LEVEL), qf, qkb, idle(30e-6, LEVEL)]).unwrap();
+            let expected = (2.5366 - 1.6959 + drop).max(lift);
+            assert!((vce - expected).abs() < 1e-9, "{vce}");
+            assert_eq!(found, name);
+        }
+    }
+
+    #[test]
+    fn servo_vce_counts_just_above_five_percent() {
+        // Qkb at a Vce of 1.8 V with its Vbe 1 mV either side of the 5 percent step
+        let rest_vbe = 1.9628 - 1.2623;
+        for (offset, counted) in [(-1e-3, false), (1e-3, true)] {
+            let kb = 1.9628 - (rest_vbe + STEP_5 + offset);
+            let high = Sample { moved: vec![("v(xdut.kb)", kb), ("v(xdut.kc)", kb + 1.8)], ..idle(1e-6, LEVEL) };
+            let (vce, _) = servo_on(&[idle(0.0, LEVEL), high, idle(30e-6, LEVEL)]).unwrap();
+            assert_eq!((vce - 1.8).abs() < 1e-9, counted, "offset {offset}: {vce}");
+        }
+    }
+
+    #[test]
+    fn servo_off_everywhere_fails() {
+        let mut off = Vec::new();
+        for vector in crate::measure::dc::hbt_vectors() {
+            off.push((vector, 0.0));
+        }
+        let samples = [Sample { moved: off.clone(), ..idle(0.0, 0.0) }, Sample { moved: off, ..idle(30e-6, LEVEL) }];
+        let error = servo_on(&samples).unwrap_err().to_string();
+        assert!(error.contains("case/startup.dat"), "{error}");
+    }
+
+    #[test]
+    fn diode_step_out_of_range_fails() {
+        for step in [-0.01, -0.3] {
+            let mut row = op_row(STOP, STEP);
+            row[4] = DHI + step;
+            let error = OperatingPoint::new(&table(OPERATING_POINT, &op_header(), vec![row])).err().unwrap().to_string();
+            assert!(error.contains("5 uA diode"), "{error}");
+        }
     }
 
     #[test]
@@ -549,8 +670,8 @@ mod tests {
 
     #[test]
     fn operating_point_with_two_rows_fails() {
-        let row = vec![0.099, LEVEL, BR1, BR2, BR10, STOP, STEP];
-        let table = table(OPERATING_POINT, &OP_HEADER, vec![row.clone(), row]);
+        let row = op_row(STOP, STEP);
+        let table = table(OPERATING_POINT, &op_header(), vec![row.clone(), row]);
         let error = OperatingPoint::new(&table).err().unwrap().to_string();
         assert!(
             error.contains("case/startup_op.dat") && error.contains("2 rows"),
@@ -604,8 +725,8 @@ mod tests {
     #[test]
     fn stop_time_that_makes_no_transient_fails() {
         for (stop, step) in [(0.0, STEP), (STOP, 0.0), (STOP, 2.0 * STOP), (f64::NAN, STEP)] {
-            let row = vec![0.099, LEVEL, BR1, BR2, BR10, stop, step];
-            let table = table(OPERATING_POINT, &OP_HEADER, vec![row]);
+            let row = op_row(stop, step);
+            let table = table(OPERATING_POINT, &op_header(), vec![row]);
             let error = OperatingPoint::new(&table).err().expect("no transient").to_string();
             assert!(error.contains("case/startup_op.dat"), "{error}");
         }
@@ -637,24 +758,56 @@ mod deck {
     use super::*;
     use crate::measure::cases::run_bench;
 
-    // A Darlington pair with the named nets of the block and a diode bias,
-    // sized only to settle near the block's operating point
+    // The block's topology with ideal passives and the named nets of the
+    // block, sized only to settle near its operating point at 27 C
     const CELL: &str = "\
 .subckt darlington IN OUT VCC VSS
-rd1   VCC  bias  4k
-xqd1  bias bias  d1   VSS npn13G2 Nx=1
-xqd2  d1   d1    d2   VSS npn13G2 Nx=2
-rd2   d2   VSS   50
-rb    bias b1    1k
-rc1   VCC  c1    1k
+rb    bias b1    650
+cin   IN   b1    10p
+rc1   VCC  c1    510
+cc1   c1   VSS   10p
 xq1   c1   b1    e1   VSS npn13G2 Nx=10
-re1   e1   VSS   500
+re1   e1   VSS   250
 xq2_1 OUT  e1    e2   VSS npn13G2 Nx=10
 xq2_2 OUT  e1    e2   VSS npn13G2 Nx=10
 xq2_3 OUT  e1    e2   VSS npn13G2 Nx=10
-re2   e2   VSS   20
-rbias VCC  OUT   150
-rf    OUT  IN    500
+re2   e2   VSS   3
+rbias VCC  OUT   180
+rf    OUT  IN    385
+rkt   OUT  kn    2k
+rkb   kn   VSS   3k
+ck    kn   VSS   1p
+xqsh  OUT  kn    VSS  VSS npn13G2 Nx=10
+rsa   OUT  sd    461k
+rsb   VCC  sd    539k
+rfs   sd   sl    6Meg
+cst   VCC  sl    8p
+csb   sl   VSS   2p
+rra   VCC  rd    405k
+rrb   rd   VSS   595k
+rfr   rd   rl    6Meg
+cm    gi   rl    10p
+crl   rl   VSS   6.7p
+cgv   VCC  gi    30p
+cbk   VCC  bias  15p
+xqia  cf   sl    fa   VSS npn13G2 Nx=1
+xqib  cf   rl    fb   VSS npn13G2 Nx=1
+rfea  fa   VSS   500k
+rfeb  fb   VSS   500k
+rtr   VCC  m3    100k
+xqm3  m3   m3    m2   VSS npn13G2 Nx=1
+xqm2  m2   m2    m1   VSS npn13G2 Nx=1
+xqm1  m1   m1    VSS  VSS npn13G2 Nx=1
+xqt   t    m1    VSS  VSS npn13G2 Nx=1
+xqa   ka   fa    t    VSS npn13G2 Nx=1
+xqb   kb   fb    t    VSS npn13G2 Nx=1
+xqka  cf   sd    ka   VSS npn13G2 Nx=1
+xqkb  kc   rd    kb   VSS npn13G2 Nx=1
+rlb   VCC  gi    200k
+rxb   gi   kc    50k
+xqf   cf   gi    bias VSS npn13G2 Nx=1
+rcf   VCC  cf    15k
+rpd   bias VSS   100k
 .ends darlington
 ";
 
@@ -674,13 +827,14 @@ rf    OUT  IN    500
         let names: Vec<&str> = figures.iter().map(|(name, _)| name.as_str()).collect();
         assert_eq!(
             names,
-            ["vce_on_max_v", "ring_ratio", "out_error_mv", "settle_us"],
+            ["vce_on_max_v", "ring_ratio", "out_error_mv", "servo_vce_on_max_v", "settle_us"],
             "{figures:?}"
         );
 
         let value = |name: &str| figures.iter().find(|(known, _)| known == name).unwrap().1;
         assert!(value("vce_on_max_v") > 0.0 && value("vce_on_max_v") < 3.3);
         assert!(value("out_error_mv") < 20.0);
-        assert!(value("settle_us") > 0.0 && value("settle_us") < 20.3);
+        assert!(value("servo_vce_on_max_v") > 0.0 && value("servo_vce_on_max_v") < 3.3);
+        assert!(value("settle_us") > 0.0 && value("settle_us") < 400.3);
     }
 }

@@ -600,6 +600,8 @@ pub struct Embedded {
     pub name: String,
     pub outline: Rect,
     pub terminals: Vec<Terminal>,
+    /// Every pin shape, labelled or not, with the drawn metal it marks.
+    pub pins: Vec<(Layer, Rect)>,
 }
 
 impl Embedded {
@@ -732,7 +734,7 @@ impl Library {
                 }
             }
         }
-        Ok(Embedded { name: renamed[top].clone(), outline, terminals })
+        Ok(Embedded { name: renamed[top].clone(), outline, terminals, pins: flat.pins })
     }
 
     pub fn to_gds(&self) -> Result<GdsLibrary> {

@@ -13,7 +13,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use super::devices::{self, Device as Drawn};
 use super::geometry::{grid_floor, layers::*, Cell, Embedded, Library, Metal, Orientation, Point, Rect, Terminal, Transform};
-use crate::design::{Design, Device, Kind};
+use crate::design::{Design, Device, Kind, Nm};
 
 // ---------------------------------------------------------------------------
 // Floorplan constants (nm)
@@ -49,6 +49,8 @@ const CAP_STACK_CLEAR: i32 = 1_000;
 const TOPMETAL1_TO_MIM: i32 = 600; // MIM.e
 const SHIFT_STEP: i32     = 500;
 const SHIFT_LIMIT: u32    = 2_000;
+const RHIGH_PAD_LIFT: i32 = 500;
+const RHIGH_PAD_GAP: i32  = 1_000;
 
 /// Device whose straps carry most of each port's current. The port's pin
 /// sits on its track there, so that the current does not run along it.
@@ -58,9 +60,21 @@ const PIN_AT: [(&str, &str); 4] = [("VSS", "Re2"), ("VCC", "Rbias"), ("OUT", "Q2
 const POWER_NETS: [&str; 4] = ["VCC", "VSS", "OUT", "e2"];
 
 /// Track order from the device row upward. The Q2 branch (VSS, e2, OUT,
-/// VCC) sits lowest, so that its straps stay short, and the small-signal
-/// nets that capacitors reach sit near the top.
-const TRACK_ORDER: [&str; 12] = ["VSS", "e2", "OUT", "VCC", "e1", "b1", "d2", "d1", "bias", "c1", "inb", "IN"];
+/// VCC) sits lowest, so that its straps stay short, and the core's
+/// small-signal nets follow. Every other net (the servo's) goes above them,
+/// so that no strap of the core rises past the servo's tracks.
+const TRACK_LOW: [&str; 7] = ["VSS", "e2", "OUT", "VCC", "e1", "b1", "bias"];
+const TRACK_HIGH: [&str; 3] = ["c1", "inb", "IN"];
+
+fn track_rank(net: &str) -> usize {
+    if let Some(index) = TRACK_LOW.iter().position(|n| *n == net) {
+        index
+    } else if let Some(index) = TRACK_HIGH.iter().position(|n| *n == net) {
+        TRACK_LOW.len() + index
+    } else {
+        TRACK_LOW.len() + TRACK_HIGH.len()
+    }
+}
 
 // ---------------------------------------------------------------------------
 // Straps
@@ -221,6 +235,57 @@ fn place_hbt(top: &mut Cell, library: &mut Library, npn: &Embedded, device: &Dev
     Ok(Placed { footprint, straps })
 }
 
+/// Places a bent rhigh cell turned over, so that both heads sit on its
+/// upper edge. Each head runs out on Metal1 to a pad above the cell, and
+/// the pads step apart where the heads stand close.
+fn place_rhigh(top: &mut Cell, library: &mut Library, rhigh: &Embedded, device: &Device, cursor: i32) -> Result<Placed> {
+    let heads_of = |transform: &Transform| -> Result<Vec<Rect>> {
+        let mut heads: Vec<Rect> = rhigh
+            .pins
+            .iter()
+            .filter(|(layer, _)| *layer == METAL1)
+            .map(|(_, rect)| rect.transformed(transform))
+            .collect();
+        if heads.len() != 2 {
+            bail!("rhigh cell {} has {} Metal1 pins, not 2", rhigh.name, heads.len());
+        }
+        heads.sort_by_key(|head| head.left());
+        Ok(heads)
+    };
+
+    // pad, riser from the head up to the pad, and arm along the head
+    let runs_of = |heads: &[Rect]| -> Result<Vec<[Rect; 3]>> {
+        let (left, right) = (&heads[0], &heads[1]);
+        let middle = grid_floor((left.right() + right.left()) / 2);
+        let bottom = left.top().max(right.top()) + RHIGH_PAD_LIFT;
+        let left_pad = left.right().min(middle - RHIGH_PAD_GAP / 2) - BASE_STRAP;
+        let right_pad = right.left().max(middle + RHIGH_PAD_GAP / 2);
+        let mut runs = Vec::new();
+        for (head, pad_left) in heads.iter().zip([left_pad, right_pad]) {
+            let pad = Rect::new(pad_left, bottom, pad_left + BASE_STRAP, bottom + BASE_STRAP)?;
+            let riser = Rect::new(pad.left(), head.bottom(), pad.right(), pad.top())?;
+            let arm = Rect::new(head.left().min(pad.left()), head.bottom(), head.right().max(pad.right()), head.top())?;
+            runs.push([pad, riser, arm]);
+        }
+        Ok(runs)
+    };
+
+    let turned = Transform::new(Point::ORIGIN, Orientation::R180);
+    let outline = rhigh.outline.transformed(&turned);
+    let footprint = runs_of(&heads_of(&turned)?)?.iter().flatten().fold(outline, |found, rect| found.union(rect));
+    let transform = Transform::new(Point::new(cursor - footprint.left(), -outline.bottom())?, Orientation::R180);
+    top.place(rhigh, transform)?;
+
+    let mut straps = Vec::new();
+    for ([pad, riser, arm], net) in runs_of(&heads_of(&transform)?)?.into_iter().zip(&device.nets) {
+        top.add(METAL1, riser);
+        top.add(METAL1, arm);
+        stack_on(top, library, Metal::Metal1, Metal::Metal3, &pad)?;
+        straps.push(Strap { net: net.clone(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), rising: true });
+    }
+    Ok(Placed { footprint: footprint.translated(transform.offset.x, transform.offset.y)?, straps })
+}
+
 /// Draws a via stack that covers `at` exactly.
 fn stack_on(top: &mut Cell, library: &mut Library, from: Metal, to: Metal, at: &Rect) -> Result<()> {
     let stack = devices::via_stack(from, to, at.width(), at.height())?;
@@ -300,6 +365,26 @@ pub fn npn_sizes(design: &Design) -> Vec<u32> {
     sizes
 }
 
+/// Distinct (w, l, bends) of the rhigh devices, one kit cell each.
+pub fn rhigh_sizes(design: &Design) -> Vec<(Nm, Nm, u32)> {
+    let mut sizes: Vec<(Nm, Nm, u32)> = design
+        .devices
+        .iter()
+        .filter_map(|d| match d.kind {
+            Kind::Rhigh { w, l, bends } => Some((w, l, bends)),
+            _ => None,
+        })
+        .collect();
+    sizes.sort_unstable();
+    sizes.dedup();
+    sizes
+}
+
+/// Name of the generated cell and of its GDS file in the cell folder.
+pub fn rhigh_cell(w: Nm, l: Nm, bends: u32) -> String {
+    format!("rhigh_w{w}_l{l}_b{bends}")
+}
+
 fn track_width(net: &str) -> i32 {
     if net == "OUT" {
         OUTPUT_TRACK
@@ -323,6 +408,13 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
         let embedded = library.embed(&path, &name).with_context(|| format!("reading the HBT cell {}", path.display()))?;
         npn.insert(nx, embedded);
     }
+    let mut rhigh = BTreeMap::new();
+    for (w, l, bends) in rhigh_sizes(design) {
+        let name = rhigh_cell(w, l, bends);
+        let path = cells.join(format!("{name}.gds"));
+        let embedded = library.embed(&path, &name).with_context(|| format!("reading the rhigh cell {}", path.display()))?;
+        rhigh.insert((w, l, bends), embedded);
+    }
 
     // device row
     let mut cursor = ROW_LEFT;
@@ -333,6 +425,7 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
                 Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, device, cursor)?,
                 Kind::Npn13g2 { nx, .. } => place_hbt(&mut top, &mut library, &npn[nx], device, cursor)?,
                 Kind::CapCmim { .. } => continue,
+                Kind::Rhigh { w, l, bends } => place_rhigh(&mut top, &mut library, &rhigh[&(*w, *l, *bends)], device, cursor)?,
                 other => bail!("device {}: the layout writer does not draw {}", device.name, other.kit_name()),
             };
             cursor = placed.footprint.right() + DEVICE_GAP;
@@ -367,14 +460,61 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
             }
         }
     }
-    nets.sort_by_key(|net| TRACK_ORDER.iter().position(|n| n == net).unwrap_or(TRACK_ORDER.len()));
+    nets.sort_by_key(|net| track_rank(net));
+
+    // Nets of one track width share a level where their straps in the row
+    // lie apart, so that the servo's nets at the right end of the row stack
+    // over the core's instead of raising the whole channel. A net that
+    // reaches a capacitor takes a level of its own, because the capacitor
+    // row is placed only after the levels.
+    let on_capacitor: Vec<&str> = design
+        .devices
+        .iter()
+        .filter(|d| matches!(d.kind, Kind::CapCmim { .. }))
+        .flat_map(|d| d.nets.iter().map(String::as_str))
+        .collect();
+    let reach = |net: &str| -> Option<(i32, i32)> {
+        if on_capacitor.contains(&net) {
+            return None;
+        }
+        let own = straps.iter().filter(|s| s.net == net);
+        let left = own.clone().map(|s| s.left).min()?;
+        let right = own.map(|s| s.right).max()?;
+        Some((left - TRACK_END - TRACK_SPACE, right + TRACK_END + TRACK_SPACE))
+    };
+    struct Level {
+        bottom: i32,
+        width: i32,
+        taken: Vec<(i32, i32)>,
+        shared: bool,
+    }
+    let mut levels: Vec<Level> = Vec::new();
     let mut tracks: BTreeMap<String, Rect> = BTreeMap::new();
+    let mut level_of: BTreeMap<String, usize> = BTreeMap::new();
     let mut y = row_top + CHANNEL_GAP;
     for net in &nets {
         let width = track_width(net);
+        let span = reach(net);
+        let found = span.and_then(|(left, right)| {
+            levels.iter().position(|level| {
+                level.shared && level.width == width && level.taken.iter().all(|&(a, b)| right < a || left > b)
+            })
+        });
+        let index = match found {
+            Some(index) => index,
+            None => {
+                levels.push(Level { bottom: y, width, taken: Vec::new(), shared: span.is_some() && width == SIGNAL_TRACK });
+                y += width + TRACK_SPACE;
+                levels.len() - 1
+            }
+        };
+        if let Some(taken) = span {
+            levels[index].taken.push(taken);
+        }
+        level_of.insert(net.clone(), index);
         // the x extent is set once every strap is known
-        tracks.insert(net.clone(), Rect::new(0, y, 5, y + width)?);
-        y += width + TRACK_SPACE;
+        let bottom = levels[index].bottom;
+        tracks.insert(net.clone(), Rect::new(0, bottom, 5, bottom + width)?);
     }
     let channel_top = y - TRACK_SPACE;
 
@@ -421,6 +561,15 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
         let left = own.iter().map(|s| s.left).min().ok_or_else(|| anyhow!("net {net} has no strap"))?;
         let right = own.iter().map(|s| s.right).max().unwrap_or(left);
         *rect = Rect::new(left - TRACK_END, rect.bottom(), right + TRACK_END, rect.top())?;
+    }
+
+    // capacitor straps may have widened a shared track past its neighbour
+    for (first, a) in &tracks {
+        for (second, b) in &tracks {
+            if first < second && level_of[first] == level_of[second] && a.grown(TRACK_SPACE)?.overlaps(b) {
+                bail!("tracks {first} and {second} share a level and come within {TRACK_SPACE} nm");
+            }
+        }
     }
     let probed = design.probed_nets();
     for (net, track) in &tracks {

@@ -151,5 +151,37 @@ class Result(unittest.TestCase):
         with self.assertRaisesRegex(pn.Unusable, "0 2.5D netlists"):
             pn.netlist_of_result(self.write({"exit_code": 0, "stage": "done", "files": []}))
 
+class Rhigh(unittest.TestCase):
+    # PCell l, w and b against the l that the kit's LVS read off the drawn cells
+    DRAWN = [("1.5u", "0.5u", 1, "2u"), ("17u", "0.5u", 3, "17.845u"), ("33.3u", "0.5u", 5, "34.265u"),
+             ("12.5u", "0.5u", 11, "13.58u"), ("12.5u", "0.5u", 13, "13.595u"), ("40.5u", "0.5u", 49, "41.67u")]
+
+    def test_schematic_takes_lvs_length(self):
+        for l, w, b, read in self.DRAWN:
+            line = pn.lvs_rhigh(f"XR1 a b VSS rhigh w={w} l={l} b={b}")
+            self.assertEqual(line, f"XR1 a b VSS rhigh w={w} l={read} b={b}")
+
+    def test_straight_keeps_length(self):
+        self.assertEqual(pn.lvs_rhigh("XR1 a b VSS rhigh w=0.5u l=3u"), "XR1 a b VSS rhigh w=0.5u l=3u")
+
+    def test_labelled_schematic(self):
+        sch = SCH.replace("XC1 c1", "XR2 c1 VSS VSS rhigh w=0.5u l=40.5u b=49\nXC1 c1")
+        self.assertIn("XR2 c1 VSS VSS rhigh w=0.5u l=41.67u b=49\n", pn.labelled_schematic(sch, "darlington", ["c1"]))
+
+    def test_extraction_gives_pcell_length(self):
+        for l, w, b, read in self.DRAWN:
+            form = pn.kit_form("XR9", "resistor", ["a", "b", "VSS"], "rhigh",
+                               {"w": w, "l": read, "ps": "1.8e-07", "b": str(b), "m": "1"})
+            self.assertEqual(form, f"XR9 a b VSS rhigh w={w} l={l} b={b} ps=1.8e-07 postsim=1")
+
+    def test_convert_keeps_schematic_values(self):
+        sch = SCH.replace("XC1 c1", "XR2 c1 VSS VSS rhigh w=0.5u l=40.5u b=49\nXC1 c1")
+        pex = PEX.replace("X$2 VSS", "X$5 c1.P1.GatPoly VSS.P1.GatPoly sub! rhigh w=5e-07 l=4.167e-05 ps=1.8e-07 b=49\n+ m=1\nX$2 VSS")
+        self.assertIn("XR2 c1__2 VSS__2 VSS__3 rhigh w=5e-07 l=40.5u b=49 ps=1.8e-07 postsim=1\n", run(pex, sch))
+
+    def test_too_short(self):
+        with self.assertRaisesRegex(pn.Unusable, "too short"):
+            pn.kit_form("XR9", "resistor", ["a", "b", "VSS"], "rhigh", {"w": "0.5u", "l": "0.5u", "b": "3"})
+
 if __name__ == "__main__":
     unittest.main(verbosity=1)

@@ -1,0 +1,22 @@
+# -----------------------------------------------------------------------------
+# rhigh_even.toml : rhigh with an even bend count
+# -----------------------------------------------------------------------------
+name      = "pair"
+topology  = "darlington"
+ports     = ["IN", "OUT", "VCC", "VSS"]
+substrate = "VSS"
+
+[[device]]
+name = "Q1"
+kind = "npn13g2"
+nx = 10
+count = 1
+nets = { c = "VCC", b = "IN", e = "OUT" }
+
+[[device]]
+name = "Rl"
+kind = "rhigh"
+w = 0.5
+l = 9.0
+bends = 4
+nets = { plus = "OUT", minus = "VSS" }

@@ -1,0 +1,21 @@
+# -----------------------------------------------------------------------------
+# rhigh_no_bends.toml : rhigh without its bend count
+# -----------------------------------------------------------------------------
+name      = "pair"
+topology  = "darlington"
+ports     = ["IN", "OUT", "VCC", "VSS"]
+substrate = "VSS"
+
+[[device]]
+name = "Q1"
+kind = "npn13g2"
+nx = 10
+count = 1
+nets = { c = "VCC", b = "IN", e = "OUT" }
+
+[[device]]
+name = "Rl"
+kind = "rhigh"
+w = 0.5
+l = 9.0
+nets = { plus = "OUT", minus = "VSS" }

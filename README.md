@@ -20,21 +20,19 @@ The ports are given below. Pins are labelled on Metal4 in the top cell.
 | Port | Direction | DC level |
 |---|---|---|
 | IN | input | OUT's level through Rf, external DC block |
-| OUT | output | 0.41 to 1.11 V over the corners (operating points on the klayout-pex netlist, 2026-12-24) |
+| OUT | output | 0.85 V, held by the servo (within 20.8 mV at the nine corners on the klayout-pex netlist, dc bench of the signoff run of 2026-12-24) |
 | VCC | supply | 3.3 V |
 | VSS | ground | 0 V |
 
-The inner nets at the HBT terminals (bias, d1, d2, c1, b1, e1, e2) carry text
-labels, so that benches can probe them on the extracted netlist.
+The inner nets at every HBT terminal carry text labels, so that benches can
+probe them on the extracted netlist (`letloop probes design/darlington.toml`
+lists them).
 
-Q1's base is biased through Rb by a stand-in for the servo of the plan. It is
-a divider from VCC (Rd1) whose lower leg holds two diode-connected npn13G2
-(Qd1, Qd2) and Rd2, so that the bias follows the two Vbe drops of the
-Darlington over temperature and corner. A plain rppd divider could not keep
-Q2 active at all nine corners. The stand-in does not regulate OUT, so the
-rest point moves with the corner and with Vbe mismatch, and Q2 conducts with
-more than 1.5 V across it during the supply ramp. Both stand in
-`signoff/pending` until the servo is built.
+Q1's base is fed through Rb by a servo that holds OUT at 0.85 V, and a
+start-up clamp holds OUT near 1.1 to 1.3 V while Q2 is still off at
+power-up. Both are drawn from npn13G2, rhigh, rppd and cap_cmim devices of
+the description, and doc/bias.md gives their design, the saturation limit
+of row vce_min and the own rows that hold them.
 
 ## 2 Commands
 
@@ -60,22 +58,26 @@ and every part of the plan that is not built yet.
 The benches in tb/ are plain ngspice decks, and `letloop measure BENCH`
 turns what each deck writes into the figures of the table below. Every
 bench runs at the nine corners on the extracted netlist, and the start-up
-bench at both external block values.
+bench at the external block values of its rows.
 
 | Bench | Figures | Method |
 |---|---|---|
-| dc | icc_ma, hbt_vce_max_v | operating point |
+| dc | icc_ma, hbt_vce_max_v, hbt_vce_min_v, out_v, out_error_mv, vceil_v | operating point; Rbias and Rf for vceil from replicas of their kit models in the bench |
 | sp | s21_1g_db, bw_3db_ghz, s11_max_db, s22_max_db, s12_max_db, flatness_db, mu_min, k_min | `sp` from 0.05 to 30 GHz, 40 points a decade |
 | noise | nf_2g_db | `.noise` with noiseless source and load resistors, source counted at 290 K |
 | twotone | oip3_2g_dbm, im3_slope | tones at 1.99 and 2.01 GHz at -30 and -20 dBm each, one 100 ns window at each level, 10 ps samples; OIP3 at the lower level, worse side |
 | p1db | p1db_dbm, vce_max_v, vce1_max_v, vce2_max_v | one tone at 2 GHz from -20 dBm in 1 dB steps of 6 ns; Vce of every HBT up to the first step past 1 dB compression |
-| startup | vce_on_max_v, ring_ratio, out_error_mv, settle_us | VCC ramp from 0 to 3.3 V in 1 us, blocks of 100 pF and 1 uF, Gear integration |
+| startup | vce_on_max_v, ring_ratio, out_error_mv, servo_vce_on_max_v, settle_us | VCC ramp from 0 to 3.3 V in 1 us, blocks of 100 pF, 63.1 nF and 1 uF, run of 400 us plus 3000 block time constants, Gear integration at reltol 1e-5 |
+| servo_margin | pm_min_deg, pm_worst_block_nf, fc_max_khz | command `letloop servo-margin`: opens the loop at Rb in the netlist under test and sweeps 21 blocks from 100 pF to 1 uF in `ac` |
 
 An HBT counts as conducting in the start-up bench while its Vbe exceeds that
 of a replica of its own size in the bench carrying 1 mA at about 1.5 V,
 because the extracted netlist gives no device currents by name. ring_ratio
 counts the start of the run as the first peak, so for a second-order
-settling it is the overshoot. The start-up deck writes its stop time and
+settling it is the overshoot. servo_vce_on_max_v counts a servo or clamp
+HBT while its Vbe exceeds its rest Vbe less Vt ln 20 (5 % of its rest
+current), with Vt ln 20 taken from two diodes of the bench at 100 uA and
+5 uA. The start-up deck writes its stop time and
 largest step beside the operating point, and the post fails on a record that
 ends more than one step before that stop time.
 
@@ -83,7 +85,7 @@ Each measurement is checked against a known answer in `cargo test`. The
 noise bench runs on a 6 dB resistive pad at 290 K (6.000 dB) and at 125 C
 (7.070 dB against 7.069 dB). The two-tone bench runs on a behavioural cubic
 (20.22 dBm against 20.18 dBm), the p1db bench on a behavioural hard clipper
-(within 0.2 dB of the describing-function answer), and ring_ratio is taken on second-order step responses of known damping.
+(within 0.2 dB of the describing-function answer), and ring_ratio is taken on second-order step responses of known damping. The servo's phase margin is checked against a two-pole loop of known poles and gain (within 0.2 degrees), and vceil against a hand value (1.3335 V for 180 ohm, 385 ohm and 13.6 mA).
 
 Rows keyed `letloop:draw:NAME` record resistor values from a random draw
 that changed no row the design meets. A draw is a score and gates nothing.

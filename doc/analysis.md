@@ -53,12 +53,12 @@ avalanche.
 
 ## 2 Results at the typical corner
 
-The table below was printed by `make compare` (`letloop compare` with the
-three descriptions and `--corners`) on 2026-12-24 at commit e9f203c, on the
-schematic netlists at tt_27. The comparison's own sweep runs from 50 MHz to
-105.7 GHz, and the prediction searches for the 3 dB fall up to 100 GHz. A
-figure that one side cannot state is "not compared", which counts as a miss
-and stands in signoff/pending.
+The table below was printed by `make compare` (`letloop compare` with both
+descriptions and `--corners`) on 2026-12-24, on the schematic netlists at
+tt_27, once the servo had replaced the bias stand-in. The comparison's own
+sweep runs from 50 MHz to 105.7 GHz, and the prediction searches for the
+3 dB fall up to 100 GHz. A figure that one side cannot state is "not
+compared", which counts as a miss and stands in signoff/pending.
 
 | Design | Figure | Predicted | ngspice | Difference |
 |---|---|---|---|---|
@@ -66,47 +66,38 @@ and stands in signoff/pending.
 | feedback_stage | Rin at 1 GHz | 65.7 ohm | 65.7 ohm | +0.0 % |
 | feedback_stage | Rout at 1 GHz | 53.3 ohm | 53.3 ohm | +0.1 % |
 | feedback_stage | 3 dB bandwidth | 49.5 GHz | 50.2 GHz | -1.4 % |
-| darlington_active | S21 at 1 GHz | 16.0 dB | 16.0 dB | -0.06 dB |
-| darlington_active | Rin at 1 GHz | 49.0 ohm | 50.8 ohm | -3.6 % |
-| darlington_active | Rout at 1 GHz | 36.9 ohm | 35.8 ohm | +3.1 % |
-| darlington_active | 3 dB bandwidth | no fall by 100 GHz | 37.8 GHz | not compared |
-| darlington | every figure | none | 16.7 dB, 45.1 ohm, 31.1 ohm, 28.4 GHz | not compared |
+| darlington | S21 at 1 GHz | 16.4 dB | 16.2 dB | +0.20 dB |
+| darlington | Rin at 1 GHz | 45.8 ohm | 46.5 ohm | -1.5 % |
+| darlington | Rout at 1 GHz | 34.7 ohm | 34.2 ohm | +1.6 % |
+| darlington | 3 dB bandwidth | no fall by 100 GHz | 26.0 GHz | not compared |
 
-The product description gives no prediction at tt_27. The stand-in bias was
-trimmed on the klayout-pex netlist, whose e2 wiring adds about 1.2 ohm to
-Re2. On the schematic that resistance is missing, Q2 draws more current and
-OUT rests at 0.27 V, so Q2 saturates (Vce 0.24 V in ngspice, 0.15 V in the
-analysis). The article's small-signal analysis does not hold there, and the
-table stops at 0.6 V. The four misses stand in signoff/pending with both
-figures. They close when the servo holds OUT at its target on the
-schematic.
+The analysis takes OUT at the servo's target of 0.85 V (vout_rest_v of the
+description), which fixes Q2's current through Rbias. ngspice rests OUT at
+0.853 V. The servo and clamp draw no share of the predicted supply current.
 
-tests/cases/compare/darlington_active.toml is the same block with Rd1 drawn
-at 15 um, so that OUT rests at 1.24 V and Q2 is active. It is compared in
-every CI run. Gain and both port resistances agree within 0.06 dB and 4
-percent, and its bandwidth is not compared.
+The case tests/cases/compare/darlington_active.toml, the block with the
+stand-in's Rd1 drawn longer so that Q2 was active, was compared until the
+servo held the product's rest point. It was removed with the stand-in,
+because the analysis no longer models a diode bias.
 
 ## 3 Differences by figure
 
-Gain agrees within 0.06 dB on both circuits. Equation (3) leaves out the
+Gain agrees within 0.20 dB on both circuits. Equation (3) leaves out the
 direct path through Rf, which is of that size. Its share of the residue was
 not measured.
 
-Input resistance reads 3.6 percent low and output resistance 3.1 percent
+Input resistance reads 1.5 percent low and output resistance 1.6 percent
 high on the Darlington. The analysis leaves out Q2's output resistance (the
 table has no output conductance) and the direct path through Rf. Which of
 them makes which part of the difference was not measured.
 
 The 3 dB bandwidth of the feedback stage agrees within 1.4 percent. It is
-the only bandwidth that is compared. On darlington_active ngspice gives
-37.8 GHz, but the prediction does not fall 3 dB by 100 GHz. Its only poles
-are fT of Q1 and Q2 (207 and 222 GHz) and the base and output nodes of
-equation (9) (179 and 83 GHz), and with |T_mid| of 0.69 the predicted S21
-rises to 16.3 dB at 50 GHz before it falls. These figures come from the
-analysis at tt_27 on the committed tables. Which element the prediction
-lacks (Cmu across Rf, Q1's collector node or the wiring of the drawn block)
-was not found. On the product description ngspice gives 28.4 GHz with Q2
-saturated.
+the only bandwidth that is compared. On the Darlington ngspice gives
+26.0 GHz, but the prediction does not fall 3 dB by 100 GHz. Its only poles
+are fT of Q1 and Q2 and the base and output nodes of equation (9), and the
+predicted S21 rises before it falls. Which element the prediction lacks
+(Cmu across Rf, Q1's collector node or the wiring of the drawn block) was
+not found.
 
 The predicted loop transmission with both ports terminated stays below 1 at
 every frequency, so T(f) has no unity crossing and the phase margin is not
@@ -119,10 +110,11 @@ bench's figure. For the product description at all nine corners it equalled
 what `signoff sim signoff/darlington.toml noise --schematic` printed to the
 bench's five digits (3.3233 dB at tt_27), in a run on 2026-12-24 at commit
 e9f203c. The earlier deck left the load resistor noisy and read 0.03 dB
-higher at tt_27. The prediction reads 0.42 to 0.51 dB below ngspice at the
-three corners where one is made (2.87 against 3.38 dB at tt_27). The shares left
+higher at tt_27. With the servo in place the prediction reads 0.72 dB
+below ngspice at tt_27 (2.84 against 3.56 dB) and 0.69 to 1.04 dB below at
+the 125 C corners, in the run of section 2. The shares left
 out are correlation, the bias node, Re1 and the output network beyond Rf.
-ngspice's list of noise sources for darlington_active at tt_27 also holds a
+ngspice's list of noise sources for the Darlington at tt_27 also holds a
 source for rbp, the VBIC parasitic base resistance, which the table's rb
 (rbx plus rbi) leaves out. How the difference splits among these was not
 measured.
@@ -130,17 +122,9 @@ measured.
 ## 4 Corners
 
 `--corners` prints predicted and simulated S21 at 1 GHz and the noise figure
-at 2 GHz at the nine corners. In the run of section 2 the product
-description gives no prediction at any corner. Q2 saturates on the
-schematic at tt_27 and at the four HBT bcs corners, and rests between 0.45
-and 0.6 V at the HBT wcs corners, below the table. ngspice spreads S21 by
-7.9 dB and the noise figure by 2.2 dB over the nine corners, most of it from
-the saturated bcs corners (9.1 to 9.8 dB).
-
-On darlington_active the analysis predicts three corners (tt_27,
-hbt_bcs_res_bcs_125, hbt_bcs_res_wcs_125), each within 0.06 dB of ngspice.
-At the other six, Q2 or Q1 leaves the table (Vce above 1.4 V at the HBT wcs
-corners, Q1 at 0.54 V at hbt_bcs_res_bcs_m40) or the diode stack needs less
-current than the table holds. The predicted spread over those three corners
-is 0.35 dB against 0.36 dB in ngspice. The spread over all nine corners
-cannot be predicted until the servo holds the rest point inside the table.
+at 2 GHz at the nine corners. In the run of section 2 the analysis predicts
+the five corners at 27 C and 125 C, within 0.23 to 0.39 dB of ngspice on
+S21, and reads the noise figure 0.7 to 1.0 dB low. At the four -40 C
+corners Q1 rests at 0.47 to 0.54 V of Vce, below the table's 0.6 V, so no
+prediction is made there. ngspice spreads S21 by 2.36 dB over the nine
+corners, and the five predicted corners spread by 1.24 dB.
