@@ -98,11 +98,14 @@ fn time(op: &OperatingPoint, run: &Table) -> Result<Vec<f64>> {
 // Figures
 // ---------------------------------------------------------------------------
 
-/// Largest Vce of any HBT at the samples where its Vbe exceeds the Vbe of
-/// its replica, with the name of that HBT.
-pub fn vce_on_max(op: &OperatingPoint, run: &Table) -> Result<(f64, &'static str)> {
+/// Largest Vce of the given HBTs at the samples where each one's Vbe
+/// exceeds its own threshold, with the name of that HBT.
+fn worst_vce<'a>(
+    run: &Table,
+    judged: impl Iterator<Item = (&'a Hbt, f64)>,
+) -> Result<Option<(f64, &'static str)>> {
     let mut worst: Option<(f64, &'static str)> = None;
-    for (hbt, &threshold) in HBTS.iter().zip(&op.thresholds) {
+    for (hbt, threshold) in judged {
         let collector = run.real(hbt.collector)?;
         let base = run.real(hbt.base)?;
         let emitter = run.real(hbt.emitter)?;
@@ -117,8 +120,14 @@ pub fn vce_on_max(op: &OperatingPoint, run: &Table) -> Result<(f64, &'static str
             }
         }
     }
+    Ok(worst)
+}
 
-    match worst {
+/// Largest Vce of any HBT at the samples where its Vbe exceeds the Vbe of
+/// its replica, with the name of that HBT.
+pub fn vce_on_max(op: &OperatingPoint, run: &Table) -> Result<(f64, &'static str)> {
+    let judged = HBTS.iter().zip(op.thresholds.iter().copied());
+    match worst_vce(run, judged)? {
         Some(found) => Ok(found),
         None => bail!(
             "{}: no HBT exceeds the Vbe of its 1 mA replica at any sample, so none conducts",
@@ -131,26 +140,15 @@ pub fn vce_on_max(op: &OperatingPoint, run: &Table) -> Result<(f64, &'static str
 /// more than 5 percent of its rest current, with the name of that HBT. An
 /// HBT that carries nothing at rest counts wherever it conducts at all.
 pub fn servo_vce_on_max(op: &OperatingPoint, run: &Table) -> Result<(f64, &'static str)> {
-    let mut worst: Option<(f64, &'static str)> = None;
-    for (index, hbt) in HBTS.iter().enumerate() {
-        if hbt.role == Role::Core {
-            continue;
-        }
-        let threshold = op.rest_vbe[index] + op.fraction_step;
-        let collector = run.real(hbt.collector)?;
-        let base = run.real(hbt.base)?;
-        let emitter = run.real(hbt.emitter)?;
-        for sample in 0..emitter.len() {
-            if base[sample] - emitter[sample] <= threshold {
-                continue;
-            }
-            let vce = collector[sample] - emitter[sample];
-            if worst.map_or(true, |(largest, _)| vce > largest) {
-                worst = Some((vce, hbt.name));
-            }
-        }
+    let judged = HBTS
+        .iter()
+        .zip(&op.rest_vbe)
+        .filter(|(hbt, _)| hbt.role != Role::Core)
+        .map(|(hbt, &rest)| (hbt, rest + op.fraction_step));
+    match worst_vce(run, judged)? {
+        Some(found) => Ok(found),
+        None => bail!("{}: no servo or clamp HBT conducts at any sample", run.path.display()),
     }
-    worst.ok_or_else(|| anyhow::anyhow!("{}: no servo or clamp HBT conducts at any sample", run.path.display()))
 }
 
 /// Largest ratio of the peak of a lobe of the deviation from the final
