@@ -138,3 +138,25 @@ The sign-off stays well inside its 33 minutes on two cores, so no bench was
 shortened. The p1db bench is the longest, because it limits its steps to
 2.5 ps so that the linear interpolation of its samples costs less than
 0.001 dB of the tone.
+
+## 6 Servo, clamp and the longer start-up run
+
+With the servo and clamp in place (commit cf06c54), `.ci/run` on a fresh
+clone with an empty HOME and TMPDIR on the 8-core machine took 11 min 38 s
+and ended SIGNOFF FAIL, because rows s22 and s11_mc miss and are not
+pending. The split is given below.
+
+| Step | Wall time |
+|---|---|
+| apt packages, crates and venv | 22 s |
+| unit tests | 22 s |
+| views, device tables and comparison | 8 s |
+| fallback extraction and signoff's pex check | 7 s |
+| klayout-pex extraction | 150 s |
+| `signoff run` (spec rows 467 s, faults 21 s) | 489 s |
+| Total | 698 s |
+
+The start-up bench now runs 400 us plus 3000 block time constants at a
+relative tolerance of 1e-5, at three block values, so it holds most of the
+spec rows' time. The run was not repeated on two cores, so the two-core
+time is not known.
