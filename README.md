@@ -163,7 +163,14 @@ the same tone powers on both netlists to 0.01 dB and ran in 4.8 s instead of
 121 s. Its third-order products read -79.9 and -80.8 dBm on the full netlist
 and -82.1 and -82.2 dBm on the reduced one. The full netlist with 10 ps
 steps gave -82.4 dBm on both sides, so most of that gap is the step size,
-and the bench uses 10 ps steps.
+and the bench uses 10 ps steps. These comparisons were not repeated on the
+layout with the servo and clamp.
+
+The rhigh resistors are the kit's bent PCell. The kit's LVS reads a bent
+rhigh's length off the inner edge of its end segments and adds the width,
+so layout/pex_netlist.py hands klayout-pex a schematic with each length in
+that convention and turns the result back into the PCell's segment length
+and bend count, which the schematic and signoff's LVS use.
 
 ## 6 Tools
 
