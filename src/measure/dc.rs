@@ -80,6 +80,19 @@ pub fn ceiling(vcc: f64, out: f64, rbias: f64, rf: f64) -> Result<f64> {
     Ok(out + (vcc - out) / rbias * load)
 }
 
+/// Schematic rest point at tt_27 of every HBT terminal, for the tests of
+/// the benches that write them.
+#[cfg(test)]
+#[rustfmt::skip]
+pub(crate) const REST: [(&str, f64); 24] = [
+    ("v(xdut.c1)", 1.5322), ("v(xdut.b1)", 1.6930), ("v(xdut.e1)", 0.8624), ("v(out)", 0.8480),
+    ("v(xdut.e2)", 0.0226), ("v(xdut.kn)", 0.6682), ("v(vss)", 0.0), ("v(xdut.cf)", 2.5366),
+    ("v(xdut.sl)", 1.9576), ("v(xdut.fa)", 1.2701), ("v(xdut.rl)", 1.9443), ("v(xdut.fb)", 1.2571),
+    ("v(xdut.m3)", 2.1792), ("v(xdut.m2)", 1.4528), ("v(xdut.m1)", 0.7264), ("v(xdut.t)", 0.5565),
+    ("v(xdut.ka)", 1.2632), ("v(xdut.kb)", 1.2623), ("v(xdut.sd)", 1.9766), ("v(xdut.kc)", 2.2242),
+    ("v(xdut.rd)", 1.9628), ("v(xdut.gi)", 2.4406), ("v(xdut.bias)", 1.6959), ("v(vcc)", 3.3),
+];
+
 pub fn figures(table: &Table) -> Result<Vec<(String, f64)>> {
     // ngspice gives a source's current flowing into its positive node
     let icc_ma = -1e3 * table.single(SUPPLY)?;
@@ -118,16 +131,6 @@ mod tests {
     use super::*;
     use crate::design::{self, Kind};
 
-    // schematic rest point at tt_27
-    #[rustfmt::skip]
-    const REST: [(&str, f64); 24] = [
-        ("v(xdut.c1)", 1.5322), ("v(xdut.b1)", 1.6930), ("v(xdut.e1)", 0.8624), ("v(out)", 0.8480),
-        ("v(xdut.e2)", 0.0226), ("v(xdut.kn)", 0.6682), ("v(vss)", 0.0), ("v(xdut.cf)", 2.5366),
-        ("v(xdut.sl)", 1.9576), ("v(xdut.fa)", 1.2701), ("v(xdut.rl)", 1.9443), ("v(xdut.fb)", 1.2571),
-        ("v(xdut.m3)", 2.1792), ("v(xdut.m2)", 1.4528), ("v(xdut.m1)", 0.7264), ("v(xdut.t)", 0.5565),
-        ("v(xdut.ka)", 1.2632), ("v(xdut.kb)", 1.2623), ("v(xdut.sd)", 1.9766), ("v(xdut.kc)", 2.2242),
-        ("v(xdut.rd)", 1.9628), ("v(xdut.gi)", 2.4406), ("v(xdut.bias)", 1.6959), ("v(vcc)", 3.3),
-    ];
 
     /// The rest point with some nodes moved.
     fn point(icc_a: f64, set: &[(&str, f64)]) -> Table {

@@ -254,18 +254,9 @@ mod tests {
     const STOP: f64 = 30e-6;
     const STEP: f64 = STOP / 4000.0;
 
-    // schematic rest point at tt_27, servo and clamp nodes
-    #[rustfmt::skip]
-    const REST: [(&str, f64); 18] = [
-        ("v(xdut.kn)", 0.6682), ("v(vss)", 0.0), ("v(xdut.cf)", 2.5366), ("v(xdut.sl)", 1.9576),
-        ("v(xdut.fa)", 1.2701), ("v(xdut.rl)", 1.9443), ("v(xdut.fb)", 1.2571), ("v(xdut.m3)", 2.1792),
-        ("v(xdut.m2)", 1.4528), ("v(xdut.m1)", 0.7264), ("v(xdut.t)", 0.5565), ("v(xdut.ka)", 1.2632),
-        ("v(xdut.kb)", 1.2623), ("v(xdut.sd)", 1.9766), ("v(xdut.kc)", 2.2242), ("v(xdut.rd)", 1.9628),
-        ("v(xdut.gi)", 2.4406), ("v(xdut.bias)", 1.6959),
-    ];
-
     fn rest(vector: &str) -> f64 {
-        REST.iter().find(|(name, _)| *name == vector).map_or(0.0, |(_, value)| *value)
+        crate::measure::dc::REST
+            .iter().find(|(name, _)| *name == vector).map_or(0.0, |(_, value)| *value)
     }
 
     fn table(name: &str, header: &[&str], rows: Vec<Vec<f64>>) -> Table {
