@@ -232,6 +232,12 @@ mod tests {
     }
 
     #[test]
+    fn target_follows_the_description() {
+        let design = design::load(Path::new("design/darlington.toml")).unwrap();
+        assert_eq!(design.targets.get("vout_rest_v"), Some(&OUT_TARGET_V));
+    }
+
+    #[test]
     fn deck_replicas_follow_the_description() {
         let design = design::load(Path::new("design/darlington.toml")).unwrap();
         let deck = std::fs::read_to_string("tb/dc.sp").unwrap();
