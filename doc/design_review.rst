@@ -273,19 +273,30 @@ zero in a copy of that netlist.
      - The Q2 emitters reached VSS through a long e2 track and a VSS pin at
        the far end of its track. About 9 ohm lay between e2 and the VSS pin
        against 2.5 ohm of Re2, so Ic2 fell and OUT rose to 1.89 V at tt.
-     - Re2 sits beside Q2, VSS and e2 are the lowest tracks, each port's
+     - Re2 sits beside Q2, VSS and e2 were the lowest tracks, each port's
        pin sits where its current enters, and Re2 is drawn at 1.7 ohm with
-       Rd1 trimmed on the extracted netlist. The e2 path still costs 1.9 dB
-       of gain at hbt_wcs_res_wcs_125 (pending row s21_1g).
+       Rd1 trimmed on the extracted netlist. The e2 path still cost 1.9 dB
+       of gain at hbt_wcs_res_wcs_125 (pending row s21_1g). Since the
+       servo's layout, OUT's track is the lowest and e2's the next.
    * - Q2 base resistance
      - The base strips reached e1 through a 0.24 um Metal1 run and a two-via
        pad, and e1 ran 2 um wide across the row. Setting e1's wiring
        resistance to zero improved S11 from -6.56 to -8.20 dB and the
        bandwidth from 9.7 to 12.2 GHz at hbt_wcs_res_wcs_125.
      - Each long base strip is widened on Metal1 and tied along its length
-       to a Metal2 rail, e1 has a 6 um track, and Q1 sits beside Q2.
+       to a Metal2 rail, and e1 has a 6 um track. Q1 sat beside Q2 until
+       the servo's layout put Re2 between them.
    * - Output capacitance
      - OUT carried 291 fF, most of it in a 12 um track that ran past Q1's
        stage, Re2 and six Rbias segments.
      - Q2, Rf and Rbias sit together, Rbias is two 10.5 um segments and the
-       OUT track is 8 um wide. S22 now meets -10 dB at every corner.
+       OUT track is 8 um wide. S22 then met -10 dB at every corner.
+   * - Output capacitance with the servo and clamp
+     - The first drawing of the servo and clamp carried 271 fF on OUT. One
+       29 um tall rhigh lengthened every strap, OUT's track ran past Re2 to
+       the clamp, and the sense resistor's body sat at OUT. s22 missed at
+       four corners (-7.74 dB at hbt_wcs_res_wcs_125) and s11_mc at tt_27.
+     - Rfs and Rfr in halves, Rsa1 as a small head at OUT, the clamp
+       between Q2 and Rf, OUT's track lowest and 5 um collector straps
+       (Bias servo and start-up clamp, section 5). OUT carries 144 fF, and
+       the signoff run gave s22 of -10.78 dB and s11_mc of -11.15 dB.

@@ -13,12 +13,6 @@ XRE1 e1 VSS VSS rppd w=5u l=4.54u
 XQ1 c1 b1 e1 VSS npn13G2 Nx=10
 XCC1_1 c1 VSS cap_cmim w=58u l=58u
 XCC1_2 c1 VSS cap_cmim w=58u l=58u
-XQ2_1 OUT e1 e2 VSS npn13G2 Nx=10
-XQ2_2 OUT e1 e2 VSS npn13G2 Nx=10
-XQ2_3 OUT e1 e2 VSS npn13G2 Nx=10
-XRF OUT IN VSS rppd w=2u l=2.7u
-XRBIAS_1 VCC OUT VSS rppd w=10.5u l=14.295u
-XRBIAS_2 VCC OUT VSS rppd w=10.5u l=14.295u
 XRE2_1 e2 VSS VSS rppd w=15u l=0.5u
 XRE2_2 e2 VSS VSS rppd w=15u l=0.5u
 XRE2_3 e2 VSS VSS rppd w=15u l=0.5u
@@ -27,18 +21,27 @@ XRE2_5 e2 VSS VSS rppd w=15u l=0.5u
 XRE2_6 e2 VSS VSS rppd w=15u l=0.5u
 XRE2_7 e2 VSS VSS rppd w=15u l=0.5u
 XRE2_8 e2 VSS VSS rppd w=15u l=0.5u
-XQSH OUT kn VSS VSS npn13G2 Nx=10
+XQ2_1 OUT e1 e2 VSS npn13G2 Nx=10
+XQ2_2 OUT e1 e2 VSS npn13G2 Nx=10
+XQ2_3 OUT e1 e2 VSS npn13G2 Nx=10
 XRKT OUT kn VSS rppd w=0.5u l=6.2u
+XRSA1 OUT sa VSS rhigh w=0.5u l=6.5u b=1
+XQSH OUT kn VSS VSS npn13G2 Nx=10
+XRF OUT IN VSS rppd w=2u l=2.7u
+XRBIAS_1 VCC OUT VSS rppd w=10.5u l=14.295u
+XRBIAS_2 VCC OUT VSS rppd w=10.5u l=14.295u
 XRKB kn VSS VSS rhigh w=0.5u l=1.5u b=1
-XRSA OUT sd VSS rhigh w=1u l=13.05u b=23
+XRSA2 sa sd VSS rhigh w=1u l=13.05u b=21
 XCDEC_1 VCC VSS cap_cmim w=58u l=58u
 XCDEC_2 VCC VSS cap_cmim w=58u l=58u
 XCK kn VSS cap_cmim w=26u l=26u
 XRSB VCC sd VSS rhigh w=1u l=13.05u b=27
 XRRA VCC rd VSS rhigh w=2u l=12.065u b=47
 XRRB rd VSS VSS rhigh w=2u l=11.815u b=71
-XRFS sd sl VSS rhigh w=0.5u l=26.73u b=99
-XRFR rd rl VSS rhigh w=0.5u l=26.73u b=99
+XRFS1 sd sm VSS rhigh w=0.5u l=13.365u b=99
+XRFS2 sm sl VSS rhigh w=0.5u l=13.365u b=99
+XRFR1 rd rm VSS rhigh w=0.5u l=13.365u b=99
+XRFR2 rm rl VSS rhigh w=0.5u l=13.365u b=99
 XQIA cf sl fa VSS npn13G2 Nx=4
 XQIB cf rl fb VSS npn13G2 Nx=4
 XRFEA fa VSS VSS rhigh w=0.5u l=14u b=11

@@ -39,6 +39,10 @@ const PAD_WIDTH: i32      = 2_000;
 const PAD_WIDEST: i32     = 4_000;
 const BASE_STRAP: i32     = 1_000;
 const SPLIT_STRIP: i32    = 8_000;
+/// Collector strap of a long cell: 5 um carries a Q2 device's 4.5 mA at
+/// 0.9 mA/um (Metal3 rating 2 mA/um), and every um more adds capacitance to
+/// OUT where the strap crosses the VSS and e2 tracks.
+const COLLECTOR_STRAP: i32 = 5_000;
 const BASE_RAIL: i32      = 750;
 const BASE_PAD: i32       = 2_500;
 const STRAP_CLEARANCE: i32 = 1_500;
@@ -59,11 +63,13 @@ const PIN_AT: [(&str, &str); 4] = [("VSS", "Re2"), ("VCC", "Rbias"), ("OUT", "Q2
 /// Nets that carry the Q2 branch or the supply and get wide tracks.
 const POWER_NETS: [&str; 4] = ["VCC", "VSS", "OUT", "e2"];
 
-/// Track order from the device row upward. The Q2 branch (VSS, e2, OUT,
-/// VCC) sits lowest, so that its straps stay short, and the core's
-/// small-signal nets follow. Every other net (the servo's) goes above them,
-/// so that no strap of the core rises past the servo's tracks.
-const TRACK_LOW: [&str; 7] = ["VSS", "e2", "OUT", "VCC", "e1", "b1", "bias"];
+/// Track order from the device row upward. OUT sits lowest, so that its
+/// straps cross no other track and add no capacitance to it there. The rest
+/// of the Q2 branch (e2, VSS, VCC) follows, so that its straps stay short,
+/// and then the core's small-signal nets. Every other net (the servo's)
+/// goes above them, so that no strap of the core rises past the servo's
+/// tracks.
+const TRACK_LOW: [&str; 7] = ["OUT", "e2", "VSS", "VCC", "e1", "b1", "bias"];
 const TRACK_HIGH: [&str; 3] = ["c1", "inb", "IN"];
 
 fn track_rank(net: &str) -> usize {
@@ -211,8 +217,7 @@ fn place_hbt(top: &mut Cell, library: &mut Library, npn: &Embedded, device: &Dev
         let plate_top = outline.top() + 1_200;
         stack_on(top, library, Metal::Metal1, Metal::Metal2, &collector)?;
         top.add(METAL2, Rect::new(collector.left(), collector.bottom(), collector.right(), plate_top)?);
-        let half = grid_floor(collector.width() / 2 - 500);
-        let c_strap = Rect::new(collector.left(), outline.top() + 200, collector.left() + half, plate_top)?;
+        let c_strap = Rect::new(collector.left(), outline.top() + 200, collector.left() + COLLECTOR_STRAP, plate_top)?;
         stack_on(top, library, Metal::Metal2, Metal::Metal3, &c_strap)?;
         straps.push(strap(net_c, &c_strap));
         footprint = footprint.union(&c_strap);

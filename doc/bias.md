@@ -9,8 +9,8 @@ typed entry of design/darlington.toml under the name used below. No sg13_lv
 device is used, because every servo node sits more than 1.32 V from VCC or
 from VSS at some point of the start-up run.
 
-The sense node sd divides between OUT and VCC (Rsa of 12 rhigh units, Rsb
-of 14), so that sd = OUT + 6/13 (VCC - OUT). The reference rd divides VCC
+The sense node sd divides between OUT and VCC (313 squares of rhigh in
+Rsa1 and Rsa2, 365 in Rsb), so that sd = OUT + 6/13 (VCC - OUT). The reference rd divides VCC
 (Rra of 16 units over Rrb of 24) to 0.595 VCC. Both meet at OUT = 0.85 V,
 and both are ratios of one resistor material, so the target holds over
 temperature and resistor corner. The divider resistors are 2 um wide,
@@ -20,8 +20,8 @@ The signal path is listed below.
 
 | Stage | Devices | Role |
 |---|---|---|
-| Low-pass | Rfs (8 Mohm) with Cst to VCC and Csb to VSS | sl, the sense, about 95 us |
-| Integrator input | Rfr (8 Mohm), Crl to VSS | rl, the reference side |
+| Low-pass | Rfs1 and Rfs2 (8 Mohm in two halves) with Cst to VCC and Csb to VSS | sl, the sense, about 95 us |
+| Integrator input | Rfr1 and Rfr2 (8 Mohm in two halves), Crl to VSS | rl, the reference side |
 | Input followers | Qia, Qib (Nx 4) with Rfea, Rfeb | divide the base current through the 8 Mohm resistors by beta |
 | Tail | Rtr into Qm3, Qm2, Qm1, mirrored by Qt (Nx 10) | (VCC - 3 Vbe) / Rtr, about 11 uA |
 | Pair | Qa, Qb (Nx 4) with cascodes Qka (base sd) and Qkb (base rd) | Qa and Qb sit near one Vbe of Vce at every corner |
@@ -32,8 +32,9 @@ OUT rising lifts sd, Qa takes more of the tail, gi and bias rise, and Q2
 pulls OUT down again. Because gi rests near 3 Vbe, the servo starts near
 the bias that Q1 and Q2 need and only corrects what is left.
 
-Cm and Rfr make the pair an integrator of sd - rd, and Rfs with Cst and
-Csb gives the direct path through Qa a time constant close to Rfr Cm. The
+Cm and the Rfr halves make the pair an integrator of sd - rd, and the Rfs
+halves with Cst and Csb give the direct path through Qa a time constant
+close to that of Rfr1, Rfr2 and Cm. The
 loop therefore falls as 1/f from its low-frequency gain to its crossover,
 and the external block's pole and zero at OUT cost the margin less than a
 single lag would.
@@ -97,3 +98,55 @@ servo_margin bench opens the loop in the netlist under test at Rb, the one
 resistor from bias to Q1's base, closes it for DC with a 1 MH inductor and
 drives it through a 1 F capacitor. Its 63.1 nF is the block of the worst
 margin at tt_27 on the schematic.
+
+## 5 Output node in the layout
+
+S22 near 6 GHz depends on OUT's capacitance, and it is lowest at
+hbt_wcs_res_wcs_125, where the loop gain is lowest. The first drawing of
+the servo and clamp (commit 3cc910a) carried 271 fF of wiring on OUT,
+against 181 fF in the stand-in's layout, and missed s22 at four corners.
+Five changes took OUT's wiring to 144 fF:
+
+1. Rfs and Rfr are drawn in two halves each. One 8 Mohm rhigh of 26.7 um
+   segments stood 29 um tall. Every strap rises from the top of the device
+   row to its track, so that one device made every strap of the block
+   12 um longer.
+2. The sense leg starts at OUT with Rsa1, two 6.5 um segments of 0.5 um
+   rhigh (26 squares). The kit's rhigh model puts half of a body's area at
+   each terminal (r3_cmc with a1 = a2), and Rsa2's 287 um of 1 um wide poly
+   now sits behind Rsa1 and not at OUT.
+3. Re2 sits between Q1 and Q2, and Rkt, Rsa1 and Qsh sit between Q2 and Rf.
+   OUT's track ends at Rbias, e2's track ends at Q2, and e1's track runs
+   over Re2.
+4. OUT's track is the lowest one, so that its straps cross no other track.
+   Only the straps of e2 and VSS within OUT's span cross it.
+5. The collector strap of a long HBT cell is 5 um wide, or 0.9 mA/um for a
+   Q2 device, and no longer half of the strip.
+
+The steps were run one after another, each on its own klayout-pex netlist,
+with an sp sweep from 0.1 to 6.1 GHz at hbt_wcs_res_wcs_125 outside CI
+(2026-12-24). These are the largest S22 values:
+
+| Layout | OUT wiring | S22 |
+|---|---|---|
+| Stand-in (c11c346) | 181 fF | -10.65 dB |
+| First drawing of the servo and clamp (3cc910a) | 271 fF | -7.80 dB |
+| Change 1 | 257 fF | -8.09 dB |
+| Changes 1, 2, 3 with Qsh after Rbias, and 5 | 203 fF | -9.44 dB |
+| All five | 144 fF | -10.86 dB |
+
+Three other layouts, each with change 1, were extracted and not kept.
+The clamp group between
+Q1 and Q2 gave -8.12 dB. Re2 between Q1 and Q2 with the clamp after Rbias
+gave -8.35 dB. The clamp group between Q1 and Q2 with Qsh at Nx 4 gave
+-8.82 dB. Nx 4 lets the clamp rise to 1.42 V at hbt_wcs_res_wcs_125, in a
+dc sweep of the schematic with Q1's bias held at VSS. Nx 8 gives 1.40 V
+and Nx 10 gives 1.36 V at hbt_wcs_res_bcs_125, so Qsh stays at Nx 10.
+
+The signoff run on the final layout (klayout-pex, 2026-12-24) gave s22 of
+-10.78 dB at hbt_wcs_res_wcs_125 and s11_mc of -11.15 dB. In that
+netlist, the servo's and clamp's nets couple 6.9 fF of wiring to OUT (kn
+4.4 fF, the Rsa1 to Rsa2 node 2.4 fF) and 5.4 fF to IN (4.2 fF of it from
+kn). Q1's base couples 6.6 fF to bias, the node that feeds it through Rb.
+Qsh's own capacitance is in its model. The sp sweep above, with Qsh's
+collector moved off OUT, gained 0.41 dB of S22 on the first drawing.
