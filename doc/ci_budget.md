@@ -160,3 +160,25 @@ The start-up bench now runs 400 us plus 3000 block time constants at a
 relative tolerance of 1e-5, at three block values, so it holds most of the
 spec rows' time. The run was not repeated on two cores, so the two-core
 time is not known.
+
+## 7 Output node redrawn
+
+With OUT's layout redrawn (commit d5a4df5), `.ci/run` on a fresh clone
+with an empty HOME and TMPDIR on the 8-core machine took 13 min 47 s and
+ended SIGNOFF OPEN, with every missed row pending. The split is given
+below.
+
+| Step | Wall time |
+|---|---|
+| apt packages, crates and venv | 25 s |
+| unit tests | 26 s |
+| views, device tables and comparison | 10 s |
+| fallback extraction and signoff's pex check | 9 s |
+| klayout-pex extraction | 183 s |
+| `signoff run` (spec rows 550 s, faults 24 s) | 574 s |
+| Total | 827 s |
+
+The extraction took 33 s longer than in section 6. The block is 147 um
+wider and 12 um lower than there, because Rfs and Rfr are drawn in halves
+and the sense leg has one more device. Which of these costs the extraction
+time was not measured.
