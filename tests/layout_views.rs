@@ -54,34 +54,6 @@ fn fake_rhigh(dir: &Path) {
     library.write(&dir.join(format!("{name}.gds"))).unwrap();
 }
 
-/// An HBT and a bent rhigh from OUT to VSS.
-fn rhigh_design(dir: &Path) -> PathBuf {
-    let path = dir.join("bent.toml");
-    let text = r#"
-name      = "bent"
-topology  = "darlington"
-ports     = ["IN", "OUT", "VCC", "VSS"]
-substrate = "VSS"
-
-[[device]]
-name  = "Q1"
-kind  = "npn13g2"
-nx    = 10
-count = 1
-nets  = { c = "VCC", b = "IN", e = "OUT" }
-
-[[device]]
-name  = "Rk"
-kind  = "rhigh"
-w     = 0.5
-l     = 1.5
-bends = 1
-nets  = { plus = "OUT", minus = "VSS" }
-"#;
-    std::fs::write(&path, text).unwrap();
-    path
-}
-
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/design").join(name)
 }
@@ -141,9 +113,9 @@ fn rhigh_heads_face_the_channel() {
     let dir = scratch("layout_rhigh");
     fake_npn(&dir, 10);
     fake_rhigh(&dir);
-    let design = load(&rhigh_design(&dir)).unwrap();
+    let design = load(&case("rhigh_bent.toml")).unwrap();
     assert_eq!(layout::rhigh_sizes(&design), vec![(500, 1500, 1)]);
-    assert!(netlist::write(&design, "bent.toml").contains("XRK OUT VSS VSS rhigh w=0.5u l=1.5u b=1"));
+    assert!(netlist::write(&design, "rhigh_bent.toml").contains("XRK OUT VSS VSS rhigh w=0.5u l=1.5u b=1"));
 
     let gds = dir.join("bent.gds");
     layout::write(&design, &dir, &gds).unwrap();
@@ -169,7 +141,7 @@ fn rhigh_heads_face_the_channel() {
 fn missing_rhigh_cell_fails() {
     let dir = scratch("layout_no_rhigh");
     fake_npn(&dir, 10);
-    let design = load(&rhigh_design(&dir)).unwrap();
+    let design = load(&case("rhigh_bent.toml")).unwrap();
     let error = layout::write(&design, &dir, &dir.join("bent.gds")).unwrap_err();
     assert!(format!("{error:#}").contains("rhigh_w500_l1500_b1.gds"), "{error:#}");
     std::fs::remove_dir_all(&dir).ok();

@@ -568,7 +568,7 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
         *rect = Rect::new(left - TRACK_END, rect.bottom(), right + TRACK_END, rect.top())?;
     }
 
-    // capacitor straps may have widened a shared track past its neighbour
+    // guard: tracks that share a level stay apart
     for (first, a) in &tracks {
         for (second, b) in &tracks {
             if first < second && level_of[first] == level_of[second] && a.grown(TRACK_SPACE)?.overlaps(b) {

@@ -29,7 +29,7 @@ fn instance_line(name: &str, device: &Device, substrate: &str) -> String {
             format!("{name} {nets} {substrate} {} w={} l={}", device.kind.kit_name(), um(*w), um(*l))
         }
         Kind::Rhigh { w, l, bends } => {
-            format!("{name} {nets} {substrate} rhigh w={} l={} b={bends}", um(*w), um(*l))
+            format!("{name} {nets} {substrate} {} w={} l={} b={bends}", device.kind.kit_name(), um(*w), um(*l))
         }
         Kind::CapCmim { w, l, .. } => format!("{name} {nets} cap_cmim w={} l={}", um(*w), um(*l)),
         Kind::Npn13g2 { nx, .. } => format!("{name} {nets} {substrate} npn13G2 Nx={nx}"),
