@@ -3,14 +3,14 @@
 // ---------------------------------------------------------------------------
 
 use std::fmt::Write as _;
-use std::fs::{self, File};
+use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 use std::thread;
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::analysis::hbt::{write_table, HbtPoint, TableRow};
+use crate::spice;
 
 // ---------------------------------------------------------------------------
 // Plan
@@ -253,23 +253,7 @@ pub fn run_corner(models: &Path, hbt: &str, temp_c: f64, grid: &Grid, dir: &Path
     fs::write(dir.join(DECK), deck(models, hbt, temp_c, grid))
         .with_context(|| format!("{}: cannot write {DECK}", dir.display()))?;
 
-    let log_path = dir.join(LOG);
-    let log = File::create(&log_path).with_context(|| format!("{}: cannot be created", log_path.display()))?;
-    let status = Command::new("ngspice")
-        .args(["-b", DECK])
-        .current_dir(dir)
-        .stdin(Stdio::null())
-        .stdout(log.try_clone()?)
-        .stderr(log)
-        .status()
-        .context("cannot run ngspice (is it on PATH?)")?;
-    if !status.success() {
-        bail!("{}: ngspice ended with {status}", log_path.display());
-    }
-    let text = fs::read_to_string(&log_path).with_context(|| format!("{}: cannot be read", log_path.display()))?;
-    if text.contains("simulation(s) aborted") {
-        bail!("{}: an analysis was aborted", log_path.display());
-    }
+    spice::run(dir, DECK, LOG)?;
 
     let measured = read_run(dir)?;
     let expected = grid.points();

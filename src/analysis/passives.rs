@@ -11,7 +11,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::analysis::corner::{Corner, Passives};
 use crate::design::{Device, Kind, Nm};
-use crate::measure::data::Table;
+use crate::spice::data::Table;
 
 pub const COLUMNS: [&str; 16] = [
     "kind",

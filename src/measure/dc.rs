@@ -6,7 +6,7 @@ use std::path::Path;
 
 use anyhow::{bail, Result};
 
-use crate::measure::data::Table;
+use crate::spice::data::Table;
 
 pub const DATA: &str = "op.dat";
 pub const SUPPLY: &str = "i(vcc_ext)";

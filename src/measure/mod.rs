@@ -2,7 +2,6 @@
 // mod.rs : bench post-processing entry
 // ---------------------------------------------------------------------------
 
-pub mod data;
 pub mod dc;
 pub mod noise;
 pub mod p1db;
@@ -41,34 +40,13 @@ pub fn measure(bench: &str, dir: &Path) -> Result<Vec<(String, f64)>> {
 pub(crate) mod cases {
     use std::fs;
     use std::path::{Path, PathBuf};
-    use std::process::Command;
-    use std::sync::atomic::{AtomicUsize, Ordering};
+
+    use crate::spice::{self, scratch, Scratch};
 
     pub const DAMAGED: [&str; 6] = ["none", "empty", "garbled", "truncated", "nan", "missing_column"];
 
     pub fn dir(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/measure").join(name)
-    }
-
-    /// A new folder in the temporary folder, removed when dropped.
-    pub struct Scratch(pub PathBuf);
-
-    impl Drop for Scratch {
-        fn drop(&mut self) {
-            let _ = fs::remove_dir_all(&self.0);
-        }
-    }
-
-    /// A new, empty folder in the temporary folder, unique to the call.
-    pub fn scratch(name: &str) -> Scratch {
-        static COUNT: AtomicUsize = AtomicUsize::new(0);
-        let dir = std::env::temp_dir().join(format!(
-            "letloop-{name}-{}-{}",
-            std::process::id(),
-            COUNT.fetch_add(1, Ordering::SeqCst)
-        ));
-        fs::create_dir_all(&dir).unwrap();
-        Scratch(dir)
     }
 
     /// Runs the deck tb/BENCH.sp with `cell` (a subcircuit named darlington
@@ -90,16 +68,11 @@ pub(crate) mod cases {
         text.push_str(body);
         fs::write(scratch.0.join("run.sp"), text).unwrap();
 
-        let output = Command::new("ngspice")
-            .args(["-b", "run.sp"])
-            .current_dir(&scratch.0)
-            .output()
-            .expect("ngspice is on PATH");
-        let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-        assert!(
-            output.status.success() && !log.to_lowercase().contains("error"),
-            "ngspice failed on {bench}:\n{log}"
-        );
+        // print the log here, as the folder goes when the panic unwinds
+        if let Err(error) = spice::run(&scratch.0, "run.sp", "run.log") {
+            let log = fs::read_to_string(scratch.0.join("run.log")).unwrap_or_default();
+            panic!("ngspice failed on {bench}: {error:#}\n{log}");
+        }
         scratch
     }
 

@@ -7,7 +7,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 
 use crate::analysis::twoport::Z0_OHM;
-use crate::measure::data::Table;
+use crate::spice::data::Table;
 
 pub const DATA: &str = "noise.dat";
 pub const NOISE_HZ: f64 = 2.0e9;
@@ -54,7 +54,8 @@ pub fn measure(dir: &Path) -> Result<Vec<(String, f64)>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::measure::cases::{dir, each_fails, run_bench, scratch, Scratch};
+    use crate::measure::cases::{dir, each_fails, run_bench};
+    use crate::spice::{scratch, Scratch};
     use std::fs;
 
     fn written(name: &str, text: &str) -> Scratch {

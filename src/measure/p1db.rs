@@ -8,9 +8,9 @@ use std::path::Path;
 use anyhow::{bail, Result};
 use num_complex::Complex64;
 
-use crate::measure::data::Table;
 use crate::measure::dc::HBTS;
 use crate::measure::power::{available_dbm, delivered_dbm};
+use crate::spice::data::Table;
 
 pub const DATA: &str = "p1db.dat";
 

@@ -5,12 +5,12 @@
 use std::fmt::Write as _;
 use std::fs;
 use std::path::Path;
-use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 use num_complex::Complex64;
 
-use crate::measure::data::Table;
+use crate::spice;
+use crate::spice::data::Table;
 
 /// Servo output node, which Qf drives and Rb loads.
 pub const OUTPUT: &str = "bias";
@@ -218,16 +218,7 @@ pub fn run() -> Result<Vec<(String, f64)>> {
     let blocks = blocks();
     let deck_path = dir.join("loop.sp");
     fs::write(&deck_path, deck(&header, &opened.display().to_string(), &blocks))?;
-    let output = Command::new("ngspice")
-        .args(["-b", "loop.sp"])
-        .current_dir(&dir)
-        .output()
-        .context("running ngspice")?;
-    let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    fs::write(dir.join("loop.log"), &log)?;
-    if !output.status.success() || log.lines().any(|line| line.trim_start().starts_with("Error")) {
-        bail!("ngspice failed on {}, see loop.log", deck_path.display());
-    }
+    spice::run(&dir, "loop.sp", "loop.log")?;
 
     let mut margins = Vec::with_capacity(blocks.len());
     for index in 0..blocks.len() {

@@ -10,7 +10,7 @@ use anyhow::{bail, Context, Result};
 
 pub use crate::analysis::prediction::Bandwidth;
 use crate::analysis::twoport::{db, mu, rollett_k, s_matrix, SMatrix};
-use crate::measure::data::Table;
+use crate::spice::data::Table;
 
 pub const DATA: &str = "sparam.dat";
 pub const TOUCHSTONE: &str = "darlington.s2p";

@@ -6,8 +6,8 @@ use std::path::Path;
 
 use anyhow::{bail, Result};
 
-use crate::measure::data::Table;
 use crate::measure::dc::{Hbt, Role, HBTS};
+use crate::spice::data::Table;
 
 pub const DATA: &str = "startup.dat";
 pub const OPERATING_POINT: &str = "startup_op.dat";

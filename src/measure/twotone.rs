@@ -8,8 +8,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Result};
 use num_complex::Complex64;
 
-use crate::measure::data::Table;
 use crate::measure::power::{available_dbm, delivered_dbm};
+use crate::spice::data::Table;
 
 pub const DATA: &str = "twotone.dat";
 
@@ -259,7 +259,8 @@ mod tests {
     use super::*;
     use crate::analysis::twoport::Z0_OHM;
     use crate::measure::power::MILLIWATT;
-    use crate::measure::cases::{each_fails, run_bench, scratch, Scratch};
+    use crate::measure::cases::{each_fails, run_bench};
+    use crate::spice::{scratch, Scratch};
     use std::f64::consts::PI;
     use std::fmt::Write as _;
     use std::fs;

@@ -6,16 +6,16 @@ use std::collections::BTreeSet;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use anyhow::{bail, Context, Result};
 
 use crate::analysis::corner::Corner;
 use crate::analysis::prediction::{Prediction, HIGHEST_HZ};
 use crate::analysis::twoport::{db, input_resistance, output_resistance, Z0_OHM};
-use crate::measure::data::Table;
 use crate::measure::noise::noise_figure_db;
 use crate::measure::sp::{Sweep, REFERENCE_HZ};
+use crate::spice;
+use crate::spice::data::Table;
 
 pub const GAIN_LIMIT_DB: f64 = 1.0;
 pub const RELATIVE_LIMIT: f64 = 0.20;
@@ -405,18 +405,7 @@ pub fn run_deck(dir: &Path, name: &str, deck: &str, netlist: &str, pdk_root: &Pa
     let deck_name = format!("{name}.sp");
     fs::write(dir.join(&deck_name), deck)?;
 
-    let log = dir.join(format!("{name}.log"));
-    let status = Command::new("ngspice")
-        .args(["-b", &deck_name, "-o", &format!("{name}.log")])
-        .current_dir(dir)
-        .env("OMP_NUM_THREADS", "1")
-        .stdout(std::process::Stdio::null())
-        .stderr(std::process::Stdio::null())
-        .status()
-        .context("ngspice could not be started (is it on PATH?)")?;
-    if !status.success() {
-        bail!("ngspice failed on {} ({status}); see {}", dir.join(&deck_name).display(), log.display());
-    }
+    spice::run(dir, &deck_name, &format!("{name}.log"))?;
     Ok(())
 }
 
@@ -613,7 +602,7 @@ pub fn corners(
 mod tests {
     use super::*;
     use crate::analysis::prediction::Bandwidth;
-    use crate::measure::cases::{scratch, Scratch};
+    use crate::spice::{scratch, Scratch};
     use num_complex::Complex64;
 
     fn reading(value: f64) -> Reading {

@@ -1,0 +1,186 @@
+// ---------------------------------------------------------------------------
+// mod.rs : ngspice batch runs and their data files
+// ---------------------------------------------------------------------------
+
+pub mod data;
+
+use std::fs::{self, File};
+use std::path::Path;
+use std::process::{Command, Stdio};
+
+use anyhow::{bail, Context};
+
+// ---------------------------------------------------------------------------
+// Runner
+// ---------------------------------------------------------------------------
+
+/// Runs `ngspice -b DECK` in `dir` with one thread (OMP_NUM_THREADS=1), stdin closed, stdout and stderr both written to dir/LOG. Returns the log text.
+pub fn run(dir: &Path, deck: &str, log: &str) -> anyhow::Result<String> {
+    let log_path = dir.join(log);
+    let log_path = std::path::absolute(&log_path).unwrap_or(log_path);
+    let file = File::create(&log_path).with_context(|| format!("{}: cannot be created", log_path.display()))?;
+    let stdout = file
+        .try_clone()
+        .with_context(|| format!("{}: cannot be shared by stdout and stderr", log_path.display()))?;
+
+    let status = Command::new("ngspice")
+        .args(["-b", deck])
+        .current_dir(dir)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .stdout(stdout)
+        .stderr(file)
+        .status()
+        .with_context(|| {
+            format!("{}: ngspice could not be started (it is looked for on PATH)", log_path.display())
+        })?;
+
+    // ngspice echoes deck text into the log, which need not be UTF-8
+    let bytes = fs::read(&log_path).with_context(|| format!("{}: cannot be read", log_path.display()))?;
+    let text = String::from_utf8_lossy(&bytes).into_owned();
+
+    let fault = fault(&text);
+    if !status.success() {
+        let reason = fault.map(|fault| format!(", {fault}")).unwrap_or_default();
+        bail!("{}: ngspice -b {deck} ended with {status}{reason}", log_path.display());
+    }
+    if let Some(fault) = fault {
+        bail!("{}: ngspice -b {deck} {fault}", log_path.display());
+    }
+    Ok(text)
+}
+
+/// The first sign in a log that the run went wrong. A line counts only
+/// when it opens with "error", as the word also turns up mid-line in node
+/// names, echoed comments and notes that are no fault.
+fn fault(log: &str) -> Option<String> {
+    let opens_with_error = |line: &&str| {
+        line.trim_start()
+            .get(..5)
+            .is_some_and(|head| head.eq_ignore_ascii_case("error"))
+    };
+    if let Some(line) = log.lines().find(opens_with_error) {
+        return Some(format!("reported '{}'", line.trim()));
+    }
+    if log.contains("simulation(s) aborted") {
+        return Some("aborted an analysis".to_string());
+    }
+    None
+}
+
+// ---------------------------------------------------------------------------
+// Scratch folders for tests
+// ---------------------------------------------------------------------------
+
+/// A new folder in the temporary folder, removed when dropped.
+#[cfg(test)]
+pub(crate) struct Scratch(pub std::path::PathBuf);
+
+#[cfg(test)]
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        let _ = fs::remove_dir_all(&self.0);
+    }
+}
+
+/// A new, empty folder in the temporary folder, unique to the call.
+#[cfg(test)]
+pub(crate) fn scratch(name: &str) -> Scratch {
+    use std::sync::atomic::{AtomicUsize, Ordering};
+
+    static COUNT: AtomicUsize = AtomicUsize::new(0);
+    let dir = std::env::temp_dir().join(format!(
+        "letloop-{name}-{}-{}",
+        std::process::id(),
+        COUNT.fetch_add(1, Ordering::SeqCst)
+    ));
+    fs::create_dir_all(&dir).unwrap();
+    Scratch(dir)
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::data::Table;
+
+    const DIVIDER: &str = "\
+* divider, a quarter of V1 at out
+V1 in  0   1
+R1 in  out 3k
+R2 out 0   1k
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrdata divider.dat v(out)
+.endc
+.end
+";
+
+    fn fails(name: &str, deck: Option<&str>) -> String {
+        let scratch = scratch(name);
+        if let Some(deck) = deck {
+            fs::write(scratch.0.join("case.sp"), deck).unwrap();
+        }
+        let error = format!("{:#}", run(&scratch.0, "case.sp", "case.log").expect_err(name));
+        let log = std::path::absolute(scratch.0.join("case.log")).unwrap();
+        assert!(error.contains(&log.display().to_string()), "{name}: {error}");
+        error
+    }
+
+    #[test]
+    fn divider_runs_and_reads_back() {
+        let scratch = scratch("spice-divider");
+        fs::write(scratch.0.join("divider.sp"), DIVIDER).unwrap();
+        let log = run(&scratch.0, "divider.sp", "divider.log").unwrap();
+        assert_eq!(log, fs::read_to_string(scratch.0.join("divider.log")).unwrap());
+
+        let table = Table::read(&scratch.0.join("divider.dat")).unwrap();
+        assert!((table.single("v(out)").unwrap() - 0.25).abs() < 1e-9);
+    }
+
+    #[test]
+    fn unclosed_subcircuit_fails() {
+        let deck = DIVIDER.replace("R2 out 0   1k", ".subckt half a b\nR2 out 0   1k");
+        fails("spice-unclosed", Some(&deck));
+    }
+
+    #[test]
+    fn unknown_model_fails() {
+        let deck = DIVIDER.replace("R2 out 0   1k", "R2 out 0   1k\nQ1 out out 0 nomodel");
+        let error = fails("spice-model", Some(&deck));
+        assert!(error.contains("reported 'Error on line"), "{error}");
+    }
+
+    // ngspice leaves this run with status 0, so only the log tells
+    #[test]
+    fn missing_vector_fails() {
+        let deck = DIVIDER.replace("v(out)", "v(nowhere)");
+        let error = fails("spice-vector", Some(&deck));
+        assert!(error.contains("case.sp reported 'Error: no such vector nowhere'"), "{error}");
+    }
+
+    #[test]
+    fn missing_deck_fails() {
+        fails("spice-missing", None);
+    }
+
+    #[test]
+    fn only_lines_opening_with_error_count() {
+        let clean = "Note: no error in the options\nv(out) = 2.5e-01\n* error budget, 1 %\n";
+        assert_eq!(fault(clean), None);
+
+        for log in [
+            "Circuit: case\nError: unknown subckt: x1 a 0 nosub\n",
+            "   error on line 4 or its substitute:\n",
+            "ERROR: fatal error in ngspice, exit(1)\n",
+            "doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n",
+        ] {
+            assert!(fault(log).is_some(), "{log}");
+        }
+    }
+}
