@@ -17,7 +17,7 @@ NETLIST := build/netlist/darlington.spice
 GDS     := build/gds/darlington.gds
 PEX     := build/pex/darlington.spice
 
-.PHONY: all netlist gds pex tables compare test unit kit clean
+.PHONY: all netlist gds pex tables compare wiring test unit kit clean
 
 all: netlist gds
 
@@ -67,6 +67,10 @@ build/tables/stamp: $(LETLOOP) | kit
 compare: $(LETLOOP) | kit
 	$(LETLOOP) compare $(COMPARED) --pdk-root $(PDK_ROOT) --work build/compare --corners --jobs 2
 
+# Wiring of the drawn block, held against the extraction
+wiring: $(PEX)
+	$(LETLOOP) wiring $(DESIGN) --check build/pex --work build/wiring
+
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
@@ -93,6 +97,8 @@ test: kit
 	$(call STAMP,extraction)
 	layout/extract.sh
 	@echo "extractor: $$(cat build/pex/extractor.txt)"
+	$(call STAMP,wiring against the extraction)
+	$(LETLOOP) wiring $(DESIGN) --check build/pex --work build/wiring
 	$(call STAMP,sign-off)
 	signoff run signoff/darlington.toml
 	$(call STAMP,sign-off done)

@@ -300,3 +300,61 @@ zero in a copy of that netlist.
        between Q2 and Rf, OUT's track lowest and 5 um collector straps
        (Bias servo and start-up clamp, section 5). OUT carries 144 fF, and
        the signoff run gave s22 of -10.78 dB and s11_mc of -11.15 dB.
+   * - Input path resistance
+     - The wiring table gives 11.6 ohm from the IN pin to Cin, 5.4 ohm from
+       Cin to Rs and 10.1 ohm from Rs to Q1's base, each within 3 percent of
+       ngspice's DC solution on the extracted netlist (Analysis against
+       simulation, section 5). About 27 ohm in series with the source is far
+       past the noise budget of plan 1.6.
+     - None yet. The input tracks are to be widened and shortened under the
+       sizing step's input-route budget; row nf_2g stays pending.
+   * - HBT terminal in the extraction
+     - klayout-pex ties each npn13G2 terminal to one point, on one of the
+       ten emitter fingers, so the extracted netlist sends all of a device's
+       emitter current through one finger's Via1 cuts (1.15 ohm to the
+       emitter plate for each Q2 device, about 0.34 ohm more for the three
+       than the drawn metal gives).
+     - Nothing is changed in the layout. The wiring check lists
+       ``letloop:wiring:e2:Q2-Re2`` and ``letloop:wiring:e1:Q1-Q2`` with
+       both figures, and the benches' S21 on the extracted netlist carries
+       this extra emitter resistance.
+
+6 Review of the sizing step's analysis
+======================================
+
+The plan's review of the sizing step's analysis has five findings. Each row
+gives what covers it now and the step of the plan that is still to cover
+the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Covered now
+     - Still to cover
+   * - 5.1 loop transmission never compared
+     - Nothing yet.
+     - The loop-gain bench on both netlists at nine corners (sizing step,
+       plan 5a).
+   * - 5.2 emitter inductance with the wrong sign
+     - ``letloop wiring`` estimates the loop of Q2's emitter return at
+       86 pH (136 um of drawn path), the OUT loop at 10 pH and the IN loop
+       at 650 pH, with Grover's bar formula checked against a hand value in
+       a unit test (views::wiring, loop_against_hand_inductance).
+     - The analysis's emitter impedance Re2 + Rwire + jwL, the 50 pH unit
+       test and the run with the inductors inserted (sizing step).
+   * - 5.3 Q1 leaves the table at -40 C
+     - The servo's own row vce_min at every corner (section 5).
+     - Table from 0.3 to 1.6 V with absent points and a sizing test with a
+       candidate that leaves the table.
+   * - 5.4 sizing ignores bandwidth
+     - Nothing yet; ``letloop:sizing`` is pending.
+     - bw_3db at nine corners with the drawn block's wiring as a sizing
+       constraint.
+   * - 5.5 input wiring resistance missing from the noise prediction
+     - ``letloop wiring --check`` in ``make test`` states the input path's
+       resistance and holds it against the extraction (27 ohm from the IN
+       pin to Q1's base, section 3).
+     - The analysis's noise model with that resistance in series with Rs,
+       and the comparison's NF rows on the extracted netlist.

@@ -27,6 +27,8 @@ pub enum DesignError {
     Device { device: String, message: String },
     #[error("net {net}: {message}")]
     Net { net: String, message: String },
+    #[error("wiring {entry}: {message}")]
+    Wiring { entry: String, message: String },
 }
 
 fn field_error(device: &str, field: &str, message: impl Into<String>) -> DesignError {
@@ -132,6 +134,31 @@ pub struct Design {
     pub substrate: String,
     pub targets: BTreeMap<String, f64>,
     pub devices: Vec<Device>,
+    /// Wiring whose series resistance the wiring table reports.
+    pub branches: Vec<BranchSpec>,
+    pub loops: Vec<LoopSpec>,
+}
+
+/// A current path on one net, from one device's terminals (or the port's
+/// pin, named "pin") to another's.
+#[derive(Debug, Clone, PartialEq)]
+pub struct BranchSpec {
+    pub net: String,
+    pub from: String,
+    pub to: String,
+}
+
+impl BranchSpec {
+    pub fn name(&self) -> String {
+        format!("{}:{}-{}", self.net, self.from, self.to)
+    }
+}
+
+/// A signal loop, as the branches its current runs through in turn.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LoopSpec {
+    pub name: String,
+    pub branches: Vec<String>,
 }
 
 impl Design {
@@ -176,7 +203,7 @@ pub fn parse(text: &str) -> Result<Design, DesignError> {
         .map_err(|e: toml::de::Error| DesignError::Syntax { path: "<text>".into(), message: e.to_string() })?;
 
     for key in table.keys() {
-        if !["name", "topology", "ports", "substrate", "targets", "device"].contains(&key.as_str()) {
+        if !["name", "topology", "ports", "substrate", "targets", "device", "branch", "loop"].contains(&key.as_str()) {
             return Err(DesignError::Top(format!("unknown top-level key {key}")));
         }
     }
@@ -217,9 +244,106 @@ pub fn parse(text: &str) -> Result<Design, DesignError> {
         devices.push(parse_device(t, index)?);
     }
 
-    let design = Design { name, topology, ports, substrate, targets, devices };
+    let (branches, loops) = parse_wiring(&table)?;
+    let design = Design { name, topology, ports, substrate, targets, devices, branches, loops };
     check_connectivity(&design)?;
+    check_wiring(&design)?;
     Ok(design)
+}
+
+// ---------------------------------------------------------------------------
+// Wiring entries
+// ---------------------------------------------------------------------------
+
+fn strings(t: &Table, entry: &str, keys: &[&str]) -> Result<Vec<String>, DesignError> {
+    for key in t.keys() {
+        if !keys.contains(&key.as_str()) {
+            return Err(DesignError::Wiring { entry: entry.into(), message: format!("unknown key {key}") });
+        }
+    }
+    keys.iter()
+        .map(|key| {
+            t.get(*key).and_then(Value::as_str).map(str::to_owned).ok_or_else(|| DesignError::Wiring {
+                entry: entry.into(),
+                message: format!("missing key {key} (a string)"),
+            })
+        })
+        .collect()
+}
+
+fn parse_wiring(table: &Table) -> Result<(Vec<BranchSpec>, Vec<LoopSpec>), DesignError> {
+    let entries = |key: &str| -> Result<Vec<&Table>, DesignError> {
+        match table.get(key) {
+            None => Ok(Vec::new()),
+            Some(Value::Array(items)) => items
+                .iter()
+                .enumerate()
+                .map(|(index, item)| {
+                    item.as_table().ok_or_else(|| DesignError::Top(format!("{key} entry {} is not a table", index + 1)))
+                })
+                .collect(),
+            Some(_) => Err(DesignError::Top(format!("{key} must be a list of [[{key}]] tables"))),
+        }
+    };
+
+    let mut branches = Vec::new();
+    for (index, t) in entries("branch")?.into_iter().enumerate() {
+        let fields = strings(t, &format!("branch {}", index + 1), &["net", "from", "to"])?;
+        branches.push(BranchSpec { net: fields[0].clone(), from: fields[1].clone(), to: fields[2].clone() });
+    }
+    let mut loops = Vec::new();
+    for (index, t) in entries("loop")?.into_iter().enumerate() {
+        let entry = format!("loop {}", index + 1);
+        let name = t.get("name").and_then(Value::as_str).ok_or_else(|| DesignError::Wiring { entry: entry.clone(), message: "missing key name (a string)".into() })?;
+        let list = match t.get("branches") {
+            Some(Value::Array(items)) => items.iter().map(|v| v.as_str().map(str::to_owned)).collect::<Option<Vec<_>>>(),
+            _ => None,
+        };
+        let list = list.filter(|l| !l.is_empty()).ok_or_else(|| DesignError::Wiring { entry: name.into(), message: "branches must be a list of branch names".into() })?;
+        for key in t.keys() {
+            if !["name", "branches"].contains(&key.as_str()) {
+                return Err(DesignError::Wiring { entry: name.into(), message: format!("unknown key {key}") });
+            }
+        }
+        loops.push(LoopSpec { name: name.into(), branches: list });
+    }
+    Ok((branches, loops))
+}
+
+/// Each end of a branch is a device on its net, or the pin of a port.
+fn check_wiring(design: &Design) -> Result<(), DesignError> {
+    for branch in &design.branches {
+        let error = |message: String| DesignError::Wiring { entry: branch.name(), message };
+        if !design.devices.iter().any(|d| d.nets.contains(&branch.net)) {
+            return Err(error(format!("no device connects to net {}", branch.net)));
+        }
+        for end in [&branch.from, &branch.to] {
+            if end == "pin" {
+                if !design.ports.contains(&branch.net) {
+                    return Err(error(format!("net {} is not a port, so it has no pin", branch.net)));
+                }
+                continue;
+            }
+            match design.device(end) {
+                None => return Err(error(format!("no device {end}"))),
+                Some(device) if !device.nets.contains(&branch.net) => {
+                    return Err(error(format!("device {end} does not connect to net {}", branch.net)))
+                }
+                Some(_) => {}
+            }
+        }
+        if branch.from == branch.to {
+            return Err(error("both ends are the same".into()));
+        }
+    }
+    for spec in &design.loops {
+        for name in &spec.branches {
+            if !design.branches.iter().any(|b| &b.name() == name) {
+                return Err(DesignError::Wiring { entry: spec.name.clone(), message: format!("no branch {name}") });
+            }
+        }
+    }
+    Ok(())
 }
 
 fn top_string(table: &Table, key: &str) -> Result<String, DesignError> {

@@ -87,6 +87,24 @@ enum Command {
         #[arg(long, default_value_t = 2)]
         jobs: usize,
     },
+    /// Print the wiring of the drawn block, estimated from its shapes
+    Wiring {
+        design: PathBuf,
+        /// Folder of the kit-made cells
+        #[arg(long, default_value = "build/cells")]
+        cells: PathBuf,
+        /// Kit root (default: $PDK_ROOT)
+        #[arg(long)]
+        pdk_root: Option<PathBuf>,
+        /// Extraction folder to hold the estimate against
+        #[arg(long)]
+        check: Option<PathBuf>,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Folder for the ngspice run of the check
+        #[arg(long, default_value = "build/wiring")]
+        work: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -105,6 +123,21 @@ fn run(cli: Cli) -> Result<()> {
             run_compare(&designs, &limits, &tables, &pending, &work, &benches, pdk_root, corners, jobs)
         }
         Command::Build { design, out, netlist_only } => build(&design, &out, netlist_only),
+        Command::Wiring { design, cells, pdk_root, check, pending, work } => {
+            let design = design::load(&design)?;
+            let stack = views::stack::Stack::for_kit(&kit_root(pdk_root)?)?;
+            let (_, routing) = views::layout::draw_routed(&design, &cells)?;
+            let wiring = views::wiring::estimate(&design, &routing, &stack)?;
+            print!("{}", letloop::report::wiring::table(&wiring, &stack));
+            if let Some(extraction) = check {
+                let pending_text = std::fs::read_to_string(&pending).with_context(|| format!("{}: cannot be read", pending.display()))?;
+                let judgement = letloop::report::wiring::check(&design, &wiring, &extraction, &work, &pending_text)?;
+                if !judgement.passes() {
+                    bail!("the wiring check and signoff/pending disagree");
+                }
+            }
+            Ok(())
+        }
         Command::Cells { design, rhigh } => {
             let design = design::load(&design)?;
             let sizes: Vec<String> = if rhigh {

@@ -107,3 +107,33 @@ fn rhigh_missing_bends() {
     let e = case("rhigh_no_bends.toml");
     assert!(e.contains("device Rl") && e.contains("field bends") && e.contains("missing"), "{e}");
 }
+
+#[test]
+fn wiring_entries_load() {
+    assert_eq!(case("wiring_valid.toml"), "");
+}
+
+#[test]
+fn branch_to_missing_device() {
+    let e = case("branch_no_device.toml");
+    assert!(e.contains("OUT:pin-Rx") && e.contains("no device Rx"), "{e}");
+}
+
+#[test]
+fn branch_to_device_off_its_net() {
+    let e = case("branch_off_net.toml");
+    assert!(e.contains("IN:pin-Rl") && e.contains("does not connect to net IN"), "{e}");
+}
+
+#[test]
+fn branch_from_pin_of_inner_net() {
+    let e = case("branch_no_pin.toml");
+    assert!(e.contains("mid:pin-Rm") && e.contains("not a port"), "{e}");
+}
+
+#[test]
+fn loop_through_unlisted_branch() {
+    let e = case("loop_unknown_branch.toml");
+    assert!(e.contains("loop out") || e.contains("wiring out"), "{e}");
+    assert!(e.contains("OUT:pin-Q1"), "{e}");
+}

@@ -146,3 +146,32 @@ fn missing_rhigh_cell_fails() {
     assert!(format!("{error:#}").contains("rhigh_w500_l1500_b1.gds"), "{error:#}");
     std::fs::remove_dir_all(&dir).ok();
 }
+
+#[test]
+fn routing_record_covers_every_terminal_and_pin() {
+    let dir = scratch("routing");
+    fake_npn(&dir, 10);
+    let design = load(&case("wiring_valid.toml")).unwrap();
+    let (_, routing) = layout::draw_routed(&design, &dir).unwrap();
+
+    for device in &design.devices {
+        for net in &device.nets {
+            assert!(routing.ends.iter().any(|e| &e.owner == &device.name && &e.net == net), "{} on {net} has no end", device.name);
+        }
+    }
+    for port in &design.ports {
+        assert!(routing.ends.iter().any(|e| e.owner == layout::PIN_OWNER && &e.net == port), "port {port} has no pin end");
+    }
+    assert!(routing.shapes.iter().all(|(_, layer, _)| layer.datatype == 0));
+
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit, the estimate reads its layer stack");
+    let stack = letloop::views::stack::Stack::for_kit(Path::new(&root)).unwrap();
+    let wiring = letloop::views::wiring::estimate(&design, &routing, &stack).unwrap();
+    let branch = wiring.branch("OUT", "Q1", "Rl").expect("branch OUT:Q1-Rl");
+    assert!(branch.ohms > 0.0 && branch.ohms < 100.0, "{} ohm", branch.ohms);
+    for port in &design.ports {
+        let farads = wiring.capacitance(port).unwrap_or(0.0);
+        assert!(farads > 1e-15 && farads < 1e-12, "{port}: {farads} F");
+    }
+    assert!(wiring.loops[0].henries > 0.0);
+}

@@ -11,3 +11,4 @@ pub mod kit;
 pub mod passives;
 pub mod prediction;
 pub mod twoport;
+pub mod wiring;

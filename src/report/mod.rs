@@ -4,3 +4,4 @@
 
 pub mod compare;
 pub mod predict;
+pub mod wiring;

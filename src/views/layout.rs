@@ -12,7 +12,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::devices::{self, Device as Drawn};
-use super::geometry::{grid_floor, layers::*, Cell, Embedded, Library, Metal, Orientation, Point, Rect, Terminal, Transform};
+use super::geometry::{grid_floor, layers::*, Cell, Embedded, Layer, Library, Metal, Orientation, Point, Rect, Terminal, Transform};
 use crate::design::{Design, Device, Kind, Nm};
 
 // ---------------------------------------------------------------------------
@@ -83,6 +83,92 @@ fn track_rank(net: &str) -> usize {
 }
 
 // ---------------------------------------------------------------------------
+// Routing record
+// ---------------------------------------------------------------------------
+
+/// How current crosses one piece of a net's wiring.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Piece {
+    /// Along a metal bar, `length` by `width`.
+    Bar { layer: Layer, length: i32, width: i32 },
+    /// Through `count` cuts in parallel.
+    Cuts { layer: Layer, count: usize },
+    /// Through bar contacts of this total area (nm2).
+    Contact { layer: Layer, area: i64 },
+}
+
+/// A piece of wiring between two nodes of one net.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Link {
+    pub net: String,
+    pub from: usize,
+    pub to: usize,
+    pub piece: Piece,
+}
+
+/// Where a device terminal or a port pin meets its net. The owner is the
+/// device's name, or "pin" for the port.
+#[derive(Debug, Clone, PartialEq)]
+pub struct End {
+    pub net: String,
+    pub owner: String,
+    pub node: usize,
+}
+
+/// Every metal shape the writer draws, with its net, and the links and
+/// ends that make up each net's current paths.
+#[derive(Debug, Clone, Default)]
+pub struct Routing {
+    pub shapes: Vec<(String, Layer, Rect)>,
+    pub links: Vec<Link>,
+    pub ends: Vec<End>,
+    /// Regions where an upper plate faces a lower one across a device's
+    /// own dielectric (a MIM capacitor), as (upper, lower, region).
+    pub devices: Vec<(Layer, Layer, Rect)>,
+    nodes: usize,
+}
+
+pub const PIN_OWNER: &str = "pin";
+
+impl Routing {
+    pub fn node(&mut self) -> usize {
+        self.nodes += 1;
+        self.nodes - 1
+    }
+
+    pub fn node_count(&self) -> usize {
+        self.nodes
+    }
+
+    pub fn shape(&mut self, net: &str, layer: Layer, rect: Rect) {
+        self.shapes.push((net.to_string(), layer, rect));
+    }
+
+    pub fn link(&mut self, net: &str, from: usize, to: usize, piece: Piece) {
+        self.links.push(Link { net: net.to_string(), from, to, piece });
+    }
+
+    /// A bar between two new or given nodes; a bar of no length joins them.
+    pub fn bar(&mut self, net: &str, layer: Layer, from: usize, length: i32, width: i32) -> usize {
+        let to = self.node();
+        self.link(net, from, to, Piece::Bar { layer, length: length.abs(), width });
+        to
+    }
+
+    pub fn end(&mut self, net: &str, owner: &str, node: usize) {
+        self.ends.push(End { net: net.to_string(), owner: owner.to_string(), node });
+    }
+
+    /// A device terminal: its metal and a new node at it.
+    fn terminal(&mut self, net: &str, owner: &str, layer: Layer, rect: Rect) -> usize {
+        let node = self.node();
+        self.shape(net, layer, rect);
+        self.end(net, owner, node);
+        node
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Straps
 // ---------------------------------------------------------------------------
 
@@ -97,6 +183,10 @@ struct Strap {
     anchor: i32,
     /// True for straps that rise from below the channel.
     rising: bool,
+    /// Node where the strap leaves its device, and the middle of the
+    /// device-side metal it starts from.
+    node: usize,
+    start: i32,
 }
 
 impl Strap {
@@ -126,7 +216,7 @@ fn resistor_cell(kind: &Kind) -> Result<Drawn> {
 
 /// Turns a resistor on its side so that both heads face the channel, and
 /// brings each head out to a pad that steps outward from the body.
-fn place_resistor(top: &mut Cell, library: &mut Library, device: &Device, cursor: i32) -> Result<Placed> {
+fn place_resistor(top: &mut Cell, library: &mut Library, routing: &mut Routing, device: &Device, cursor: i32) -> Result<Placed> {
     let drawn = resistor_cell(&device.kind)?;
     let pad_width = match device.kind {
         Kind::Rppd { w, .. } | Kind::Rsil { w, .. } => grid_floor(w as i32 / 2).clamp(PAD_WIDTH, PAD_WIDEST),
@@ -161,9 +251,19 @@ fn place_resistor(top: &mut Cell, library: &mut Library, device: &Device, cursor
     let heads = heads(&transform)?;
     let pads = pads_of(&heads)?;
     let mut straps = Vec::new();
-    for (pad, (_, net)) in pads.iter().zip(heads.iter()) {
-        stack_on(top, library, Metal::Metal1, Metal::Metal3, pad)?;
-        straps.push(Strap { net: net.to_string(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), rising: true });
+    // The device ends at the poly of each head, below its contact bar.
+    let body = drawn.cell.on_layer(POLYRES).next().copied().ok_or_else(|| anyhow!("{}: no PolyRes", device.name))?.transformed(&transform);
+    let poly = drawn.cell.on_layer(GATPOLY).next().copied().ok_or_else(|| anyhow!("{}: no poly", device.name))?.transformed(&transform);
+    let bars: Vec<Rect> = drawn.cell.on_layer(CONT).map(|bar| bar.transformed(&transform)).collect();
+    for (pad, (head, net)) in pads.iter().zip(heads.iter()) {
+        let (left, right) = if head.rect.right() <= body.left() { (poly.left(), body.left()) } else { (body.right(), poly.right()) };
+        let node = routing.terminal(net, &device.name, GATPOLY, Rect::new(left, poly.bottom(), right, poly.top())?);
+        let area: i64 = bars.iter().filter(|bar| head.rect.contains(bar)).map(Rect::area).sum();
+        let metal = routing.node();
+        routing.link(net, node, metal, Piece::Contact { layer: CONT, area });
+        routing.shape(net, METAL1, head.rect);
+        let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, pad, metal)?;
+        straps.push(Strap { net: net.to_string(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), rising: true, node, start: pad.centre().y });
     }
     Ok(Placed { footprint: footprint.translated(transform.offset.x, transform.offset.y)?, straps })
 }
@@ -172,22 +272,28 @@ fn place_resistor(top: &mut Cell, library: &mut Library, device: &Device, cursor
 /// pad right of the cell. On a long cell the collector strip is lifted to a
 /// Metal2 plate over the top of the cell and the emitter strip to Metal3
 /// over half of its length.
-fn place_hbt(top: &mut Cell, library: &mut Library, npn: &Embedded, device: &Device, cursor: i32) -> Result<Placed> {
+fn place_hbt(top: &mut Cell, library: &mut Library, routing: &mut Routing, npn: &Embedded, device: &Device, cursor: i32) -> Result<Placed> {
     let transform = Transform::new(Point::new(cursor - npn.outline.left(), -npn.outline.bottom())?, Orientation::R0);
     let outline = top.place(npn, transform)?;
-    let pin = |name: &str| -> Result<Rect> {
-        Ok(npn.terminal(name).ok_or_else(|| anyhow!("npn13G2 cell {} has no pin {name}", npn.name))?.placed(&transform).rect)
+    let pin = |name: &str| -> Result<Terminal> {
+        Ok(npn.terminal(name).ok_or_else(|| anyhow!("npn13G2 cell {} has no pin {name}", npn.name))?.placed(&transform))
     };
-    let (collector, base, emitter) = (pin("C")?, pin("B")?, pin("E")?);
+    let (collector_pin, base_pin, emitter_pin) = (pin("C")?, pin("B")?, pin("E")?);
+    let (collector, base, emitter) = (collector_pin.rect, base_pin.rect, emitter_pin.rect);
     let (net_c, net_b, net_e) = (device.net("c"), device.net("b"), device.net("e"));
+    let node_c = routing.terminal(net_c, &device.name, collector_pin.layer, collector);
+    let node_b = routing.terminal(net_b, &device.name, base_pin.layer, base);
+    let node_e = routing.terminal(net_e, &device.name, emitter_pin.layer, emitter);
 
-    let strap = |net: &str, rect: &Rect| Strap {
+    let strap = |net: &str, rect: &Rect, node: usize| Strap {
         net: net.into(),
         owner: device.name.clone(),
         left: rect.left(),
         right: rect.right(),
         anchor: rect.bottom(),
         rising: true,
+        node,
+        start: rect.centre().y,
     };
     let mut straps = Vec::new();
     let mut footprint = outline;
@@ -197,44 +303,52 @@ fn place_hbt(top: &mut Cell, library: &mut Library, npn: &Embedded, device: &Dev
         // Metal1 and tied along its whole length to a Metal2 rail, which
         // keeps Q2's base resistance low. The rail stays Mn.e clear of the
         // emitter's Metal2.
+        // The rail feeds the strip along its whole length, so it counts as
+        // a third of its length.
         let rail = Rect::new(base.left(), base.top() - 5 - BASE_RAIL, base.right(), base.top() - 5)?;
-        top.add(METAL1, Rect::new(base.left(), rail.bottom(), base.right(), base.top())?);
-        stack_on(top, library, Metal::Metal1, Metal::Metal2, &rail)?;
+        let widened = top.add(METAL1, Rect::new(base.left(), rail.bottom(), base.right(), base.top())?);
+        routing.shape(net_b, METAL1, widened);
+        let node = stack_on(top, library, routing, net_b, Metal::Metal1, Metal::Metal2, &rail, node_b)?;
+        let node = routing.bar(net_b, METAL2, node, rail.width() / 3, rail.height());
         let pad = Rect::new(outline.right() + 500, rail.top() - BASE_PAD, outline.right() + 500 + BASE_PAD, rail.top())?;
-        top.add(METAL2, Rect::new(rail.right() - 300, rail.bottom(), pad.left() + 100, rail.top())?);
-        stack_on(top, library, Metal::Metal2, Metal::Metal3, &pad)?;
-        straps.push(strap(net_b, &pad));
+        let joint = top.add(METAL2, Rect::new(rail.right() - 300, rail.bottom(), pad.left() + 100, rail.top())?);
+        routing.shape(net_b, METAL2, joint);
+        let node = routing.bar(net_b, METAL2, node, pad.centre().x - rail.right(), rail.height());
+        let node = stack_on(top, library, routing, net_b, Metal::Metal2, Metal::Metal3, &pad, node)?;
+        straps.push(strap(net_b, &pad, node));
         footprint = footprint.union(&pad);
     } else {
         // base: Metal1 run out to a pad right of the cell
-        let pad = run_out(top, library, &base, outline.right() + 2_500)?;
-        straps.push(strap(net_b, &pad));
+        let (pad, node) = run_out(top, library, routing, net_b, &base, outline.right() + 2_500, node_b)?;
+        straps.push(strap(net_b, &pad, node));
         footprint = footprint.union(&pad);
     }
 
     if collector.width() >= SPLIT_STRIP {
         // collector: via1 along the strip, Metal2 plate up past the cell
         let plate_top = outline.top() + 1_200;
-        stack_on(top, library, Metal::Metal1, Metal::Metal2, &collector)?;
-        top.add(METAL2, Rect::new(collector.left(), collector.bottom(), collector.right(), plate_top)?);
+        let node = stack_on(top, library, routing, net_c, Metal::Metal1, Metal::Metal2, &collector, node_c)?;
+        let plate = top.add(METAL2, Rect::new(collector.left(), collector.bottom(), collector.right(), plate_top)?);
+        routing.shape(net_c, METAL2, plate);
         let c_strap = Rect::new(collector.left(), outline.top() + 200, collector.left() + COLLECTOR_STRAP, plate_top)?;
-        stack_on(top, library, Metal::Metal2, Metal::Metal3, &c_strap)?;
-        straps.push(strap(net_c, &c_strap));
+        let node = routing.bar(net_c, METAL2, node, c_strap.centre().y - collector.centre().y, COLLECTOR_STRAP);
+        let node = stack_on(top, library, routing, net_c, Metal::Metal2, Metal::Metal3, &c_strap, node)?;
+        straps.push(strap(net_c, &c_strap, node));
         footprint = footprint.union(&c_strap);
 
         // emitter: via2 along the right half of the strip
         let e_strap = Rect::new(c_strap.right() + 1_000, emitter.bottom(), emitter.right(), emitter.top())?;
-        stack_on(top, library, Metal::Metal2, Metal::Metal3, &e_strap)?;
-        straps.push(strap(net_e, &e_strap));
+        let node = stack_on(top, library, routing, net_e, Metal::Metal2, Metal::Metal3, &e_strap, node_e)?;
+        straps.push(strap(net_e, &e_strap, node));
     } else {
         // A short strip carries little current, so the collector also runs
         // out on Metal1, and the emitter lifts over its whole length.
-        let c_pad = run_out(top, library, &collector, outline.right() + 500)?;
-        straps.push(strap(net_c, &c_pad));
+        let (c_pad, node) = run_out(top, library, routing, net_c, &collector, outline.right() + 500, node_c)?;
+        straps.push(strap(net_c, &c_pad, node));
         footprint = footprint.union(&c_pad);
 
-        stack_on(top, library, Metal::Metal2, Metal::Metal3, &emitter)?;
-        straps.push(strap(net_e, &emitter));
+        let node = stack_on(top, library, routing, net_e, Metal::Metal2, Metal::Metal3, &emitter, node_e)?;
+        straps.push(strap(net_e, &emitter, node));
     }
 
     Ok(Placed { footprint, straps })
@@ -243,7 +357,7 @@ fn place_hbt(top: &mut Cell, library: &mut Library, npn: &Embedded, device: &Dev
 /// Places a bent rhigh cell turned over, so that both heads sit on its
 /// upper edge. Each head runs out on Metal1 to a pad above the cell, and
 /// the pads step apart where the heads stand close.
-fn place_rhigh(top: &mut Cell, library: &mut Library, rhigh: &Embedded, device: &Device, cursor: i32) -> Result<Placed> {
+fn place_rhigh(top: &mut Cell, library: &mut Library, routing: &mut Routing, rhigh: &Embedded, device: &Device, cursor: i32) -> Result<Placed> {
     let heads_of = |transform: &Transform| -> Result<Vec<Rect>> {
         let mut heads: Vec<Rect> = rhigh
             .pins
@@ -282,28 +396,53 @@ fn place_rhigh(top: &mut Cell, library: &mut Library, rhigh: &Embedded, device: 
     top.place(rhigh, transform)?;
 
     let mut straps = Vec::new();
-    for ([pad, riser, arm], net) in runs_of(&heads_of(&transform)?)?.into_iter().zip(&device.nets) {
+    let heads = heads_of(&transform)?;
+    for (([pad, riser, arm], head), net) in runs_of(&heads)?.into_iter().zip(&heads).zip(&device.nets) {
         top.add(METAL1, riser);
         top.add(METAL1, arm);
-        stack_on(top, library, Metal::Metal1, Metal::Metal3, &pad)?;
-        straps.push(Strap { net: net.clone(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), rising: true });
+        let node = routing.terminal(net, &device.name, METAL1, *head);
+        routing.shape(net, METAL1, riser);
+        routing.shape(net, METAL1, arm);
+        let node = routing.bar(net, METAL1, node, pad.centre().y - head.centre().y, riser.width());
+        let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, &pad, node)?;
+        straps.push(Strap { net: net.clone(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), rising: true, node, start: pad.centre().y });
     }
     Ok(Placed { footprint: footprint.translated(transform.offset.x, transform.offset.y)?, straps })
 }
 
-/// Draws a via stack that covers `at` exactly.
-fn stack_on(top: &mut Cell, library: &mut Library, from: Metal, to: Metal, at: &Rect) -> Result<()> {
+/// Draws a via stack that covers `at` exactly, from node `low` on the
+/// lowest level, and returns the node on the highest.
+#[allow(clippy::too_many_arguments)]
+fn stack_on(top: &mut Cell, library: &mut Library, routing: &mut Routing, net: &str, from: Metal, to: Metal, at: &Rect, low: usize) -> Result<usize> {
     let stack = devices::via_stack(from, to, at.width(), at.height())?;
-    place_at(top, library, &stack, at)
+    place_at(top, library, &stack, at)?;
+    let mut node = low;
+    let mut level = from;
+    routing.shape(net, level.layer(), *at);
+    while let (Some(cut), Some(upper)) = (level.via_above(), level.above()) {
+        if level >= to {
+            break;
+        }
+        let count = stack.cell.on_layer(cut).count();
+        let next = routing.node();
+        routing.link(net, node, next, Piece::Cuts { layer: cut, count });
+        routing.shape(net, upper.layer(), *at);
+        node = next;
+        level = upper;
+    }
+    Ok(node)
 }
 
 /// Runs a thin Metal1 strip out to a pad whose left edge is at `left`, and
-/// lifts the pad to Metal3.
-fn run_out(top: &mut Cell, library: &mut Library, strip: &Rect, left: i32) -> Result<Rect> {
+/// lifts the pad to Metal3. Returns the pad and its Metal3 node.
+#[allow(clippy::too_many_arguments)]
+fn run_out(top: &mut Cell, library: &mut Library, routing: &mut Routing, net: &str, strip: &Rect, left: i32, node: usize) -> Result<(Rect, usize)> {
     let pad = Rect::new(left, strip.bottom() - 300, left + BASE_STRAP, strip.top() + 300)?;
-    top.add(METAL1, Rect::new(strip.right() - 300, strip.bottom(), pad.left() + 100, strip.top())?);
-    stack_on(top, library, Metal::Metal1, Metal::Metal3, &pad)?;
-    Ok(pad)
+    let run = top.add(METAL1, Rect::new(strip.right() - 300, strip.bottom(), pad.left() + 100, strip.top())?);
+    routing.shape(net, METAL1, run);
+    let node = routing.bar(net, METAL1, node, pad.centre().x - strip.right(), strip.height());
+    let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, &pad, node)?;
+    Ok((pad, node))
 }
 
 /// Places a drawn cell so that its terminal 1 box lands on `at`.
@@ -333,8 +472,9 @@ fn capacitor_straps(drawn: &Drawn, device: &Device, x: i32, y: i32) -> Result<(T
         let left = if metal == Metal::TopMetal1 { tab.left() + TOPMETAL1_TO_MIM } else { tab.left() };
         let tab = Rect::new(left, tab.bottom(), tab.right(), tab.top())?;
         let stack = Rect::new(tab.left(), stack_top - CAP_STACK, tab.right(), stack_top)?;
+        // the node is made when the capacitor is placed
         straps.push((
-            Strap { net: net.into(), owner: device.name.clone(), left: tab.left(), right: tab.right(), anchor: stack.top(), rising: false },
+            Strap { net: net.into(), owner: device.name.clone(), left: tab.left(), right: tab.right(), anchor: stack.top(), rising: false, node: 0, start: stack.centre().y },
             stack,
             metal,
         ));
@@ -403,8 +543,14 @@ fn track_width(net: &str) -> i32 {
 }
 
 pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
+    Ok(draw_routed(design, cells)?.0)
+}
+
+/// The layout and the record of its wiring, net by net.
+pub fn draw_routed(design: &Design, cells: &Path) -> Result<(Library, Routing)> {
     let mut library = Library::new("letloop");
     let mut top = Cell::new(&design.name);
+    let mut routing = Routing::default();
 
     let mut npn = BTreeMap::new();
     for nx in npn_sizes(design) {
@@ -427,10 +573,10 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
     for device in &design.devices {
         for _ in 0..device.kind.copies() {
             let placed = match &device.kind {
-                Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, device, cursor)?,
-                Kind::Npn13g2 { nx, .. } => place_hbt(&mut top, &mut library, &npn[nx], device, cursor)?,
+                Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, &mut routing, device, cursor)?,
+                Kind::Npn13g2 { nx, .. } => place_hbt(&mut top, &mut library, &mut routing, &npn[nx], device, cursor)?,
                 Kind::CapCmim { .. } => continue,
-                Kind::Rhigh { w, l, bends } => place_rhigh(&mut top, &mut library, &rhigh[&(*w, *l, *bends)], device, cursor)?,
+                Kind::Rhigh { w, l, bends } => place_rhigh(&mut top, &mut library, &mut routing, &rhigh[&(*w, *l, *bends)], device, cursor)?,
                 other => bail!("device {}: the layout writer does not draw {}", device.name, other.kit_name()),
             };
             cursor = placed.footprint.right() + DEVICE_GAP;
@@ -443,17 +589,21 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
     // tie strip and its straps at both ends of the row
     let tie_bottom = -TIE_GAP - TIE_HEIGHT;
     let mut straps: Vec<Strap> = row.iter().flat_map(|p| p.straps.clone()).collect();
-    for left in [ROW_LEFT - TIE_STRAP - DEVICE_GAP, row_right] {
-        straps.push(Strap { net: design.substrate.clone(), owner: "tie".into(), left, right: left + TIE_STRAP, anchor: tie_bottom, rising: true });
-    }
     let tie_right = row_right + TIE_STRAP;
     let tie_left = ROW_LEFT - TIE_STRAP - DEVICE_GAP;
     let tie = devices::ptap(tie_right - tie_left, TIE_HEIGHT)?;
-    top.place(&tie.cell, Transform::translation(tie_left, tie_bottom)?)?;
+    let tie_transform = Transform::translation(tie_left, tie_bottom)?;
+    top.place(&tie.cell, tie_transform)?;
     library.add(tie.cell.clone())?;
+    let substrate = design.substrate.as_str();
+    let strip = tie.terminal("1")?.placed(&tie_transform).rect;
+    routing.shape(substrate, METAL1, strip);
     for left in [tie_left, row_right] {
         let end = Rect::new(left, tie_bottom, left + TIE_STRAP, tie_bottom + TIE_HEIGHT)?;
-        stack_on(&mut top, &mut library, Metal::Metal1, Metal::Metal3, &end)?;
+        let node = routing.node();
+        routing.end(substrate, "tie", node);
+        let node = stack_on(&mut top, &mut library, &mut routing, substrate, Metal::Metal1, Metal::Metal3, &end, node)?;
+        straps.push(Strap { net: substrate.to_string(), owner: "tie".into(), left, right: left + TIE_STRAP, anchor: tie_bottom, rising: true, node, start: end.centre().y });
     }
 
     // channel tracks
@@ -548,10 +698,24 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
                 cap_x += SHIFT_STEP;
             };
             top.place(&drawn.cell, transform)?;
-            for (strap, stack, metal) in cap_straps {
-                let drop = Rect::new(strap.left, stack.bottom(), strap.right, strap_tab_bottom(&drawn, &transform, metal)?)?;
+            for mim in drawn.cell.on_layer(MIM) {
+                routing.devices.push((TOPMETAL1, METAL5, mim.transformed(&transform)));
+            }
+            for (net, metal) in [(device.net("top"), Metal::TopMetal1), (device.net("bottom"), Metal::Metal5)] {
+                for plate in drawn.cell.on_layer(metal.layer()) {
+                    routing.shape(net, metal.layer(), plate.transformed(&transform));
+                }
+            }
+            for (mut strap, stack, metal) in cap_straps {
+                let tab = drawn.terminal(if metal == Metal::TopMetal1 { "PLUS" } else { "MINUS" })?.placed(&transform).rect;
+                let drop = Rect::new(strap.left, stack.bottom(), strap.right, tab.bottom())?;
                 top.add(metal.layer(), drop);
-                stack_on(&mut top, &mut library, Metal::Metal3, metal, &stack)?;
+                routing.shape(&strap.net, metal.layer(), drop);
+                let low = routing.node();
+                let high = stack_on(&mut top, &mut library, &mut routing, &strap.net, Metal::Metal3, metal, &stack, low)?;
+                let plate = routing.bar(&strap.net, metal.layer(), high, tab.centre().y - stack.centre().y, drop.width());
+                routing.end(&strap.net, &device.name, plate);
+                strap.node = low;
                 fixed.push((strap.clone(), tracks[&strap.net]));
                 straps.push(strap);
             }
@@ -577,8 +741,10 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
         }
     }
     let probed = design.probed_nets();
+    let mut junctions: BTreeMap<String, Vec<(i32, usize)>> = BTreeMap::new();
     for (net, track) in &tracks {
         top.add(METAL4, *track);
+        routing.shape(net, METAL4, *track);
         let owner = PIN_AT.iter().find(|(port, _)| port == net).map(|(_, owner)| *owner);
         let at: Vec<i32> = straps
             .iter()
@@ -592,6 +758,9 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
         let tag = Rect::new(centre - PIN_WIDTH / 2, track.bottom(), centre + PIN_WIDTH / 2, track.top())?;
         if design.ports.contains(net) {
             top.pin(METAL4, tag, net);
+            let node = routing.node();
+            routing.end(net, PIN_OWNER, node);
+            junctions.entry(net.clone()).or_default().push((tag.centre().x, node));
         } else if probed.contains(net) {
             top.label(METAL4.text(), net, tag.centre());
         }
@@ -605,17 +774,24 @@ pub fn draw(design: &Design, cells: &Path) -> Result<Library> {
         let band = LANDING.min(track.height());
         let bottom = track.bottom() + grid_floor((track.height() - band) / 2);
         let landing = Rect::new(strap.left, bottom, strap.right, bottom + band)?;
-        stack_on(&mut top, &mut library, Metal::Metal3, Metal::Metal4, &landing)?;
+        routing.shape(&strap.net, METAL3, rect);
+        let node = routing.bar(&strap.net, METAL3, strap.node, landing.centre().y - strap.start, rect.width());
+        let node = stack_on(&mut top, &mut library, &mut routing, &strap.net, Metal::Metal3, Metal::Metal4, &landing, node)?;
+        junctions.entry(strap.net.clone()).or_default().push((landing.centre().x, node));
+    }
+
+    // each track as bars between its junctions, left to right
+    for (net, mut along) in junctions {
+        along.sort();
+        let width = tracks[&net].height();
+        for pair in along.windows(2) {
+            let ((x0, a), (x1, b)) = (pair[0], pair[1]);
+            routing.link(&net, a, b, Piece::Bar { layer: METAL4, length: x1 - x0, width });
+        }
     }
 
     library.add(top)?;
-    Ok(library)
-}
-
-/// Bottom of a capacitor's tab on the given plate metal, where its drop starts.
-fn strap_tab_bottom(drawn: &Drawn, transform: &Transform, metal: Metal) -> Result<i32> {
-    let name = if metal == Metal::TopMetal1 { "PLUS" } else { "MINUS" };
-    Ok(drawn.terminal(name)?.placed(transform).rect.bottom())
+    Ok((library, routing))
 }
 
 pub fn write(design: &Design, cells: &Path, gds: &Path) -> Result<()> {

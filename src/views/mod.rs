@@ -6,3 +6,5 @@ pub mod geometry;
 pub mod devices;
 pub mod netlist;
 pub mod layout;
+pub mod stack;
+pub mod wiring;

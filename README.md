@@ -41,7 +41,7 @@ Two commands are used, both from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | builds the schematic netlist (build/netlist/darlington.spice) and the GDS (build/gds/darlington.gds) from the description |
-| `make test` | runs the unit tests in a new, empty TMPDIR, the device tables and the comparison of section 4, the forced fallback extraction with signoff's pex check, the extraction and the whole sign-off, `signoff run signoff/darlington.toml` |
+| `make test` | runs the unit tests in a new, empty TMPDIR, the device tables and the comparison of section 4, the forced fallback extraction with signoff's pex check, the extraction, the wiring check of section 4 and the whole sign-off, `signoff run signoff/darlington.toml` |
 
 CI runs `.ci/run`, which installs what it uses, calls `make test` and prints
 `signoff/pending`.
@@ -126,6 +126,17 @@ them with the committed ones.
 |---|---|
 | `make tables` | writes build/tables from the kit (`letloop characterize`) |
 | `make compare` | runs `letloop compare` on the three descriptions with `--corners` |
+| `make wiring` | prints the wiring table of the drawn block and holds it against the klayout-pex extraction (`letloop wiring --check build/pex`) |
+
+`letloop wiring design/darlington.toml` prints each net's capacitance, the
+series resistance of the branches that the description lists and the
+inductance of its signal loops, estimated from the shapes the layout writer
+draws and the kit's layer stack (the ITF file under PDK_ROOT). With
+`--check` it sets them against the klayout-pex capacitor table and against
+ngspice's DC solution on the full extracted netlist. Agreement must be
+within 20 percent on every net above 5 fF and every branch above 0.5 ohm,
+and every miss stands in `signoff/pending` under `letloop:wiring:NAME`.
+Method and results are in doc/analysis.md, section 5.
 
 ## 5 Extraction
 

@@ -128,3 +128,138 @@ S21, and reads the noise figure 0.7 to 1.0 dB low. At the four -40 C
 corners Q1 rests at 0.47 to 0.54 V of Vce, below the table's 0.6 V, so no
 prediction is made there. ngspice spreads S21 by 2.36 dB over the nine
 corners, and the five predicted corners spread by 1.24 dB.
+
+## 5 Wiring of the drawn block
+
+`letloop wiring design/darlington.toml` draws the block in memory with the
+layout writer, which records every metal shape it draws with its net and
+every piece of a net's current path (a bar of metal, a stack of cuts, a
+contact bar) between two nodes. The layer stack is read from the kit's ITF
+file (libs.tech/parasitics/itf/sg13g2_typ.itf under PDK_ROOT): the height
+of each level is the sum of the dielectrics below it, and the sheet and cut
+resistances are its RPSQ and RPV. Nothing of the stack is typed into the
+code, and a shape on a level that the stack does not hold is an error that
+names the level.
+
+A net's capacitance has three parts. The shapes are laid on one grid made
+of all their edges, and each cell of a net's metal faces the first metal
+below it: the same net adds nothing, another net couples across the
+dielectric between them, and no metal leaves the substrate, each as a
+parallel plate through the series of dielectrics. Each outer edge adds the
+fringe term of the line-to-ground formula of C. P. Yuan and T. N. Trick
+("A simple formula for the estimation of the capacitance of
+two-dimensional interconnects in VLSI circuits", IEEE Electron Device
+Letters, 1982), half of the two-edge term for every edge, towards whatever
+lies below the cell just outside it. Facing side walls of two nets on one
+level, at most 3 um apart, couple as a parallel plate of the metal's
+thickness. Inside a MIM capacitor the top plate does not couple to the
+bottom plate, because that is the device itself. A branch's resistance is
+the nodal solution of the net's pieces between two groups of ends, each
+group shorted (all of a device's terminals on the net, or the port's pin).
+A resistor's end is its poly head, so its contact bar counts. A loop's
+inductance is the shortest drawn path through its branches, each straight
+run taken as a bar of rectangular section with F. W. Grover's formula
+(Inductance Calculations, straight conductors of rectangular section),
+L = mu0 l / 2 pi [ln(2 l / (w + t)) + 0.50049 + (w + t) / 3 l]. Mutual
+inductance between the runs and with the return path is left out, so the
+figure is the forward path's own inductance.
+
+`letloop wiring --check build/pex` holds the table against the klayout-pex
+extraction. A net's capacitance is compared with the sum of every capacitor
+on that net in klayout-pex's capacitor table, to the substrate and to
+other nets. A branch's resistance is compared with the DC resistance that
+ngspice measures on the full (not TICER-reduced) extracted netlist: the
+net's resistors are copied into a deck, the extracted terminals of each end
+are tied together by 0 V sources and 1 A is driven through. Unnamed
+extracted nets and the instances of each device are matched to the
+description by model, size and the nets they join. Agreement must be
+within 20 percent on every net above 5 fF and every branch above 0.5 ohm,
+and every miss stands in `signoff/pending` under `letloop:wiring:NAME`.
+`make test` runs the check after the extraction.
+
+The table below was printed by `letloop wiring design/darlington.toml
+--check build/pex` on 2026-12-25, outside CI, on the klayout-pex 0.11.1 extraction of the
+servo's layout (commit d5a4df5). The GDS that the layout writer draws with
+the routing record was checked to be byte for byte the same as before.
+
+| Net | Estimated fF | Extracted fF | Difference % |
+|---|---|---|---|
+| IN | 86.47 | 86.99 | -0.6 |
+| OUT | 133.67 | 144.35 | -7.4 |
+| VCC | 580.37 | 644.86 | -10.0 |
+| VSS | 1114.77 | 1133.73 | -1.7 |
+| b1 | 62.48 | 67.62 | -7.6 |
+| bias | 332.15 | 319.71 | +3.9 |
+| c1 | 122.85 | 126.64 | -3.0 |
+| cf | 100.44 | 110.69 | -9.3 |
+| e1 | 155.71 | 178.30 | -12.7 |
+| e2 | 217.71 | 247.64 | -12.1 |
+| fa | 91.41 | 99.61 | -8.2 |
+| fb | 94.68 | 103.23 | -8.3 |
+| gi | 147.55 | 146.97 | +0.4 |
+| inb | 136.47 | 127.04 | +7.4 |
+| ka | 37.28 | 41.92 | -11.1 |
+| kb | 33.69 | 38.20 | -11.8 |
+| kc | 22.94 | 25.71 | -10.8 |
+| kn | 84.36 | 92.34 | -8.6 |
+| m1 | 121.96 | 135.67 | -10.1 |
+| m2 | 49.53 | 49.50 | +0.1 |
+| m3 | 45.59 | 44.80 | +1.7 |
+| rd | 115.66 | 124.88 | -7.4 |
+| rl | 204.18 | 149.05 | +37.0 (miss) |
+| rm | 23.53 | 24.09 | -2.3 |
+| sa | 28.44 | 32.45 | -12.3 |
+| sd | 120.74 | 127.19 | -5.1 |
+| sl | 151.54 | 117.61 | +28.8 (miss) |
+| sm | 23.05 | 23.87 | -3.4 |
+| t | 133.99 | 144.60 | -7.3 |
+
+The branches, estimated and measured by ngspice on the extracted netlist,
+are given below. Q1's and Q2's terminals and the pins are the ends.
+
+| Branch | Estimated ohm | Extracted ohm | Difference % |
+|---|---|---|---|
+| e2:Q2-Re2 | 0.67 | 1.09 | -39.0 (miss) |
+| VSS:Re2-pin | 0.24 | 0.24 | +3.4 (both below 0.5 ohm) |
+| OUT:pin-Q2 | 0.46 | 0.57 | -18.5 |
+| OUT:Rbias-Q2 | 2.08 | 2.16 | -3.7 |
+| OUT:pin-Rf | 5.28 | 5.28 | +0.0 |
+| IN:pin-Rf | 7.30 | 7.31 | -0.2 |
+| IN:pin-Cin | 11.63 | 11.71 | -0.8 |
+| inb:Cin-Rs | 5.37 | 5.49 | -2.3 |
+| b1:Rs-Q1 | 10.06 | 10.00 | +0.6 |
+| e1:Q1-Q2 | 4.52 | 5.78 | -21.7 (miss) |
+| e1:Q1-Re1 | 4.94 | 6.15 | -19.6 |
+| c1:Rc1-Q1 | 8.27 | 8.49 | -2.6 |
+| VCC:pin-Rbias | 1.03 | 1.01 | +2.0 |
+| VCC:pin-Rc1 | 5.90 | 5.88 | +0.5 |
+
+The loops are estimated from the same drawing and cannot be compared,
+because the extraction holds no inductance.
+
+| Loop | Branches | Length um | Inductance pH |
+|---|---|---|---|
+| q2_emitter | e2:Q2-Re2, VSS:Re2-pin | 136.1 | 85.9 |
+| out | OUT:pin-Q2 | 21.9 | 10.2 |
+| in | IN:pin-Cin, inb:Cin-Rs, b1:Rs-Q1 | 696.8 | 651.7 |
+
+Four rows miss. Two are the emitter branches of Q1 and Q2. klayout-pex ties
+each npn13G2 terminal to one point, and for the emitter that point lies on
+one of the cell's ten Metal1 fingers. All of a device's current then
+crosses that finger's Via1 cuts, 1.15 ohm from the terminal to the emitter
+plate of each Q2 device (solved on the extracted resistor network), where
+ten fingers in parallel would give about a tenth of that. The extracted
+netlist so carries about 0.34 ohm more in Q2's emitter (three devices in parallel) than
+the drawn metal does, which the benches then simulate. The other two are
+rl and sl, whose largest shapes are the Metal5 bottom plates of Cm and Cst.
+klayout-pex gives each of those plates about 8 to 10 fF to the substrate,
+against 32 fF for each same-size plate of Cin and Cbk, and the estimate
+gives them all the same. The cause was not found.
+
+The input path from the IN pin to Q1's base is about 27 ohm (11.6, 5.4 and
+10.1 ohm in the table, each agreeing with the extraction within 3 percent).
+How it splits among the 2 um tracks, the straps and the capacitor drops was
+not broken down. At
+about 0.028 of F - 1 an ohm at 125 C (plan section 2.2) that is far more
+than the noise budget allows, and it is one cause of the nf_2g row that
+stays pending. The input loop is 0.70 mm long and about 0.65 nH.
