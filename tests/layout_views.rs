@@ -175,3 +175,15 @@ fn routing_record_covers_every_terminal_and_pin() {
     }
     assert!(wiring.loops[0].henries > 0.0);
 }
+
+#[test]
+fn wiring_on_a_level_outside_the_stack_names_it() {
+    let dir = scratch("no_metal4");
+    fake_npn(&dir, 10);
+    let design = load(&case("wiring_valid.toml")).unwrap();
+    let (_, routing) = layout::draw_routed(&design, &dir).unwrap();
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/stack_no_metal4.itf");
+    let stack = letloop::views::stack::Stack::read(&path).unwrap();
+    let error = letloop::views::wiring::estimate(&design, &routing, &stack).unwrap_err().to_string();
+    assert!(error.contains("Metal4") && error.contains("stack_no_metal4.itf"), "{error}");
+}

@@ -208,11 +208,7 @@ fn significant(value: f64) -> String {
 
 /// Keys of the rows of signoff/pending that belong to the comparison.
 pub fn pending_keys(text: &str) -> BTreeSet<String> {
-    text.lines()
-        .filter_map(|line| line.split_whitespace().next())
-        .filter(|key| key.starts_with(PENDING_PREFIX))
-        .map(str::to_owned)
-        .collect()
+    super::pending_keys(text, PENDING_PREFIX)
 }
 
 #[derive(Debug, Clone, PartialEq)]

@@ -5,3 +5,14 @@
 pub mod compare;
 pub mod predict;
 pub mod wiring;
+
+use std::collections::BTreeSet;
+
+/// Keys of the rows of signoff/pending that start with a prefix.
+pub fn pending_keys(text: &str, prefix: &str) -> BTreeSet<String> {
+    text.lines()
+        .filter_map(|line| line.split_whitespace().next())
+        .filter(|key| key.starts_with(prefix))
+        .map(str::to_owned)
+        .collect()
+}

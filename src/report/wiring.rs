@@ -161,12 +161,7 @@ impl Judgement {
 }
 
 pub fn judge(rows: Vec<Row>, pending: &str) -> Judgement {
-    let listed: BTreeSet<String> = pending
-        .lines()
-        .filter_map(|line| line.split_whitespace().next())
-        .filter(|key| key.starts_with(PENDING_PREFIX))
-        .map(str::to_owned)
-        .collect();
+    let listed = super::pending_keys(pending, PENDING_PREFIX);
     let missing: BTreeSet<String> = rows.iter().filter(|r| r.misses()).map(Row::key).collect();
     Judgement {
         unlisted: missing.difference(&listed).cloned().collect(),

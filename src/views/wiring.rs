@@ -60,7 +60,9 @@ struct Level<'a> {
 /// there: its own net adds nothing, another net couples across the
 /// dielectric between them, and no metal at all leaves the substrate. Each
 /// outer edge of a net's metal adds a fringe to whatever lies below the
-/// cell just outside it, the same way.
+/// cell just outside it, the same way. Side walls facing another net on
+/// the same level couple as plates of the metal's thickness, and a MIM
+/// capacitor's top plate does not couple to its own bottom plate.
 pub fn capacitance(routing: &Routing, stack: &Stack) -> Result<BTreeMap<String, NetCapacitance>> {
     let mut names: Vec<String> = routing.shapes.iter().map(|(net, _, _)| net.clone()).collect::<BTreeSet<_>>().into_iter().collect();
     names.insert(0, String::new());
