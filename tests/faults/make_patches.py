@@ -18,9 +18,9 @@ FAULTS = {
         LAYOUT,
         "Deliberate test bug: the layout writer draws no strap from the IN end of Rf,\n"
         "so that end of Rf is left unconnected. Fault rf_open_lvs, which lvs must catch.\n",
-        """        stack_on(top, library, Metal::Metal1, Metal::Metal3, pad)?;
+        """        let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, pad, metal)?;
         straps.push(Strap {""",
-        """        stack_on(top, library, Metal::Metal1, Metal::Metal3, pad)?;
+        """        let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, pad, metal)?;
         if device.name == "Rf" && *net == "IN" {
             continue;
         }
@@ -31,9 +31,9 @@ FAULTS = {
         "Deliberate test bug: the layout writer shifts Re1 6.78 um to the left, so the\n"
         "implant boxes of the rppd bodies Rc1 and Re1 end 0.3 um apart, under the kit's\n"
         "spacing. Fault rppd_space, which drc must catch.\n",
-        """                Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, device, cursor)?,""",
-        """                Kind::Rppd { .. } if device.name == "Re1" => place_resistor(&mut top, &mut library, device, cursor - 6_780)?,
-                Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, device, cursor)?,""",
+        """                Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, &mut routing, device, cursor)?,""",
+        """                Kind::Rppd { .. } if device.name == "Re1" => place_resistor(&mut top, &mut library, &mut routing, device, cursor - 6_780)?,
+                Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, &mut routing, device, cursor)?,""",
     ),
     "servo_sense_ref": (
         DESIGN,
