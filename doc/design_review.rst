@@ -65,7 +65,7 @@ its pending key in ``signoff/pending``.
      - The servo loop closed through the external DC blocks.
      - high
      - Cin on chip isolates Q1's base, so the bias loop stays on chip.
-     - The servo of doc/bias.md drives Q1's base through Rb, and the own
+     - The servo ("Bias servo and start-up clamp") drives Q1's base through Rb, and the own
        row servo_margin holds its phase margin over 21 blocks from 100 pF
        to 1 uF at every corner (section 5). The startup bench runs the
        start-up rows at 100 pF, 63.1 nF and 1 uF; startup_ring still misses
@@ -93,7 +93,7 @@ its pending key in ``signoff/pending``.
      - Each resistor keeps its kit model and corner in every run.
      - Row s21_1g at all nine corners and s21_1g_mc. ``letloop compare
        --corners`` prints the predicted S21 beside ngspice's at the nine
-       corners (doc/analysis.md section 4). With the servo the product is
+       corners (Analysis against simulation, section 4). With the servo the product is
        predicted at the five corners at 27 C and 125 C, within 0.23 to
        0.39 dB; at -40 C Q1 rests below the HBT table's 0.6 V of Vce.
    * - 1.9
@@ -102,8 +102,8 @@ its pending key in ``signoff/pending``.
      - Q1 at Nx 10, Rs of a few ohms, budget kept in F - 1.
      - ``letloop compare --corners`` prints the predicted noise figure at
        2 GHz, kept as shares of F - 1 at the circuit's temperature, beside
-       ngspice's ``.noise`` result on the schematic (doc/analysis.md
-       sections 1 and 4). The prediction reads 0.46 to 0.55 dB low at the
+       ngspice's ``.noise`` result on the schematic (Analysis against
+       simulation, sections 1 and 4). The prediction reads 0.46 to 0.55 dB low at the
        three corners it covers. The noise bench prints nf_2g_db at the
        nine corners on the extracted netlist, and its measurement gives a
        6 dB pad's loss at 290 K in ``cargo test``. The run of commit
@@ -120,7 +120,7 @@ its pending key in ``signoff/pending``.
 
 The second review of the plan raised three cases about the servo. They were
 first checked against the bias stand-in (a divider from VCC into two
-diode-connected npn13G2), which the servo and clamp of doc/bias.md have
+diode-connected npn13G2), which the servo and clamp ("Bias servo and start-up clamp") have
 since replaced. The status column gives the finished bias.
 
 .. list-table::
@@ -165,7 +165,7 @@ since replaced. The status column gives the finished bias.
 4 Review of the servo and clamp
 ===============================
 
-The servo and the start-up clamp (doc/bias.md) were given, with the
+The servo and the start-up clamp ("Bias servo and start-up clamp") were given, with the
 specification and the plan's sections on headroom, bias loop and current
 budget, to a reviewer who had no part in them, with the instruction to
 break them with concrete cases on the schematic. The reviewer's decks lie

@@ -31,7 +31,7 @@ lists them).
 Q1's base is fed through Rb by a servo that holds OUT at 0.85 V, and a
 start-up clamp holds OUT near 1.1 to 1.3 V while Q2 is still off at
 power-up. Both are drawn from npn13G2, rhigh, rppd and cap_cmim devices of
-the description, and doc/bias.md gives their design, the saturation limit
+the description, and "Bias servo and start-up clamp" gives their design, the saturation limit
 of row vce_min and the own rows that hold them.
 
 ## 2 Commands
@@ -113,7 +113,7 @@ a miss that is not listed and on a listed row that no longer misses. The
 simulated noise figure comes from the noise bench's own deck, tb/noise.sp.
 With `--corners` it also prints S21 and the noise figure of each Darlington
 at the nine corners, predicted and simulated. The results and their
-differences are in doc/analysis.md.
+differences are in Analysis against simulation.
 
 The analysis reads two tables, both written by `letloop characterize` from
 the kit's models under PDK_ROOT and committed. tables/npn13g2.csv holds the
@@ -136,7 +136,7 @@ draws and the kit's layer stack (the ITF file under PDK_ROOT). With
 ngspice's DC solution on the full extracted netlist. Agreement must be
 within 20 percent on every net above 5 fF and every branch above 0.5 ohm,
 and every miss stands in `signoff/pending` under `letloop:wiring:NAME`.
-Method and results are in doc/analysis.md, section 5.
+Method and results are in Analysis against simulation, section 5.
 
 ## 5 Extraction
 

@@ -247,13 +247,15 @@ Four rows miss. Two are the emitter branches of Q1 and Q2. klayout-pex ties
 each npn13G2 terminal to one point, and for the emitter that point lies on
 one of the cell's ten Metal1 fingers. All of a device's current then
 crosses that finger's Via1 cuts, 1.15 ohm from the terminal to the emitter
-plate of each Q2 device (solved on the extracted resistor network), where
+plate of each Q2 device (a nodal solve of klayout-pex's resistor network
+outside CI), where
 ten fingers in parallel would give about a tenth of that. The extracted
 netlist so carries about 0.34 ohm more in Q2's emitter (three devices in parallel) than
 the drawn metal does, which the benches then simulate. The other two are
 rl and sl, whose largest shapes are the Metal5 bottom plates of Cm and Cst.
-klayout-pex gives each of those plates about 8 to 10 fF to the substrate,
-against 32 fF for each same-size plate of Cin and Cbk, and the estimate
+klayout-pex's capacitor table of the same run gives each of those plates
+about 8 to 10 fF to the substrate, against 32 fF for each same-size plate
+of Cin and Cbk, and the estimate
 gives them all the same. The cause was not found.
 
 The input path from the IN pin to Q1's base is about 27 ohm (11.6, 5.4 and

@@ -182,3 +182,26 @@ The extraction took 33 s longer than in section 6. The block is 147 um
 wider and 12 um lower than there, because Rfs and Rfr are drawn in halves
 and the sense leg has one more device. Which of these costs the extraction
 time was not measured.
+
+## 8 Wiring check
+
+With the wiring check after the extraction (commit 5560cda), `.ci/run` on a
+fresh clone with an empty HOME and TMPDIR on the 8-core machine took
+15 min 50 s and ended SIGNOFF OPEN, with every missed row pending. The
+split is given below.
+
+| Step | Wall time |
+|---|---|
+| apt packages, crates and venv | 26 s |
+| unit tests | 29 s |
+| views, device tables and comparison | 12 s |
+| fallback extraction and signoff's pex check | 9 s |
+| klayout-pex extraction | 194 s |
+| `letloop wiring --check` | under 1 s |
+| `signoff run` (spec rows 650 s, faults 32 s) | 683 s |
+| Total | 950 s |
+
+The wiring check itself is one ngspice operating point on the copied
+resistors of fourteen branches. The sign-off took 109 s longer than in
+section 7 on the same layout and netlist, so the difference lies in the
+machine's load during the run, which was not measured.
