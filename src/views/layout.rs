@@ -302,9 +302,8 @@ fn place_hbt(top: &mut Cell, library: &mut Library, routing: &mut Routing, npn: 
         // The base strip is too thin for Via1, so it is widened downward on
         // Metal1 and tied along its whole length to a Metal2 rail, which
         // keeps Q2's base resistance low. The rail stays Mn.e clear of the
-        // emitter's Metal2.
-        // The rail feeds the strip along its whole length, so it counts as
-        // a third of its length.
+        // emitter's Metal2. It feeds the strip along its whole length, so
+        // the routing record counts a third of its length.
         let rail = Rect::new(base.left(), base.top() - 5 - BASE_RAIL, base.right(), base.top() - 5)?;
         let widened = top.add(METAL1, Rect::new(base.left(), rail.bottom(), base.right(), base.top())?);
         routing.shape(net_b, METAL1, widened);
