@@ -139,8 +139,11 @@ pub struct Design {
     pub loops: Vec<LoopSpec>,
 }
 
+/// End of a branch at the port's own pin rather than at a device.
+pub const PIN: &str = "pin";
+
 /// A current path on one net, from one device's terminals (or the port's
-/// pin, named "pin") to another's.
+/// pin, named PIN) to another's.
 #[derive(Debug, Clone, PartialEq)]
 pub struct BranchSpec {
     pub net: String,
@@ -318,7 +321,7 @@ fn check_wiring(design: &Design) -> Result<(), DesignError> {
             return Err(error(format!("no device connects to net {}", branch.net)));
         }
         for end in [&branch.from, &branch.to] {
-            if end == "pin" {
+            if end == PIN {
                 if !design.ports.contains(&branch.net) {
                     return Err(error(format!("net {} is not a port, so it has no pin", branch.net)));
                 }

@@ -160,7 +160,7 @@ fn routing_record_covers_every_terminal_and_pin() {
         }
     }
     for port in &design.ports {
-        assert!(routing.ends.iter().any(|e| e.owner == layout::PIN_OWNER && &e.net == port), "port {port} has no pin end");
+        assert!(routing.ends.iter().any(|e| e.owner == letloop::design::PIN && &e.net == port), "port {port} has no pin end");
     }
     assert!(routing.shapes.iter().all(|(_, layer, _)| layer.datatype == 0));
 

@@ -494,25 +494,7 @@ impl Expression<'_, '_> {
             self.at += 1;
         }
         let suffix = String::from_utf8_lossy(&self.text[suffix_start..self.at]).to_ascii_lowercase();
-        let scale = if suffix.starts_with("meg") {
-            1e6
-        } else if suffix.starts_with("mil") {
-            25.4e-6
-        } else {
-            match suffix.bytes().next() {
-                None => 1.0,
-                Some(b't') => 1e12,
-                Some(b'g') => 1e9,
-                Some(b'k') => 1e3,
-                Some(b'm') => 1e-3,
-                Some(b'u') => 1e-6,
-                Some(b'n') => 1e-9,
-                Some(b'p') => 1e-12,
-                Some(b'f') => 1e-15,
-                Some(b'a') => 1e-18,
-                Some(_) => return Err(format!("'{mantissa}{suffix}' has an unknown scale suffix")),
-            }
-        };
+        let scale = crate::spice::scale(&suffix).ok_or_else(|| format!("'{mantissa}{suffix}' has an unknown scale suffix"))?;
         Ok(value * scale)
     }
 }

@@ -383,19 +383,7 @@ mod tests {
     }
 
     fn spice_number(text: &str) -> f64 {
-        let text = text.trim().to_lowercase();
-        let split = text
-            .find(|c: char| c.is_ascii_alphabetic() && c != 'e')
-            .unwrap_or(text.len());
-        let (mantissa, suffix) = text.split_at(split);
-        let scale = match suffix {
-            "" => 1.0,
-            "g" => 1e9,
-            "n" => 1e-9,
-            "p" => 1e-12,
-            _ => panic!("unexpected suffix in {text}"),
-        };
-        mantissa.parse::<f64>().unwrap() * scale
+        crate::spice::number(text.trim()).unwrap_or_else(|| panic!("'{text}' is not a SPICE number"))
     }
 
     #[test]

@@ -239,11 +239,8 @@ impl Judgement {
 pub fn judge(rows: &[Comparison], listed: &BTreeSet<String>) -> Judgement {
     let misses: Vec<Comparison> = rows.iter().filter(|row| row.misses()).cloned().collect();
     let missed: BTreeSet<String> = misses.iter().map(Comparison::key).collect();
-    Judgement {
-        unlisted: missed.difference(listed).cloned().collect(),
-        stale: listed.difference(&missed).cloned().collect(),
-        misses,
-    }
+    let (unlisted, stale) = super::reconcile(&missed, listed);
+    Judgement { misses, unlisted, stale }
 }
 
 // ---------------------------------------------------------------------------

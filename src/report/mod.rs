@@ -16,3 +16,9 @@ pub fn pending_keys(text: &str, prefix: &str) -> BTreeSet<String> {
         .map(str::to_owned)
         .collect()
 }
+
+/// Misses that have no pending row, and pending rows under which nothing
+/// misses.
+pub fn reconcile(missed: &BTreeSet<String>, listed: &BTreeSet<String>) -> (Vec<String>, Vec<String>) {
+    (missed.difference(listed).cloned().collect(), listed.difference(missed).cloned().collect())
+}

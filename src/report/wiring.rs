@@ -10,7 +10,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::analysis::wiring::Wiring;
-use crate::design::{Design, Device, Kind};
+use crate::design::{Design, Device, Kind, PIN};
 use crate::spice::data::Table;
 use crate::views::stack::Stack;
 
@@ -162,12 +162,9 @@ impl Judgement {
 
 pub fn judge(rows: Vec<Row>, pending: &str) -> Judgement {
     let listed = super::pending_keys(pending, PENDING_PREFIX);
-    let missing: BTreeSet<String> = rows.iter().filter(|r| r.misses()).map(Row::key).collect();
-    Judgement {
-        unlisted: missing.difference(&listed).cloned().collect(),
-        stale: listed.difference(&missing).cloned().collect(),
-        rows,
-    }
+    let missed: BTreeSet<String> = rows.iter().filter(|r| r.misses()).map(Row::key).collect();
+    let (unlisted, stale) = super::reconcile(&missed, &listed);
+    Judgement { rows, unlisted, stale }
 }
 
 // ---------------------------------------------------------------------------
@@ -189,18 +186,6 @@ struct Extraction {
     instances: Vec<Instance>,
     /// (name, node, node, ohms)
     resistors: Vec<(String, String, String, f64)>,
-}
-
-/// A SPICE number with an optional scale suffix.
-pub fn spice_number(text: &str) -> Option<f64> {
-    let lower = text.to_ascii_lowercase();
-    let scales = [("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12)];
-    for (suffix, scale) in scales {
-        if let Some(stem) = lower.strip_suffix(suffix) {
-            return stem.parse::<f64>().ok().filter(|v| v.is_finite()).map(|v| v * scale);
-        }
-    }
-    lower.parse::<f64>().ok().filter(|v| v.is_finite())
 }
 
 fn read_extraction(path: &Path, cell: &str) -> Result<Extraction> {
@@ -232,7 +217,7 @@ fn read_extraction(path: &Path, cell: &str) -> Result<Extraction> {
         match lower.chars().next() {
             Some('r') => {
                 let [name, a, b, value] = fields[..] else { return Err(garbled()) };
-                resistors.push((name.into(), a.into(), b.into(), spice_number(value).ok_or_else(garbled)?));
+                resistors.push((name.into(), a.into(), b.into(), crate::spice::number(value).ok_or_else(garbled)?));
             }
             Some('c') => {}
             Some('x') => {
@@ -243,7 +228,7 @@ fn read_extraction(path: &Path, cell: &str) -> Result<Extraction> {
                 let mut parameters = BTreeMap::new();
                 for pair in &fields[split..] {
                     let (key, value) = pair.split_once('=').ok_or_else(garbled)?;
-                    parameters.insert(key.to_ascii_lowercase(), spice_number(value).ok_or_else(garbled)?);
+                    parameters.insert(key.to_ascii_lowercase(), crate::spice::number(value).ok_or_else(garbled)?);
                 }
                 instances.push(Instance {
                     nodes: fields[1..split - 1].iter().map(|s| s.to_string()).collect(),
@@ -348,7 +333,7 @@ fn match_devices(design: &Design, extraction: &Extraction) -> Matching {
         let (model, parameters) = signature(device);
         instance.model.eq_ignore_ascii_case(model)
             && parameters.iter().all(|(key, value)| instance.parameters.get(*key).is_some_and(|v| same(*v, *value)))
-            && instance.nodes.len() > order.len() - 1
+            && instance.nodes.len() >= order.len()
             && order.iter().zip(&instance.nodes).all(|(net, node)| {
                 let extracted = net_of(node);
                 match nets.get(extracted) {
@@ -403,7 +388,7 @@ fn match_devices(design: &Design, extraction: &Extraction) -> Matching {
 /// Extracted nodes of one end of a branch: the port's own node for a pin,
 /// or the nodes of the device's instances on the branch's net.
 fn extracted_ends(design: &Design, extraction: &Extraction, matching: &Matching, net: &str, owner: &str) -> Result<Vec<String>> {
-    if owner == "pin" {
+    if owner == PIN {
         return Ok(vec![net.to_string()]);
     }
     let device = design.device(owner).ok_or_else(|| anyhow!("no device {owner}"))?;
@@ -638,14 +623,6 @@ mod tests {
         assert_eq!(stale.stale, vec!["letloop:wiring:b".to_string()]);
     }
 
-    #[test]
-    fn spice_numbers() {
-        assert_eq!(spice_number("13.05u"), Some(13.05e-6));
-        assert_eq!(spice_number("2e-06"), Some(2e-6));
-        assert_eq!(spice_number("1meg"), Some(1e6));
-        assert_eq!(spice_number("x1"), None);
-        assert_eq!(spice_number("nan"), None);
-    }
 
     #[test]
     fn capacitor_table_sums_each_net() {

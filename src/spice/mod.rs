@@ -11,6 +11,46 @@ use std::process::{Command, Stdio};
 use anyhow::{bail, Context};
 
 // ---------------------------------------------------------------------------
+// Numbers
+// ---------------------------------------------------------------------------
+
+/// Scale of a SPICE suffix, read from its first letters as ngspice reads
+/// it ("meg", "mil", then t g k m u n p f a); none for an unknown one.
+pub fn scale(suffix: &str) -> Option<f64> {
+    let suffix = suffix.to_ascii_lowercase();
+    if suffix.starts_with("meg") {
+        return Some(1e6);
+    }
+    if suffix.starts_with("mil") {
+        return Some(25.4e-6);
+    }
+    Some(match suffix.bytes().next() {
+        None => 1.0,
+        Some(b't') => 1e12,
+        Some(b'g') => 1e9,
+        Some(b'k') => 1e3,
+        Some(b'm') => 1e-3,
+        Some(b'u') => 1e-6,
+        Some(b'n') => 1e-9,
+        Some(b'p') => 1e-12,
+        Some(b'f') => 1e-15,
+        Some(b'a') => 1e-18,
+        Some(_) => return None,
+    })
+}
+
+/// A whole SPICE number such as 13.05u or 2e-06; none for anything else.
+pub fn number(text: &str) -> Option<f64> {
+    let split = text.find(|c: char| c.is_ascii_alphabetic() && c != 'e' && c != 'E').unwrap_or(text.len());
+    let (mantissa, suffix) = text.split_at(split);
+    if !suffix.bytes().all(|b| b.is_ascii_alphabetic()) {
+        return None;
+    }
+    let value: f64 = mantissa.parse().ok()?;
+    Some(value * scale(suffix)?).filter(|v| v.is_finite())
+}
+
+// ---------------------------------------------------------------------------
 // Runner
 // ---------------------------------------------------------------------------
 
@@ -106,6 +146,20 @@ pub(crate) fn scratch(name: &str) -> Scratch {
 mod tests {
     use super::*;
     use crate::spice::data::Table;
+
+    #[test]
+    fn numbers_with_and_without_suffix() {
+        assert_eq!(number("13.05u"), Some(13.05e-6));
+        assert_eq!(number("2e-06"), Some(2e-6));
+        assert_eq!(number("1meg"), Some(1e6));
+        assert_eq!(number("10pF"), Some(10e-12));
+        assert_eq!(number("x1"), None);
+        assert_eq!(number("1x"), None);
+        assert_eq!(number("1u2"), None);
+        assert_eq!(number("nan"), None);
+        assert_eq!(scale("mil"), Some(25.4e-6));
+        assert_eq!(scale("q"), None);
+    }
 
     const DIVIDER: &str = "\
 * divider, a quarter of V1 at out

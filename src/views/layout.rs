@@ -13,7 +13,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use super::devices::{self, Device as Drawn};
 use super::geometry::{grid_floor, layers::*, Cell, Embedded, Layer, Library, Metal, Orientation, Point, Rect, Terminal, Transform};
-use crate::design::{Design, Device, Kind, Nm};
+use crate::design::{Design, Device, Kind, Nm, PIN};
 
 // ---------------------------------------------------------------------------
 // Floorplan constants (nm)
@@ -107,7 +107,7 @@ pub struct Link {
 }
 
 /// Where a device terminal or a port pin meets its net. The owner is the
-/// device's name, or "pin" for the port.
+/// device's name, or PIN for the port.
 #[derive(Debug, Clone, PartialEq)]
 pub struct End {
     pub net: String,
@@ -127,8 +127,6 @@ pub struct Routing {
     pub devices: Vec<(Layer, Layer, Rect)>,
     nodes: usize,
 }
-
-pub const PIN_OWNER: &str = "pin";
 
 impl Routing {
     pub fn node(&mut self) -> usize {
@@ -758,7 +756,7 @@ pub fn draw_routed(design: &Design, cells: &Path) -> Result<(Library, Routing)> 
         if design.ports.contains(net) {
             top.pin(METAL4, tag, net);
             let node = routing.node();
-            routing.end(net, PIN_OWNER, node);
+            routing.end(net, PIN, node);
             junctions.entry(net.clone()).or_default().push((tag.centre().x, node));
         } else if probed.contains(net) {
             top.label(METAL4.text(), net, tag.centre());

@@ -465,7 +465,7 @@ pub fn inductance(design: &Design, routing: &Routing, stack: &Stack, spec: &Loop
 mod tests {
     use super::*;
     use crate::views::geometry::layers::*;
-    use crate::views::layout::PIN_OWNER;
+    use crate::design::PIN;
     use std::path::Path;
 
     fn kit_stack() -> Stack {
@@ -528,8 +528,8 @@ mod tests {
         let upper = routing.node();
         routing.link("n", lower, upper, Piece::Cuts { layer: VIA3, count: 4 });
         let b = routing.bar("n", METAL4, upper, 50_000, 2_000);
-        routing.end("n", PIN_OWNER, b);
-        let spec = BranchSpec { net: "n".into(), from: "A".into(), to: PIN_OWNER.into() };
+        routing.end("n", PIN, b);
+        let spec = BranchSpec { net: "n".into(), from: "A".into(), to: PIN.into() };
         assert!(close(resistance(&routing, &stack, &spec).unwrap(), 8.85));
     }
 
