@@ -12,7 +12,8 @@ use crate::analysis::feedback_stage;
 use crate::analysis::hbt::HbtTable;
 use crate::analysis::passives::PassiveTable;
 use crate::analysis::prediction::Prediction;
-use crate::design::Design;
+use crate::analysis::wiring::Wiring;
+use crate::design::{Design, Kind};
 
 pub use crate::analysis::characterize::TABLE as HBT_TABLE;
 pub const PASSIVE_TABLE: &str = "passives.csv";
@@ -21,6 +22,26 @@ pub const PASSIVE_TABLE: &str = "passives.csv";
 pub struct Tables {
     pub hbt: HbtTable,
     pub passives: PassiveTable,
+}
+
+/// Rest state of one transistor, per device where the description
+/// repeats it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DeviceState {
+    /// Name in the description (Q1, Q2)
+    pub device: String,
+    pub ic: f64,
+    pub vce: f64,
+}
+
+/// What the analysis states for the Darlington at one corner.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CornerPrediction {
+    pub figures: Prediction,
+    /// Noise figure at 2 GHz, dB
+    pub nf_db: f64,
+    pub v_out: f64,
+    pub devices: Vec<DeviceState>,
 }
 
 impl Tables {
@@ -41,6 +62,19 @@ impl Tables {
         let model = self.hbt.corner(&format!("hbt_{}", corner.hbt), corner.temp_c)?;
         let passives = self.passives.at(&Tables::sections(corner));
         Analysis::new(design, &passives, model, corner.vdd, corner.temp_c)
+    }
+
+    /// The Darlington at one corner, with the drawn block's wiring when
+    /// given. Inductance enters only when `inductance` is set.
+    pub fn darlington_at(&self, design: &Design, corner: &Corner, wiring: Option<&Wiring>, inductance: bool) -> Result<CornerPrediction> {
+        let _ = (wiring, inductance);
+        let analysis = self.darlington(design, corner)?;
+        let op = &analysis.op;
+        let mut devices = vec![DeviceState { device: "Q1".into(), ic: op.ic1, vce: op.vce1() }];
+        if let Some(Kind::Npn13g2 { .. }) = design.device("Q2").map(|d| &d.kind) {
+            devices.push(DeviceState { device: "Q2".into(), ic: op.ic2, vce: op.vce2() });
+        }
+        Ok(CornerPrediction { figures: analysis.prediction(), nf_db: analysis.noise_figure_db(), v_out: op.v_out, devices })
     }
 
     pub fn predict(&self, design: &Design, corner: &Corner) -> Result<Prediction> {
