@@ -233,8 +233,8 @@ fn run_compare(
         for darlington in options.subjects.iter().filter(|s| s.design.topology == "darlington") {
             println!();
             let figures = |corner: &corner::Corner| -> Result<(f64, f64)> {
-                let analysis = tables.darlington(&darlington.design, corner)?;
-                Ok((analysis.prediction().s21_db, analysis.noise_figure_db()))
+                let analysis = tables.darlington(&darlington.design, corner, &Default::default())?;
+                Ok((analysis.prediction().s21_db, analysis.noise_figure_db()?))
             };
             compare::corners(&options, darlington, &figures, jobs)?;
         }

@@ -11,7 +11,9 @@ use num_complex::Complex64;
 
 use super::corner::Passives;
 use super::hbt::{HbtModel, HbtPoint};
+use super::nodal::{solve, stamp};
 use super::prediction::{bandwidth, Bandwidth, Prediction, REFERENCE_HZ};
+use super::wiring::Wiring;
 use crate::design::{Design, Kind};
 
 /// Port impedance of the benches and of the article's R_S and R_L, ohm.
@@ -90,32 +92,127 @@ pub fn sensitivity_re2(r_e2_dyn: f64, r_e2_ohmic: f64, t: &LoopTerms, r_e1_dyn: 
 }
 
 /// Poles and zeros of the time-constant loop gain (9), with the high-pass
-/// of the on-chip input capacitor Cin in front.
-#[derive(Debug, Clone, Copy, PartialEq)]
+/// of the on-chip input capacitor Cin in front. tau_mid (Q1's emitter
+/// node) and tau_emitter (inductance in Q2's emitter return) are poles
+/// that the article does not name.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
 pub struct TimeConstants {
     pub f_t1: f64,
     pub f_t2: f64,
     pub tau_in: f64,
     pub tau_out: f64,
+    pub tau_mid: f64,
+    pub tau_emitter: f64,
     pub tau_z1: f64,
     pub tau_z2: f64,
     pub tau_cin: f64,
 }
 
+/// One factor of (9). The article prints it as 1 + j f tau / 2 pi, which
+/// puts the corner of a single RC at 4 pi^2 times its true frequency.
+pub fn factor(tau: f64, f: f64) -> Complex64 {
+    Complex64::new(1.0, 2.0 * PI * f * tau)
+}
+
 // (9)
-/// The article writes its factors as 1 + j f tau / 2 pi. They are read as
-/// 1 + j 2 pi f tau and 1 + j f / f_T, which is what its figures show.
 pub fn t_of_f(t_mid: f64, c: &TimeConstants, f: f64) -> Complex64 {
-    let j = Complex64::i();
-    let w = 2.0 * PI * f;
     let one = Complex64::new(1.0, 0.0);
-    let zeros = (one + j * w * c.tau_z1) * (one + j * w * c.tau_z2);
-    let poles = (one + j * f / c.f_t1)
-        * (one + j * f / c.f_t2)
-        * (one + j * w * c.tau_in)
-        * (one + j * w * c.tau_out);
-    let coupling = if c.tau_cin > 0.0 { j * w * c.tau_cin / (one + j * w * c.tau_cin) } else { one };
+    let transit = |f_t: f64| Complex64::new(1.0, f / f_t);
+    let zeros = factor(c.tau_z1, f) * factor(c.tau_z2, f);
+    let poles = transit(c.f_t1)
+        * transit(c.f_t2)
+        * factor(c.tau_in, f)
+        * factor(c.tau_out, f)
+        * factor(c.tau_mid, f)
+        * factor(c.tau_emitter, f);
+    let coupling = if c.tau_cin > 0.0 {
+        (factor(c.tau_cin, f) - one) / factor(c.tau_cin, f)
+    } else {
+        one
+    };
     -t_mid.abs() * zeros * coupling / poles
+}
+
+// ---------------------------------------------------------------------------
+// Wiring of the drawn block
+// ---------------------------------------------------------------------------
+
+/// The drawn block's wiring where the analysis places it: series
+/// resistance in ohm, node capacitance in farad, inductance in henry.
+/// Every net's capacitance is taken to AC ground, coupling included.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct BlockWiring {
+    /// IN pin to Q1's base, in series with Rs
+    pub r_input: f64,
+    /// Q1's emitter to Q2's bases
+    pub r_mid: f64,
+    /// Q1's emitter to Re1
+    pub r_emitter1: f64,
+    /// Q2's emitters through Re2 to the VSS pin
+    pub r_emitter2: f64,
+    /// both ends of Rf
+    pub r_feedback: f64,
+    /// Rbias to Q2's collectors
+    pub r_load: f64,
+    /// Rc1 to Q1's collector
+    pub r_collector1: f64,
+    /// IN and Cin's lower plate net
+    pub c_input: f64,
+    pub c_base1: f64,
+    /// Q1's emitter
+    pub c_mid: f64,
+    pub c_output: f64,
+    /// Q2's emitter return
+    pub l_emitter2: f64,
+}
+
+impl BlockWiring {
+    /// Reads the branches, nets and the q2_emitter loop that the
+    /// Darlington's description names. Inductance is left at zero
+    /// unless asked for, as the RC extraction has none to compare with.
+    pub fn from_wiring(wiring: &Wiring, inductance: bool) -> Result<BlockWiring> {
+        let ohms = |names: &[(&str, &str, &str)]| -> Result<f64> {
+            names.iter().try_fold(0.0, |sum, &(net, from, to)| {
+                wiring
+                    .branch(net, from, to)
+                    .map(|b| sum + b.ohms)
+                    .with_context(|| format!("the wiring has no branch {net}:{from}-{to}, which the Darlington analysis needs"))
+            })
+        };
+        let farads = |nets: &[&str]| -> Result<f64> {
+            nets.iter().try_fold(0.0, |sum, net| {
+                wiring
+                    .capacitance(net)
+                    .map(|c| sum + c)
+                    .with_context(|| format!("the wiring has no capacitance for net {net}"))
+            })
+        };
+        let l_emitter2 = if inductance {
+            wiring
+                .loops
+                .iter()
+                .find(|l| l.name == "q2_emitter")
+                .map(|l| l.henries)
+                .context("the wiring has no loop q2_emitter")?
+        } else {
+            0.0
+        };
+
+        Ok(BlockWiring {
+            r_input: ohms(&[("IN", "pin", "Cin"), ("inb", "Cin", "Rs"), ("b1", "Rs", "Q1")])?,
+            r_mid: ohms(&[("e1", "Q1", "Q2")])?,
+            r_emitter1: ohms(&[("e1", "Q1", "Re1")])?,
+            r_emitter2: ohms(&[("e2", "Q2", "Re2"), ("VSS", "Re2", "pin")])?,
+            r_feedback: ohms(&[("OUT", "pin", "Rf"), ("IN", "pin", "Rf")])?,
+            r_load: ohms(&[("OUT", "Rbias", "Q2")])?,
+            r_collector1: ohms(&[("c1", "Rc1", "Q1")])?,
+            c_input: farads(&["IN", "inb"])?,
+            c_base1: farads(&["b1"])?,
+            c_mid: farads(&["e1"])?,
+            c_output: farads(&["OUT"])?,
+            l_emitter2,
+        })
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -190,6 +287,20 @@ impl Values {
             q2_count,
             vcc,
         })
+    }
+
+    /// The resistors with the drawn block's series wiring added, as the
+    /// operating point sees them.
+    pub fn with_wiring(&self, wiring: &BlockWiring) -> Values {
+        Values {
+            r_f: self.r_f + wiring.r_feedback,
+            r_s: self.r_s + wiring.r_input,
+            r_e1: self.r_e1 + wiring.r_emitter1,
+            r_e2: self.r_e2 + wiring.r_emitter2,
+            r_c1: self.r_c1 + wiring.r_collector1,
+            r_bias: self.r_bias + wiring.r_load,
+            ..*self
+        }
     }
 }
 
@@ -284,7 +395,9 @@ impl OperatingPoint {
 
 #[derive(Debug, Clone)]
 pub struct Analysis {
+    /// Resistors of the description, without the wiring
     pub values: Values,
+    pub wiring: BlockWiring,
     pub op: OperatingPoint,
     pub q1: HbtPoint,
     pub q2: HbtPoint,
@@ -305,23 +418,31 @@ pub struct Analysis {
 }
 
 impl Analysis {
-    pub fn new(design: &Design, passives: &dyn Passives, model: &dyn HbtModel, vcc: f64, temp_c: f64) -> Result<Analysis> {
+    pub fn new(
+        design: &Design,
+        passives: &dyn Passives,
+        model: &dyn HbtModel,
+        vcc: f64,
+        temp_c: f64,
+        wiring: &BlockWiring,
+    ) -> Result<Analysis> {
         let values = Values::read(design, passives, vcc)?;
-        let op = OperatingPoint::solve(&values, model)?;
+        let op = OperatingPoint::solve(&values.with_wiring(wiring), model)?;
         let q1 = model.point(values.q1_nx, op.ic1, op.vce1()).context("Q1 at the solved operating point")?;
         let q2_one = model.point(values.q2_nx, op.ic2, op.vce2()).context("Q2 at the solved operating point")?;
         let q2 = q2_one.in_parallel(values.q2_count);
-        Ok(Analysis::from_points(values, op, q1, q2, temp_c))
+        Ok(Analysis::from_points(values, *wiring, op, q1, q2, temp_c))
     }
 
     /// Analysis at a known operating point; q2 stands for all Q2 devices.
-    pub fn from_points(values: Values, op: OperatingPoint, q1: HbtPoint, q2: HbtPoint, temp_c: f64) -> Analysis {
-        let v = &values;
+    pub fn from_points(values: Values, wiring: BlockWiring, op: OperatingPoint, q1: HbtPoint, q2: HbtPoint, temp_c: f64) -> Analysis {
+        let w = &wiring;
+        let v = &values.with_wiring(w);
         let beta1 = q1.beta;
         let beta2 = q2.beta;
 
         // input side: Q1's base looks into Re1 and Q2's base
-        let r_in2 = q2.rb + q2.rpi + (beta2 + 1.0) * (q2.re + v.r_e2);
+        let r_in2 = q2.rb + w.r_mid + q2.rpi + (beta2 + 1.0) * (q2.re + v.r_e2);
         let r_base1 = q1.rb + q1.rpi + (beta1 + 1.0) * (q1.re + parallel(v.r_e1, r_in2));
 
         // Rb returns to the bias node, which the servo's follower holds at AC ground
@@ -334,7 +455,7 @@ impl Analysis {
         let r_e1 = r_e1_dyn + q1.re + q1.rb / (beta1 + 1.0);
         let r_drive2 = parallel(v.r_e1, r_e1);
         let r_e2_dyn = 1.0 / q2.gm;
-        let r_e2 = r_e2_dyn + (q2.rb + r_drive2) / (beta2 + 1.0);
+        let r_e2 = r_e2_dyn + (q2.rb + w.r_mid + r_drive2) / (beta2 + 1.0);
         let r_e = v.r_e2 + q2.re;
 
         let r_o = f64::INFINITY;
@@ -367,17 +488,29 @@ impl Analysis {
         let s_re1 = sensitivity_re1(r_e1, &terms, r_e + r_e2);
         let s_re2 = sensitivity_re2(r_e2, r_e, &terms, r_e1);
 
-        // node time constants of (9)
+        // Node time constants of (9), each capacitance times the
+        // resistance it sees with the loop broken and the others open.
+        // Q2 is a current source into OUT, which sees the load, Rbias and Rf.
+        let r_load = parallel(Z0, v.r_bias);
+        let r_source_side = parallel(Z0, v.r_f + r_load);
+        let r_input_node = parallel(r_source_side, v.r_s + z_base);
+        let r_base_node = parallel(v.r_s + r_source_side, z_base);
         let z_e1 = parallel(v.r_e1, r_in2);
-        let c_base = q1.cmu + q1.cpi / (1.0 + q1.gm * z_e1);
-        let r_base_node = parallel(v.r_s + parallel(Z0, v.r_f), z_base);
-        let c_out = q2.cmu;
-        let r_out_node = parallel(parallel(Z0, v.r_bias), v.r_f + parallel(Z0, v.r_s + z_base));
+        let c_base = q1.cmu + q1.cpi / (1.0 + q1.gm * z_e1) + w.c_base1;
+        let r_out_node = parallel(r_load, v.r_f + parallel(Z0, v.r_s + z_base));
+
+        // Cmu2 spans Q2's gain from its base, fed by Q1's emitter
+        let r_base2 = parallel(r_drive2 + w.r_mid + q2.rb, q2.rpi + (beta2 + 1.0) * (q2.re + v.r_e2));
+        let gm_stage = 1.0 / (r_e + r_e2);
+        let r_mu2 = r_base2 + r_out_node + gm_stage * r_base2 * r_out_node;
+
         let time_constants = TimeConstants {
             f_t1: q1.ft,
             f_t2: q2.ft,
-            tau_in: r_base_node * c_base,
-            tau_out: r_out_node * c_out,
+            tau_in: r_input_node * w.c_input + r_base_node * c_base,
+            tau_out: r_out_node * w.c_output + r_mu2 * q2.cmu,
+            tau_mid: r_drive2 * w.c_mid,
+            tau_emitter: w.l_emitter2 / (r_e + r_e2),
             tau_z1: 0.0,
             tau_z2: 0.0,
             tau_cin: v.c_in * (z_base + v.r_s + parallel(Z0, v.r_f)),
@@ -385,6 +518,7 @@ impl Analysis {
 
         Analysis {
             values,
+            wiring,
             op,
             q1,
             q2,
@@ -432,43 +566,106 @@ impl Analysis {
     }
 
     /// Noise figure at 2 GHz, referred to a 290 K source, in dB.
-    pub fn noise_figure_db(&self) -> f64 {
-        10.0 * (1.0 + self.noise_budget().iter().map(|(_, share)| share).sum::<f64>()).log10()
+    pub fn noise_figure_db(&self) -> Result<f64> {
+        let budget = self.noise_budget()?;
+        Ok(10.0 * (1.0 + budget.iter().map(|(_, share)| share).sum::<f64>()).log10())
     }
 
-    /// Shares of F - 1 at 2 GHz. The current sources at the IN node are set
-    /// against the 50 ohm source. The series sources at Q1's base see the
-    /// source in parallel with Rf, so they count (1 + 50 / Rf)^2 times.
-    /// Correlation, the bias node's own noise and Re1 are left out.
-    pub fn noise_budget(&self) -> Vec<(&'static str, f64)> {
-        let v = &self.values;
+    /// Shares of F - 1 at 2 GHz, from a nodal solve of the hybrid-pi
+    /// network with the 50 ohm source and a noiseless 50 ohm load.
+    /// Correlation between base and collector shot noise, the parasitic
+    /// base resistance rbp and the bias node's own noise are left out.
+    pub fn noise_budget(&self) -> Result<Vec<(&'static str, f64)>> {
+        let network = self.noise_network(NOISE_HZ);
+        let transposed: Vec<Vec<Complex64>> =
+            (0..NODES).map(|row| (0..NODES).map(|column| network.admittance[column][row]).collect()).collect();
+        let mut unit = vec![Complex64::new(0.0, 0.0); NODES];
+        unit[OUT] = Complex64::new(1.0, 0.0);
+        let to_out = solve(transposed, unit).context("noise network of the Darlington")?;
+
+        let at = |node: Option<usize>| node.map_or(Complex64::new(0.0, 0.0), |n| to_out[n]);
+        let source = 4.0 * BOLTZMANN * T0_K / Z0 * to_out[IN].norm_sqr();
+        if !(source > 0.0 && source.is_finite()) {
+            bail!("the noise network passes no signal from IN to OUT");
+        }
+        Ok(network
+            .sources
+            .iter()
+            .map(|s| (s.name, s.density * (at(s.to) - at(s.from)).norm_sqr() / source))
+            .collect())
+    }
+
+    fn noise_network(&self, f: f64) -> NoiseNetwork {
+        let w = &self.wiring;
+        let v = &self.values.with_wiring(w);
+        let (q1, q2) = (&self.q1, &self.q2);
         let kelvin = self.temp_c + 273.15;
-        let source = 4.0 * BOLTZMANN * T0_K * Z0;
         let thermal = |ohm: f64| 4.0 * BOLTZMANN * kelvin * ohm;
-        let beta_at = |point: &HbtPoint| {
-            let falling = point.ft / NOISE_HZ;
-            point.beta * falling / (point.beta.powi(2) + falling.powi(2)).sqrt()
+        let omega = 2.0 * PI * f;
+        let real = |g: f64| Complex64::new(g, 0.0);
+        let cap = |c: f64| Complex64::new(0.0, omega * c);
+        // an ideal test transistor may have no ohmic resistance
+        let ohmic = |r: f64| r.max(1e-3);
+
+        let mut y = vec![vec![Complex64::new(0.0, 0.0); NODES]; NODES];
+        let mut sources = Vec::new();
+        let mut add = |name: &'static str, from: Option<usize>, to: Option<usize>, density: f64| {
+            sources.push(NoiseSource { name, from, to, density });
         };
 
-        let q1 = &self.q1;
-        let q2 = &self.q2;
-        let collector1 = q1.in_c / q1.gm.powi(2);
-        let base_current1 = q1.in_b + q1.in_c / beta_at(q1).powi(2);
-        let collector2 = q2.in_c / q2.gm.powi(2);
-        let series = (1.0 + Z0 / v.r_f).powi(2) / source;
+        // source side
+        stamp(&mut y, Some(IN), None, real(1.0 / Z0));
+        stamp(&mut y, Some(IN), None, cap(w.c_input));
+        stamp(&mut y, Some(IN), Some(INB), cap(v.c_in));
+        let series = v.r_s;
+        stamp(&mut y, Some(INB), Some(B1), real(1.0 / series));
+        add("Rs", Some(INB), Some(B1), thermal(self.values.r_s) / series.powi(2));
+        add("input wiring", Some(INB), Some(B1), thermal(w.r_input) / series.powi(2));
+        stamp(&mut y, Some(B1), None, real(1.0 / v.r_b) + cap(w.c_base1));
+        add("Rb", Some(B1), None, thermal(1.0 / v.r_b));
 
-        vec![
-            ("Rf", thermal(1.0 / v.r_f) * Z0 * Z0 / source),
-            ("Rs", thermal(v.r_s) * series),
-            ("Rb", thermal(1.0 / v.r_b) * Z0 * Z0 / source),
-            ("Re2", thermal(v.r_e2) * series),
-            ("Q1 rb and re", (q1.vn_rb + thermal(q1.re)) * series),
-            ("Q1 collector shot", collector1 * series),
-            ("Q1 base shot", base_current1 * Z0 * Z0 / source),
-            ("Q2 rb, re and collector shot", (q2.vn_rb + thermal(q2.re) + collector2) * series),
-            ("Rbias", thermal(1.0 / v.r_bias) * Z0 * Z0 / (v.r_f / Z0).powi(2) / source),
-            ("load", thermal(1.0 / Z0) * Z0 * Z0 / (v.r_f / Z0).powi(2) / source),
-        ]
+        // Q1, collector at AC ground
+        stamp(&mut y, Some(B1), Some(B1I), real(1.0 / ohmic(q1.rb)));
+        add("Q1 rb", Some(B1), Some(B1I), q1.vn_rb / ohmic(q1.rb).powi(2));
+        stamp(&mut y, Some(B1I), Some(E1I), real(1.0 / q1.rpi) + cap(q1.cpi));
+        stamp(&mut y, Some(B1I), None, cap(q1.cmu));
+        y[E1I][B1I] -= q1.gm;
+        y[E1I][E1I] += q1.gm;
+        add("Q1 collector shot", None, Some(E1I), q1.in_c);
+        add("Q1 base shot", Some(B1I), Some(E1I), q1.in_b);
+        stamp(&mut y, Some(E1I), Some(E1), real(1.0 / ohmic(q1.re)));
+        add("Q1 re", Some(E1I), Some(E1), thermal(1.0 / ohmic(q1.re)));
+        stamp(&mut y, Some(E1), None, real(1.0 / v.r_e1) + cap(w.c_mid));
+        add("Re1", Some(E1), None, thermal(1.0 / v.r_e1));
+
+        // Q2, all devices as one
+        let base2 = ohmic(q2.rb) + w.r_mid;
+        stamp(&mut y, Some(E1), Some(B2I), real(1.0 / base2));
+        add("Q2 rb", Some(E1), Some(B2I), q2.vn_rb / base2.powi(2));
+        add("Q1 emitter wiring", Some(E1), Some(B2I), thermal(w.r_mid) / base2.powi(2));
+        stamp(&mut y, Some(B2I), Some(E2I), real(1.0 / q2.rpi) + cap(q2.cpi));
+        stamp(&mut y, Some(B2I), Some(OUT), cap(q2.cmu));
+        y[E2I][B2I] -= q2.gm;
+        y[E2I][E2I] += q2.gm;
+        y[OUT][B2I] += q2.gm;
+        y[OUT][E2I] -= q2.gm;
+        add("Q2 collector shot", Some(OUT), Some(E2I), q2.in_c);
+        add("Q2 base shot", Some(B2I), Some(E2I), q2.in_b);
+        stamp(&mut y, Some(E2I), Some(E2), real(1.0 / ohmic(q2.re)));
+        add("Q2 re", Some(E2I), Some(E2), thermal(1.0 / ohmic(q2.re)));
+        let emitter = Complex64::new(v.r_e2, omega * w.l_emitter2);
+        stamp(&mut y, Some(E2), None, 1.0 / emitter);
+        add("Re2", Some(E2), None, thermal(self.values.r_e2) / emitter.norm_sqr());
+        add("Q2 emitter wiring", Some(E2), None, thermal(w.r_emitter2) / emitter.norm_sqr());
+
+        // output side, the load noiseless as in the noise bench
+        stamp(&mut y, Some(IN), Some(OUT), real(1.0 / v.r_f));
+        add("Rf", Some(IN), Some(OUT), thermal(1.0 / v.r_f));
+        stamp(&mut y, Some(OUT), None, real(1.0 / v.r_bias) + cap(w.c_output));
+        add("Rbias", Some(OUT), None, thermal(1.0 / v.r_bias));
+        stamp(&mut y, Some(OUT), None, real(1.0 / Z0));
+
+        NoiseNetwork { admittance: y, sources }
     }
 
     pub fn prediction(&self) -> Prediction {
@@ -480,6 +677,36 @@ impl Analysis {
             phase_margin_deg: self.phase_margin(),
         }
     }
+}
+
+// ---------------------------------------------------------------------------
+// Noise network
+// ---------------------------------------------------------------------------
+
+// nodes; an I suffix is a transistor's inner node
+const IN: usize = 0;
+const INB: usize = 1;
+const B1: usize = 2;
+const B1I: usize = 3;
+const E1I: usize = 4;
+const E1: usize = 5;
+const B2I: usize = 6;
+const E2I: usize = 7;
+const E2: usize = 8;
+const OUT: usize = 9;
+const NODES: usize = 10;
+
+/// Noise current between two nodes (None is ground), A^2/Hz.
+struct NoiseSource {
+    name: &'static str,
+    from: Option<usize>,
+    to: Option<usize>,
+    density: f64,
+}
+
+struct NoiseNetwork {
+    admittance: Vec<Vec<Complex64>>,
+    sources: Vec<NoiseSource>,
 }
 
 // ---------------------------------------------------------------------------
@@ -591,12 +818,63 @@ mod tests {
             tau_z1: 0.0,
             tau_z2: 0.0,
             tau_cin: 0.0,
+            ..Default::default()
         };
         let t = t_of_f(-2.0, &c, 10.0e9);
         assert!((t.norm() - 2.0 / 2f64.sqrt()).abs() < 1e-12);
         assert!((t.arg().to_degrees() - 135.0).abs() < 1e-9);
         let mid = t_of_f(-2.0, &c, 1.0);
         assert!((mid - Complex64::new(-2.0, 0.0)).norm() < 1e-6);
+    }
+
+    // Each factor of (9) against one RC of 50 ohm and 200 fF, whose
+    // corner is at 15.9 GHz: a pole is the divider Zc / (R + Zc), a zero
+    // its inverse and Cin's high-pass R / (R + Zc). The article's printed
+    // form 1 + j f tau / 2 pi would sit 39.5 times higher.
+    #[test]
+    fn each_factor_against_single_rc() {
+        let (r, c) = (50.0, 200e-15);
+        let bare = TimeConstants { f_t1: f64::INFINITY, f_t2: f64::INFINITY, ..Default::default() };
+        let poles: [fn(&mut TimeConstants) -> &mut f64; 4] =
+            [|t| &mut t.tau_in, |t| &mut t.tau_out, |t| &mut t.tau_mid, |t| &mut t.tau_emitter];
+        let zeros: [fn(&mut TimeConstants) -> &mut f64; 2] = [|t| &mut t.tau_z1, |t| &mut t.tau_z2];
+        for f in [1e9, 1.0 / (2.0 * PI * r * c), 60e9] {
+            let zc = 1.0 / Complex64::new(0.0, 2.0 * PI * f * c);
+            let divider = zc / (r + zc);
+            for pick in poles {
+                let mut tc = bare;
+                *pick(&mut tc) = r * c;
+                assert!((t_of_f(-2.0, &tc, f) - (-2.0 * divider)).norm() < 1e-12, "{f}");
+            }
+            for pick in zeros {
+                let mut tc = bare;
+                *pick(&mut tc) = r * c;
+                assert!((t_of_f(-2.0, &tc, f) - (-2.0 / divider)).norm() < 1e-9, "{f}");
+            }
+            let coupled = TimeConstants { tau_cin: r * c, ..bare };
+            assert!((t_of_f(-2.0, &coupled, f) - (-2.0 * r / (r + zc))).norm() < 1e-12, "{f}");
+        }
+        let corner = 1.0 / (2.0 * PI * r * c);
+        let one = TimeConstants { tau_out: r * c, ..bare };
+        assert!((t_of_f(-2.0, &one, corner).norm() - 2.0 / 2f64.sqrt()).abs() < 1e-12);
+    }
+
+    // A table window that Q1's rest point just misses, on each side, stops
+    // the solve with Q1's name and its Vce
+    #[test]
+    fn operating_point_just_outside_the_table_fails_with_the_device() {
+        let low = Values { r_c1: 650.0, ..values() };
+        let op = OperatingPoint::solve(&low, &WIDE).unwrap();
+        assert!(op.vce1() + 0.01 < op.vce2(), "{op:?}");
+        let window = Ideal { vce_min: op.vce1() + 0.002, vce_max: 1.4 };
+        let error = format!("{:#}", OperatingPoint::solve(&low, &window).unwrap_err());
+        assert!(error.contains("Q1") && error.contains(&format!("{:.3}", op.vce1())), "{error}");
+
+        let op = OperatingPoint::solve(&values(), &WIDE).unwrap();
+        assert!(op.vce1() > op.vce2() + 0.01, "{op:?}");
+        let window = Ideal { vce_min: 0.1, vce_max: op.vce1() - 0.002 };
+        let error = format!("{:#}", OperatingPoint::solve(&values(), &window).unwrap_err());
+        assert!(error.contains("Q1") && error.contains(&format!("{:.3}", op.vce1())), "{error}");
     }
 
     // two equal poles at 10 GHz and T_mid of 3: |T| = 1 where
@@ -612,14 +890,21 @@ mod tests {
             tau_z1: 0.0,
             tau_z2: 0.0,
             tau_cin: 0.0,
+            ..Default::default()
         };
         let margin = phase_margin(|f| t_of_f(-3.0, &c, f));
         assert!((margin - 70.53).abs() < 0.1, "{margin}");
         assert!(phase_margin(|f| t_of_f(-0.8, &c, f)).is_infinite());
     }
 
-    // ideal exponential transistor, beta 100, no capacitance
-    struct Ideal;
+    // ideal exponential transistor, beta 100, no capacitance, with a
+    // table window in Vce
+    struct Ideal {
+        vce_min: f64,
+        vce_max: f64,
+    }
+
+    const WIDE: Ideal = Ideal { vce_min: 0.1, vce_max: 1.4 };
 
     const VT: f64 = 0.025;
     const IS: f64 = 1.0e-16;
@@ -656,7 +941,7 @@ mod tests {
                 bail!("Nx {nx} is not in the table");
             }
             let n = nx as f64;
-            Ok(HbtLimits { ic_min: 1.0e-4 * n, ic_max: 2.8e-3 * n, vce_min: 0.1, vce_max: 1.4 })
+            Ok(HbtLimits { ic_min: 1.0e-4 * n, ic_max: 2.8e-3 * n, vce_min: self.vce_min, vce_max: self.vce_max })
         }
     }
 
@@ -685,7 +970,7 @@ mod tests {
     #[test]
     fn operating_point_balances() {
         let v = values();
-        let op = OperatingPoint::solve(&v, &Ideal).unwrap();
+        let op = OperatingPoint::solve(&v, &WIDE).unwrap();
         let vbe = |ic: f64, nx: u32| VT * (ic / (IS * nx as f64)).ln();
 
         let ib1 = op.ic1 / 100.0;
@@ -704,7 +989,7 @@ mod tests {
     fn operating_point_outside_table_fails() {
         let mut v = values();
         v.r_bias = 18.0;
-        let error = format!("{:#}", OperatingPoint::solve(&v, &Ideal).unwrap_err());
+        let error = format!("{:#}", OperatingPoint::solve(&v, &WIDE).unwrap_err());
         assert!(error.contains("Q2"), "{error}");
     }
 
@@ -713,7 +998,7 @@ mod tests {
         for level in [0.0, 3.3, f64::NAN] {
             let mut v = values();
             v.v_out = level;
-            assert!(OperatingPoint::solve(&v, &Ideal).is_err(), "{level}");
+            assert!(OperatingPoint::solve(&v, &WIDE).is_err(), "{level}");
         }
     }
 
@@ -724,10 +1009,10 @@ mod tests {
     fn block_loop_matches_equation() {
         let mut v = values();
         v.c_in = 1.0e-6;
-        let op = OperatingPoint::solve(&v, &Ideal).unwrap();
-        let q1 = Ideal.point(10, op.ic1, op.vce1()).unwrap();
-        let q2 = Ideal.point(10, op.ic2, op.vce2()).unwrap().in_parallel(3);
-        let analysis = Analysis::from_points(v, op, q1, q2, 27.0);
+        let op = OperatingPoint::solve(&v, &WIDE).unwrap();
+        let q1 = WIDE.point(10, op.ic1, op.vce1()).unwrap();
+        let q2 = WIDE.point(10, op.ic2, op.vce2()).unwrap().in_parallel(3);
+        let analysis = Analysis::from_points(v, BlockWiring::default(), op, q1, q2, 27.0);
 
         let r_in2 = q2.rpi + 101.0 * v.r_e2;
         let r_base1 = q1.rpi + 101.0 * parallel(v.r_e1, r_in2);
@@ -745,22 +1030,65 @@ mod tests {
         assert!((analysis.s21(1.0e8).norm() - s21).abs() / s21 < 1e-3);
     }
 
-    // Rf's share by hand: (50 / 400) (300.15 / 290) = 0.129 375; the load's
-    // share is (50 / 50) (50 / 400)^2 (300.15 / 290) = 0.016 172
-    #[test]
-    fn noise_shares_by_hand() {
-        let v = values();
-        let op = OperatingPoint::solve(&v, &Ideal).unwrap();
-        let q1 = Ideal.point(10, op.ic1, op.vce1()).unwrap();
-        let q2 = Ideal.point(10, op.ic2, op.vce2()).unwrap().in_parallel(3);
-        let budget = Analysis::from_points(v, op, q1, q2, 27.0).noise_budget();
-        let share = |name: &str| budget.iter().find(|(n, _)| *n == name).unwrap().1;
-        assert!((share("Rf") - 0.129_375).abs() < 1e-5, "{}", share("Rf"));
-        assert!((share("load") - 0.016_172).abs() < 1e-5, "{}", share("load"));
+    fn ideal_analysis(v: Values, wiring: BlockWiring, temp_c: f64) -> Analysis {
+        let op = OperatingPoint::solve(&v.with_wiring(&wiring), &WIDE).unwrap();
+        let q1 = WIDE.point(10, op.ic1, op.vce1()).unwrap();
+        let q2 = WIDE.point(10, op.ic2, op.vce2()).unwrap().in_parallel(3);
+        Analysis::from_points(v, wiring, op, q1, q2, temp_c)
+    }
 
-        // Q1's collector shot noise, 2 q Ic / gm^2 = 2 q VT^2 / Ic, against
-        // 4 k 290 K 50 ohm, times (1 + 50 / 400)^2
-        let hand = 2.0 * 1.602e-19 * VT * VT / op.ic1 / (4.0 * BOLTZMANN * 290.0 * 50.0) * 1.125f64.powi(2);
-        assert!((share("Q1 collector shot") / hand - 1.0).abs() < 1e-3);
+    fn share(budget: &[(&str, f64)], name: &str) -> f64 {
+        budget.iter().find(|(n, _)| *n == name).unwrap().1
+    }
+
+    // The hand values below hold when Q1's base takes no current from the
+    // source, so Rb is opened and Cin shorted. A series source at the base
+    // then counts (1 + 50 / Rf)^2 times against the source.
+    fn open_base() -> Values {
+        Values { r_b: 1.0e9, c_in: 1.0e-6, ..values() }
+    }
+
+    // Q1's collector shot noise, 2 q Ic / gm^2 = 2 q VT^2 / Ic at the base,
+    // against 4 k 290 K 50 ohm, times (1 + 50 / 400)^2. The follower's
+    // output resistance also holds the base side's 1 + 50 || 400 ohm over
+    // beta + 1, which adds (1 + gm 45.4 / 101)^2.
+    #[test]
+    fn collector_shot_noise_by_hand() {
+        let analysis = ideal_analysis(open_base(), BlockWiring::default(), 27.0);
+        let budget = analysis.noise_budget().unwrap();
+        let follower = (1.0 + analysis.q1.gm * (1.0 + parallel(50.0, 400.0)) / 101.0).powi(2);
+        let hand = 2.0 * 1.602e-19 * VT * VT / analysis.op.ic1 / (4.0 * BOLTZMANN * 290.0 * 50.0) * 1.125f64.powi(2) * follower;
+        let ratio = share(&budget, "Q1 collector shot") / hand;
+        assert!((ratio - 1.0).abs() < 0.02, "{ratio}");
+    }
+
+    // thermal shares follow the absolute temperature, shot noise does not,
+    // and resistances in one branch split its share by value
+    #[test]
+    fn noise_shares_follow_temperature_and_resistance() {
+        let wiring = BlockWiring { r_input: 3.0, ..Default::default() };
+        let cold = ideal_analysis(values(), wiring, 27.0);
+        let hot = Analysis { temp_c: 127.0, ..cold.clone() };
+        let (cold, hot) = (cold.noise_budget().unwrap(), hot.noise_budget().unwrap());
+        let ratio = share(&hot, "Rf") / share(&cold, "Rf");
+        assert!((ratio - 400.15 / 300.15).abs() < 1e-9, "{ratio}");
+        assert!((share(&hot, "Q1 collector shot") / share(&cold, "Q1 collector shot") - 1.0).abs() < 1e-12);
+        assert!((share(&cold, "input wiring") / share(&cold, "Rs") - 3.0).abs() < 1e-9);
+    }
+
+    // One ohm in series with Rs at 125 C: (398.15 / 290) / 50 times
+    // (1 + 50 / 400)^2 = 0.034 75 of F - 1 by hand. Rf's direct path adds
+    // about 2 percent to the wiring's own share, and the larger source
+    // resistance at Q1's base lifts its base and collector shares a little.
+    #[test]
+    fn one_ohm_of_input_wiring_by_hand() {
+        let bare = ideal_analysis(open_base(), BlockWiring::default(), 125.0);
+        let wired = ideal_analysis(open_base(), BlockWiring { r_input: 1.0, ..Default::default() }, 125.0);
+        let f = |a: &Analysis| 10f64.powf(a.noise_figure_db().unwrap() / 10.0);
+        let hand = 398.15 / 290.0 / 50.0 * 1.125f64.powi(2);
+        let own = share(&wired.noise_budget().unwrap(), "input wiring") / hand;
+        assert!((own - 1.0).abs() < 0.025, "{own}");
+        let ratio = (f(&wired) - f(&bare)) / hand;
+        assert!(ratio > 1.0 && ratio < 1.07, "{ratio}");
     }
 }

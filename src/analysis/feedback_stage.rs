@@ -9,6 +9,7 @@ use crate::analysis::corner::Passives;
 use crate::analysis::hbt::{HbtModel, HbtPoint};
 use crate::analysis::prediction::{bandwidth, Bandwidth, Prediction, REFERENCE_HZ};
 use crate::analysis::twoport::{db, s_matrix, SMatrix};
+use crate::analysis::nodal::{solve, stamp};
 use crate::design::{Design, Device, Kind};
 
 pub const TOPOLOGY: &str = "feedback_stage";
@@ -373,52 +374,6 @@ fn s_parameters(stage: &Stage, q: &Hybrid, hz: f64) -> Result<SMatrix> {
         from_out[PIN_IN] * 2.0,
         from_out[PIN_OUT] * 2.0 - one,
     ))
-}
-
-fn stamp(y: &mut [Vec<Complex64>], a: Option<usize>, b: Option<usize>, admittance: Complex64) {
-    if let Some(a) = a {
-        y[a][a] += admittance;
-    }
-    if let Some(b) = b {
-        y[b][b] += admittance;
-    }
-    if let (Some(a), Some(b)) = (a, b) {
-        y[a][b] -= admittance;
-        y[b][a] -= admittance;
-    }
-}
-
-// Gaussian elimination with partial pivoting
-fn solve(mut a: Vec<Vec<Complex64>>, mut b: Vec<Complex64>) -> Result<Vec<Complex64>> {
-    let n = b.len();
-    for column in 0..n {
-        let pivot = (column..n)
-            .max_by(|&i, &j| a[i][column].norm().total_cmp(&a[j][column].norm()))
-            .unwrap_or(column);
-        let size = a[pivot][column].norm();
-        if size == 0.0 || !size.is_finite() {
-            bail!("singular admittance matrix at column {column}");
-        }
-        a.swap(column, pivot);
-        b.swap(column, pivot);
-        let (lead, lead_b) = (a[column].clone(), b[column]);
-        for row in column + 1..n {
-            let factor = a[row][column] / lead[column];
-            for (entry, source) in a[row][column..].iter_mut().zip(&lead[column..]) {
-                *entry -= factor * source;
-            }
-            b[row] -= factor * lead_b;
-        }
-    }
-    let mut x = vec![Complex64::new(0.0, 0.0); n];
-    for row in (0..n).rev() {
-        let mut sum = b[row];
-        for k in row + 1..n {
-            sum -= a[row][k] * x[k];
-        }
-        x[row] = sum / a[row][row];
-    }
-    Ok(x)
 }
 
 // ---------------------------------------------------------------------------

@@ -4,10 +4,10 @@
 
 use std::path::Path;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::analysis::corner::Corner;
-use crate::analysis::darlington::Analysis;
+use crate::analysis::darlington::{Analysis, BlockWiring};
 use crate::analysis::feedback_stage;
 use crate::analysis::hbt::HbtTable;
 use crate::analysis::passives::PassiveTable;
@@ -58,28 +58,31 @@ impl Tables {
         Corner { res: format!("res_{}", corner.res), cap: format!("cap_{}", corner.cap), ..corner.clone() }
     }
 
-    pub fn darlington(&self, design: &Design, corner: &Corner) -> Result<Analysis> {
+    pub fn darlington(&self, design: &Design, corner: &Corner, wiring: &BlockWiring) -> Result<Analysis> {
         let model = self.hbt.corner(&format!("hbt_{}", corner.hbt), corner.temp_c)?;
         let passives = self.passives.at(&Tables::sections(corner));
-        Analysis::new(design, &passives, model, corner.vdd, corner.temp_c)
+        Analysis::new(design, &passives, model, corner.vdd, corner.temp_c, wiring)
     }
 
     /// The Darlington at one corner, with the drawn block's wiring when
     /// given. Inductance enters only when `inductance` is set.
     pub fn darlington_at(&self, design: &Design, corner: &Corner, wiring: Option<&Wiring>, inductance: bool) -> Result<CornerPrediction> {
-        let _ = (wiring, inductance);
-        let analysis = self.darlington(design, corner)?;
+        let wiring = match wiring {
+            Some(wiring) => BlockWiring::from_wiring(wiring, inductance)?,
+            None => BlockWiring::default(),
+        };
+        let analysis = self.darlington(design, corner, &wiring).with_context(|| format!("corner {}", corner.name))?;
         let op = &analysis.op;
         let mut devices = vec![DeviceState { device: "Q1".into(), ic: op.ic1, vce: op.vce1() }];
         if let Some(Kind::Npn13g2 { .. }) = design.device("Q2").map(|d| &d.kind) {
             devices.push(DeviceState { device: "Q2".into(), ic: op.ic2, vce: op.vce2() });
         }
-        Ok(CornerPrediction { figures: analysis.prediction(), nf_db: analysis.noise_figure_db(), v_out: op.v_out, devices })
+        Ok(CornerPrediction { figures: analysis.prediction(), nf_db: analysis.noise_figure_db()?, v_out: op.v_out, devices })
     }
 
     pub fn predict(&self, design: &Design, corner: &Corner) -> Result<Prediction> {
         match design.topology.as_str() {
-            "darlington" => Ok(self.darlington(design, corner)?.prediction()),
+            "darlington" => Ok(self.darlington(design, corner, &BlockWiring::default())?.prediction()),
             "feedback_stage" => {
                 let model = self.hbt.corner(&format!("hbt_{}", corner.hbt), corner.temp_c)?;
                 let passives = self.passives.at(&Tables::sections(corner));
