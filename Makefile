@@ -64,8 +64,10 @@ build/tables/stamp: $(LETLOOP) | kit
 	$(LETLOOP) characterize --pdk-root $(PDK_ROOT) --out build/tables --work build/characterize
 	touch $@
 
-compare: $(LETLOOP) | kit
-	$(LETLOOP) compare $(COMPARED) --pdk-root $(PDK_ROOT) --work build/compare --corners --jobs 2
+# The Darlington on the schematic and on the extraction, at every corner
+compare: $(LETLOOP) $(PEX) | kit
+	$(LETLOOP) compare $(COMPARED) --pdk-root $(PDK_ROOT) --pex build/pex --cells build/cells \
+	    --work build/compare --corners --jobs 2
 
 # Wiring of the drawn block, held against the extraction
 wiring: $(PEX)
@@ -89,14 +91,16 @@ test: kit
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(MAKE) unit && rm -rf $$scratch
 	$(call STAMP,views)
 	$(MAKE) all
-	$(call STAMP,tables and comparison)
-	$(MAKE) tables compare
+	$(call STAMP,tables)
+	$(MAKE) tables
 	$(call STAMP,fallback extraction and pex check)
 	layout/extract.sh --fallback
 	signoff run signoff/darlington.toml --only pex
 	$(call STAMP,extraction)
 	layout/extract.sh
 	@echo "extractor: $$(cat build/pex/extractor.txt)"
+	$(call STAMP,comparison)
+	$(MAKE) compare
 	$(call STAMP,wiring against the extraction)
 	$(LETLOOP) wiring $(DESIGN) --check build/pex --work build/wiring
 	$(call STAMP,sign-off)

@@ -2,14 +2,15 @@
 // main.rs : letloop command line
 // ---------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use anyhow::{bail, Context, Result};
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use letloop::analysis::{characterize, corner, kit};
-use letloop::report::compare;
+use letloop::report::compare::{self, Netlist};
 use letloop::report::predict::Tables;
 use letloop::{design, measure, views};
 
@@ -60,33 +61,9 @@ enum Command {
         #[arg(long, default_value = "build/characterize")]
         work: PathBuf,
     },
-    /// Set the analysis against ngspice at the typical corner
-    Compare {
-        /// Descriptions to compare
-        #[arg(default_values = ["design/darlington.toml", "design/feedback_stage.toml"])]
-        designs: Vec<PathBuf>,
-        /// Specification that holds the corners
-        #[arg(long, default_value = "signoff/darlington.limits.toml")]
-        limits: PathBuf,
-        #[arg(long, default_value = "tables")]
-        tables: PathBuf,
-        #[arg(long, default_value = "signoff/pending")]
-        pending: PathBuf,
-        #[arg(long, default_value = "build/compare")]
-        work: PathBuf,
-        /// Folder of the benches, whose noise deck the comparison runs
-        #[arg(long, default_value = "tb")]
-        benches: PathBuf,
-        /// Kit root (default: $PDK_ROOT)
-        #[arg(long)]
-        pdk_root: Option<PathBuf>,
-        /// Also print S21 and noise figure of the Darlington at every corner
-        #[arg(long)]
-        corners: bool,
-        /// ngspice runs at once for --corners
-        #[arg(long, default_value_t = 2)]
-        jobs: usize,
-    },
+    /// Set the analysis against ngspice; the Darlington at every corner and
+    /// on the extraction with --corners
+    Compare(CompareArgs),
     /// Print the wiring of the drawn block, estimated from its shapes
     Wiring {
         design: PathBuf,
@@ -107,6 +84,41 @@ enum Command {
     },
 }
 
+#[derive(Args)]
+struct CompareArgs {
+    /// Descriptions to compare
+    #[arg(default_values = ["design/darlington.toml", "design/feedback_stage.toml"])]
+    designs: Vec<PathBuf>,
+    /// Specification that holds the corners
+    #[arg(long, default_value = "signoff/darlington.limits.toml")]
+    limits: PathBuf,
+    #[arg(long, default_value = "tables")]
+    tables: PathBuf,
+    #[arg(long, default_value = "signoff/pending")]
+    pending: PathBuf,
+    #[arg(long, default_value = "build/compare")]
+    work: PathBuf,
+    /// Folder of the benches, whose noise deck the comparison runs
+    #[arg(long, default_value = "tb")]
+    benches: PathBuf,
+    /// Kit root (default: $PDK_ROOT)
+    #[arg(long)]
+    pdk_root: Option<PathBuf>,
+    /// Extraction folder, with the netlist and extractor.txt
+    #[arg(long, default_value = "build/pex")]
+    pex: PathBuf,
+    /// Folder of the kit-made cells, for the wiring estimate
+    #[arg(long, default_value = "build/cells")]
+    cells: PathBuf,
+    /// Compare the Darlington at every corner, on the schematic and on the
+    /// extracted netlist
+    #[arg(long)]
+    corners: bool,
+    /// ngspice runs at once
+    #[arg(long, default_value_t = 2)]
+    jobs: usize,
+}
+
 fn main() -> ExitCode {
     match run(Cli::parse()) {
         Ok(()) => ExitCode::SUCCESS,
@@ -119,9 +131,7 @@ fn main() -> ExitCode {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Compare { designs, limits, tables, pending, work, benches, pdk_root, corners, jobs } => {
-            run_compare(&designs, &limits, &tables, &pending, &work, &benches, pdk_root, corners, jobs)
-        }
+        Command::Compare(args) => run_compare(args),
         Command::Build { design, out, netlist_only } => build(&design, &out, netlist_only),
         Command::Wiring { design, cells, pdk_root, check, pending, work } => {
             let design = design::load(&design)?;
@@ -191,59 +201,71 @@ fn kit_root(given: Option<PathBuf>) -> Result<PathBuf> {
     }
 }
 
-#[allow(clippy::too_many_arguments)]
-fn run_compare(
-    designs: &[PathBuf],
-    limits: &Path,
-    tables: &Path,
-    pending: &Path,
-    work: &Path,
-    benches: &Path,
-    pdk_root: Option<PathBuf>,
-    corners: bool,
-    jobs: usize,
-) -> Result<()> {
-    let tables = Tables::read(tables)?;
-    let corner_list = corner::load(limits)?;
-    let pending_text = std::fs::read_to_string(pending).with_context(|| format!("{}: cannot be read", pending.display()))?;
-    let noise = benches.join("noise.sp");
-    let noise_bench = std::fs::read_to_string(&noise).with_context(|| format!("{}: cannot be read", noise.display()))?;
+fn run_compare(args: CompareArgs) -> Result<()> {
+    let tables = Tables::read(&args.tables)?;
+    let corner_list = corner::load(&args.limits)?;
+    let pending_text = read(&args.pending)?;
+    let noise_bench = read(&args.benches.join("noise.sp"))?;
+    let pdk_root = kit_root(args.pdk_root)?;
+
+    // the extraction and the wiring that it is predicted with
+    let extractor = if args.corners { Some(compare::extractor(&args.pex)?) } else { None };
+    let stack = if args.corners { Some(views::stack::Stack::for_kit(&pdk_root)?) } else { None };
 
     let mut subjects = Vec::new();
-    for path in designs {
+    let mut wirings = BTreeMap::new();
+    for path in &args.designs {
         let design = design::load(path)?;
-        let netlist = views::netlist::write(&design, &path.display().to_string());
-        subjects.push(compare::Subject { design, netlist });
+        let schematic = views::netlist::write(&design, &path.display().to_string());
+        let mut sources = vec![compare::Source {
+            netlist: Netlist::Schematic,
+            origin: format!("written from {}", path.display()),
+            text: schematic,
+        }];
+        if let (Some(stack), true) = (&stack, design.topology == compare::DARLINGTON) {
+            let extracted = args.pex.join(format!("{}.spice", design.name));
+            sources.push(compare::Source {
+                netlist: Netlist::Extracted,
+                origin: extracted.display().to_string(),
+                text: read(&extracted)?,
+            });
+            let (_, routing) = views::layout::draw_routed(&design, &args.cells)?;
+            wirings.insert(design.name.clone(), views::wiring::estimate(&design, &routing, stack)?);
+        }
+        subjects.push(compare::Subject { design, sources });
     }
 
     let predict = |design: &design::Design, corner: &corner::Corner| tables.predict(design, corner);
+    let darlington = |design: &design::Design, corner: &corner::Corner, netlist: Netlist| match netlist {
+        Netlist::Schematic => tables.darlington_at(design, corner, None, false),
+        Netlist::Extracted => {
+            let wiring = wirings.get(&design.name).with_context(|| format!("{}: no wiring estimate", design.name))?;
+            tables.darlington_at(design, corner, Some(wiring), false)
+        }
+    };
     let options = compare::Options {
         subjects,
         corners: corner_list,
+        every_corner: args.corners,
+        extractor,
         pending: pending_text,
-        work: work.to_path_buf(),
-        pdk_root: kit_root(pdk_root)?,
+        work: args.work,
+        pdk_root,
         noise_bench,
         predict: &predict,
+        darlington: &darlington,
+        jobs: args.jobs,
     };
 
     let judgement = compare::compare(&options)?;
-
-    if corners {
-        for darlington in options.subjects.iter().filter(|s| s.design.topology == "darlington") {
-            println!();
-            let figures = |corner: &corner::Corner| -> Result<(f64, f64)> {
-                let analysis = tables.darlington(&darlington.design, corner)?;
-                Ok((analysis.prediction().s21_db, analysis.noise_figure_db()))
-            };
-            compare::corners(&options, darlington, &figures, jobs)?;
-        }
-    }
-
     if !judgement.passes() {
         bail!("the comparison and signoff/pending disagree");
     }
     Ok(())
+}
+
+fn read(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).with_context(|| format!("{}: cannot be read", path.display()))
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {

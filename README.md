@@ -98,22 +98,27 @@ inside its limit under that change.
 The loop-transmission analysis of the gain-block article and the feedback
 stage of the amplifier lecture notes are held against ngspice by
 `letloop compare`. It simulates the schematic netlists of
-design/darlington.toml, design/feedback_stage.toml and the test case
-tests/cases/compare/darlington_active.toml at tt_27 and sets predicted S21,
-input and output resistance and 3 dB bandwidth against the simulated ones.
-Agreement must be within 1 dB and 20 percent. The comparison's own sweep
-runs from 50 MHz to 105.7 GHz (40 points a decade), and the prediction
-searches for the 3 dB fall up to 100 GHz, so that the bandwidth falls inside
-the span. The sp bench keeps its 30 GHz span. A figure that either side
-cannot state, such as a bandwidth with no fall by 100 GHz or a design that
-the analysis cannot predict, gets the verdict "not compared", which counts
-as a miss. Every miss must stand in `signoff/pending` under
-`letloop:compare:DESIGN:FIGURE` with both figures, and the command fails on
-a miss that is not listed and on a listed row that no longer misses. The
+design/darlington.toml and design/feedback_stage.toml at tt_27 and sets
+predicted S21, input and output resistance and 3 dB bandwidth against the
+simulated ones. Agreement must be within 1 dB and 20 percent. The
+comparison's own sweep runs from 50 MHz to 105.7 GHz (40 points a decade),
+and the prediction searches for the 3 dB fall up to 100 GHz, so that the
+bandwidth falls inside the span. The sp bench keeps its 30 GHz span. A
+figure that either side cannot state, such as a bandwidth with no fall by
+100 GHz or a design that the analysis cannot predict, gets the verdict "not
+compared", which counts as a miss. Every miss must stand in
+`signoff/pending` under `letloop:compare:DESIGN:FIGURE` with both figures
+(for the Darlington `letloop:compare:darlington:FIGURE:NETLIST`, with its
+worst corner), and the command fails on a miss that is not listed and on a
+listed row that no longer misses. With `--corners` the Darlington is
+compared at the nine corners on the schematic and on the extracted netlist
+of build/pex, whose extractor is printed. On the extracted netlist the
+noise figure at 2 GHz is also compared at the two wcs corners at 125 C
+(within 1 dB), and on both netlists OUT and each HBT instance's Vce must
+agree within 50 mV and its collector current within 10 percent. A pending
+row of a netlist that was not run at every corner is left unjudged. The
 simulated noise figure comes from the noise bench's own deck, tb/noise.sp.
-With `--corners` it also prints S21 and the noise figure of each Darlington
-at the nine corners, predicted and simulated. The results and their
-differences are in Analysis against simulation.
+The results and their differences are in Analysis against simulation.
 
 The analysis reads two tables, both written by `letloop characterize` from
 the kit's models under PDK_ROOT and committed. tables/npn13g2.csv holds the
@@ -125,7 +130,7 @@ them with the committed ones.
 | Command | What it does |
 |---|---|
 | `make tables` | writes build/tables from the kit (`letloop characterize`) |
-| `make compare` | runs `letloop compare` on the three descriptions with `--corners` |
+| `make compare` | runs `letloop compare` on both descriptions with `--corners`, after the klayout-pex extraction |
 | `make wiring` | prints the wiring table of the drawn block and holds it against the klayout-pex extraction (`letloop wiring --check build/pex`) |
 
 `letloop wiring design/darlington.toml` prints each net's capacitance, the
