@@ -1131,6 +1131,8 @@ pub fn compare(options: &Options) -> Result<Judgement> {
             if *extractor == Extractor::Magic {
                 println!("The Magic fallback gives the wires no resistance, so this netlist holds their capacitance alone.");
             }
+            let noisy: Vec<&str> = part.corners.iter().filter(|c| noise_corner(c)).map(|c| c.name.as_str()).collect();
+            println!("The noise figure is compared at {} alone.", if noisy.is_empty() { "no corner".into() } else { noisy.join(" and ") });
         }
         println!();
 
@@ -1162,6 +1164,11 @@ pub fn compare(options: &Options) -> Result<Judgement> {
         if part.corners.len() == options.corners.len() {
             complete.push((design.name.clone(), netlist));
         }
+    }
+
+    if !options.every_corner && parts.iter().any(|p| p.subject.is_darlington()) {
+        println!();
+        println!("Without --corners the Darlington ran on its schematic at {} alone, not on the extracted netlist.", typical.name);
     }
 
     let judgement = judge(&rows, &pending_keys(&options.pending), &complete);
