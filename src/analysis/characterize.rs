@@ -9,7 +9,7 @@ use std::thread;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::analysis::hbt::{write_table, HbtPoint, TableRow};
+use crate::analysis::hbt::{write_table, Absence, Entry, HbtPoint, TableRow};
 use crate::spice;
 
 // ---------------------------------------------------------------------------
@@ -30,20 +30,28 @@ pub const CORNERS: [(&str, f64); 5] = [
 pub const NX_MAX: u32 = 10;
 /// Collector current per emitter, A. The kit's model holds below 3 mA.
 pub const IC_PER_EMITTER: [f64; 9] = [0.1e-3, 0.2e-3, 0.3e-3, 0.5e-3, 0.7e-3, 1.0e-3, 1.4e-3, 2.0e-3, 2.8e-3];
-pub const VCE: [f64; 3] = [0.6, 1.0, 1.4];
+pub const VCE: [f64; 8] = [0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6];
 
 pub const TABLE: &str = "npn13g2.csv";
 pub const DECK: &str = "npn13g2.sp";
+pub const STATUS_DATA: &str = "status.dat";
 pub const OP_DATA: &str = "op.dat";
 pub const H21_DATA: &str = "h21.dat";
 pub const LOG: &str = "ngspice.log";
 
 // Self-heating makes Ic rise faster than Ib at the top currents, which
 // slows the fixed-point step ib <- ib target / ic there. Twenty steps put
-// every point of the five corners within 2e-4 of its target.
-const BIAS_STEPS: u32 = 20;
+// every point from 0.6 to 1.4 V within 2e-4 of its target. A point still
+// off target after them is written as absent.
+pub const BIAS_STEPS: u32 = 20;
 const FIRST_BETA: f64 = 500.0;
 pub const IC_TOLERANCE: f64 = 1e-3;
+
+// Bound on Ic/Ib over gm rpi. Beta falling with current keeps the ratio
+// below 1.5 wherever avalanche is weak. Above 2 the avalanche current
+// cancels much of the base current, which the hybrid-pi columns leave out,
+// so such a point is written as absent.
+pub const BETA_RUNAWAY: f64 = 2.0;
 
 /// fT is 40 GHz times |h21| at 40 GHz, the extrapolation at -20 dB per
 /// decade that the kit's process specification uses (condition A.s). The
@@ -54,11 +62,12 @@ const SWEEP_START_HZ: f64 = 4e9;
 const SWEEP_STOP_HZ: f64 = 400e9;
 const POINTS_PER_DECADE: u32 = 20;
 // slope of log |h21| against log f across the segment holding SPOT_HZ
-const SLOPE_LOW: f64 = -1.2;
-const SLOPE_HIGH: f64 = -0.8;
+pub const SLOPE_LOW: f64 = -1.2;
+pub const SLOPE_HIGH: f64 = -0.8;
 
 const INSTANCE: &str = "q.xq.qnpn13g2";
 const MODEL: &str = "xq:npn13g2_nx_vbic";
+const SUBSTRATE_CAPACITOR: &str = "@c.xq.csub[capacitance]";
 const ELECTRON_CHARGE: f64 = 1.602176634e-19;
 const BOLTZMANN: f64 = 1.380649e-23;
 const KELVIN: f64 = 273.15;
@@ -119,9 +128,15 @@ fn op_vectors() -> Vec<String> {
         .iter()
         .map(|name| name.to_string())
         .collect();
-    names.extend(["temp", "gm", "gpi", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep"].map(instance));
+    names.extend(["temp", "gm", "gpi", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp"].map(instance));
     names.extend(["cbeo", "cbco", "rbx", "re", "xrbx", "xre", "tnom"].map(model));
+    names.push(SUBSTRATE_CAPACITOR.to_string());
     names
+}
+
+// Vectors of status.dat, one row for every point of the grid.
+fn status_vectors() -> Vec<String> {
+    ["device_nx", "target", "device_vce", "failed_ops", "solved"].map(String::from).to_vec()
 }
 
 const H21: &str = "mag(vc#branch)";
@@ -172,6 +187,9 @@ option numdgt=9
 * survive destroy all, which keeps the plots of past points from piling up.
 let device_nx = 0
 let target = 0
+let device_vce = 0
+let failed_ops = 0
+let solved = 0
 let beta = {FIRST_BETA}
 
 foreach nx {nx}
@@ -184,28 +202,45 @@ foreach nx {nx}
   let device_nx = $nx
   foreach vce {vce}
     alter vc dc = $vce
+    let device_vce = $vce
     foreach per_emitter {currents}
       let target = $per_emitter * $nx
 
       * base current by fixed-point steps towards the target collector current
+      * Every point starts from the same beta, as one left near Ib = 0 by
+      * avalanche would hold the next point there. A failed op leaves an
+      * empty plot, where the second let fails, so solved stays 0 and beta
+      * keeps its last value.
+      let beta = {FIRST_BETA}
+      let failed_ops = 0
       repeat {BIAS_STEPS}
         alter ib dc = target / beta
         op
+        let solved = 0
+        let solved = length(vc#branch)
+        let failed_ops = failed_ops + 1 - solved
         let beta = -vc#branch / @ib[dc]
       end
-      wrdata {OP_DATA} {op}
-
-      ac dec {POINTS_PER_DECADE} {SWEEP_START_HZ:e} {SWEEP_STOP_HZ:e}
-      wrdata {H21_DATA} {H21}
+      wrdata {STATUS_DATA} {status}
+      if solved
+        wrdata {OP_DATA} {op}
+        ac dec {POINTS_PER_DECADE} {SWEEP_START_HZ:e} {SWEEP_STOP_HZ:e}
+        wrdata {H21_DATA} {H21}
+      end
       destroy all
     end
   end
 end
+
+* ngspice -b exits with 1 when the last analysis failed. A failed op is
+* recorded in status.dat, so the run ends with quit 0.
+quit 0
 .endc
 
 .end
 ",
         op = op_vectors().join(" "),
+        status = status_vectors().join(" "),
         off = instance("off")
     );
     out
@@ -237,11 +272,11 @@ fn run_name(hbt: &str, temp_c: f64) -> String {
 }
 
 /// Writes the deck of one corner into `dir`, runs ngspice there and reads
-/// the points in grid order.
-pub fn run_corner(models: &Path, hbt: &str, temp_c: f64, grid: &Grid, dir: &Path) -> Result<Vec<HbtPoint>> {
+/// the points in grid order, absent ones included.
+pub fn run_corner(models: &Path, hbt: &str, temp_c: f64, grid: &Grid, dir: &Path) -> Result<Vec<Entry>> {
     fs::create_dir_all(dir).with_context(|| format!("{}: cannot be created", dir.display()))?;
     // wrdata appends, so data from an earlier run must go first
-    for file in [OP_DATA, H21_DATA, LOG] {
+    for file in [STATUS_DATA, OP_DATA, H21_DATA, LOG] {
         let path = dir.join(file);
         if path.exists() {
             fs::remove_file(&path).with_context(|| format!("{}: cannot be removed", path.display()))?;
@@ -253,43 +288,57 @@ pub fn run_corner(models: &Path, hbt: &str, temp_c: f64, grid: &Grid, dir: &Path
     fs::write(dir.join(DECK), deck(models, hbt, temp_c, grid))
         .with_context(|| format!("{}: cannot write {DECK}", dir.display()))?;
 
-    spice::run(dir, DECK, LOG)?;
+    let (_, fault) = spice::run_allowing_faults(dir, DECK, LOG)?;
 
     let measured = read_run(dir)?;
+    accept_faults(&dir.join(LOG), fault, &measured)?;
     let expected = grid.points();
-    let op = dir.join(OP_DATA);
+    let status = dir.join(STATUS_DATA);
     for (index, &(nx, ic, vce)) in expected.iter().enumerate() {
         let Some(found) = measured.get(index) else {
-            bail!("{}: no point for {}", op.display(), describe(nx, ic, vce));
+            bail!("{}: no point for {}", status.display(), describe(nx, ic, vce));
         };
-        let point = &found.point;
-        if point.nx != nx || (point.ic / ic - 1.0).abs() > 1e-9 || point.vce != vce {
+        let (found_nx, found_ic, found_vce) = found.entry.position();
+        if found_nx != nx || (found_ic / ic - 1.0).abs() > 1e-9 || found_vce != vce {
             bail!(
                 "{}: point {} is {}, the deck sweeps {} there",
-                op.display(),
+                status.display(),
                 index + 1,
-                describe(point.nx, point.ic, point.vce),
+                describe(found_nx, found_ic, found_vce),
                 describe(nx, ic, vce)
             );
         }
-        if found.temp_c != temp_c {
+        if let Some(ran) = found.temp_c.filter(|&ran| ran != temp_c) {
             bail!(
-                "{}: {} ran at {} C, not {temp_c} C",
-                op.display(),
-                describe(nx, ic, vce),
-                found.temp_c
+                "{}: {} ran at {ran} C, not {temp_c} C",
+                dir.join(OP_DATA).display(),
+                describe(nx, ic, vce)
             );
         }
     }
     if measured.len() != expected.len() {
         bail!(
             "{}: {} points, the deck sweeps {}",
-            op.display(),
+            status.display(),
             measured.len(),
             expected.len()
         );
     }
-    Ok(measured.into_iter().map(|found| found.point).collect())
+    Ok(measured.into_iter().map(|found| found.entry).collect())
+}
+
+/// A failed op writes errors into the log, which the failed ops of the
+/// status rows account for. Errors in a run where every op converged fail,
+/// and so does a run where no op converged, as a broken deck or kit would.
+pub fn accept_faults(log: &Path, fault: Option<String>, measured: &[Measured]) -> Result<()> {
+    if measured.iter().all(|found| found.entry.absence() == Some(Absence::OpFails)) {
+        bail!("{}: ngspice -b {DECK}: op fails at every point", log.display());
+    }
+    let failed_ops: u32 = measured.iter().map(|found| found.failed_ops).sum();
+    match fault {
+        Some(fault) if failed_ops == 0 => bail!("{}: ngspice -b {DECK} {fault}, though every op converged", log.display()),
+        _ => Ok(()),
+    }
 }
 
 fn join<T>(handle: thread::ScopedJoinHandle<'_, Result<T>>) -> Result<T> {
@@ -304,7 +353,7 @@ pub fn hbt_table(pdk_root: &Path, work_dir: &Path) -> Result<String> {
     let models = models_dir(pdk_root)?;
     let grid = Grid::full();
 
-    let results: Vec<Result<Vec<HbtPoint>>> = thread::scope(|scope| {
+    let results: Vec<Result<Vec<Entry>>> = thread::scope(|scope| {
         let handles: Vec<_> = CORNERS
             .iter()
             .map(|&(hbt, temp_c)| {
@@ -318,11 +367,11 @@ pub fn hbt_table(pdk_root: &Path, work_dir: &Path) -> Result<String> {
 
     let mut rows = Vec::new();
     for (&(hbt, temp_c), result) in CORNERS.iter().zip(results) {
-        for point in result? {
+        for entry in result? {
             rows.push(TableRow {
                 hbt: hbt.to_string(),
                 temp_c,
-                point,
+                entry,
             });
         }
     }
@@ -333,11 +382,13 @@ pub fn hbt_table(pdk_root: &Path, work_dir: &Path) -> Result<String> {
 // Output reader
 // ---------------------------------------------------------------------------
 
-/// One point of a run, with the ambient temperature it ran at.
+/// One point of a run, with the ambient temperature it ran at where the
+/// last op converged and the number of its bias steps whose op failed.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Measured {
-    pub temp_c: f64,
-    pub point: HbtPoint,
+    pub temp_c: Option<f64>,
+    pub failed_ops: u32,
+    pub entry: Entry,
 }
 
 // One wrdata call: the rows under one header, scale first.
@@ -417,8 +468,9 @@ fn blocks(path: &Path, scale: Option<&str>, vectors: &[String]) -> Result<Vec<Bl
 }
 
 /// fT from an |h21| sweep: 40 GHz times |h21| there, with |h21| taken
-/// linear in log-log between the sweep points around 40 GHz.
-pub fn spot_ft(frequency: &[f64], h21: &[f64]) -> Result<f64> {
+/// linear in log-log between the sweep points around 40 GHz. None where
+/// the slope there is too far from -20 dB per decade for the extrapolation.
+pub fn spot_ft(frequency: &[f64], h21: &[f64]) -> Result<Option<f64>> {
     if frequency.len() != h21.len() || frequency.len() < 2 {
         bail!("{} frequencies against {} |h21| values", frequency.len(), h21.len());
     }
@@ -443,128 +495,189 @@ pub fn spot_ft(frequency: &[f64], h21: &[f64]) -> Result<f64> {
     let (h0, h1) = (h21[index], h21[index + 1]);
     let slope = (h1 / h0).ln() / (f1 / f0).ln();
     if !(SLOPE_LOW..=SLOPE_HIGH).contains(&slope) {
-        bail!(
-            "|h21| falls {:.1} dB per decade at {} GHz, the -20 dB per decade extrapolation does not hold",
-            -20.0 * slope,
-            SPOT_HZ / 1e9
-        );
+        return Ok(None);
     }
     let magnitude = h0 * (SPOT_HZ / f0).powf(slope);
-    Ok(SPOT_HZ * magnitude)
+    Ok(Some(SPOT_HZ * magnitude))
 }
 
-/// Points of a finished run, read from op.dat and h21.dat in `dir`.
+/// Points of a finished run, read from status.dat, op.dat and h21.dat in
+/// `dir`. A point whose op failed has its status.dat row alone.
 pub fn read_run(dir: &Path) -> Result<Vec<Measured>> {
+    let status_path = dir.join(STATUS_DATA);
     let op_path = dir.join(OP_DATA);
     let h21_path = dir.join(H21_DATA);
+    let names = status_vectors();
     let vectors = op_vectors();
+    let statuses = blocks(&status_path, None, &names)?;
     let operating = blocks(&op_path, None, &vectors)?;
     let sweeps = blocks(&h21_path, Some("frequency"), &[H21.to_string()])?;
 
-    // every point writes one op.dat row, then one h21.dat block
-    let rows: Vec<(usize, &Vec<f64>)> = operating
-        .iter()
-        .flat_map(|block| block.rows.iter().map(move |row| (block.line + 1, row)))
-        .collect();
-    if operating.iter().any(|block| block.rows.len() != 1) || rows.len() != sweeps.len() {
+    // every point writes one status.dat row, and a solved one then writes
+    // one op.dat row and one h21.dat block
+    let single = |blocks: &[Block], path: &Path| -> Result<Vec<(usize, Vec<f64>)>> {
+        if let Some(block) = blocks.iter().find(|block| block.rows.len() != 1) {
+            bail!(
+                "{}: header at line {} has {} rows under it, every point writes one",
+                path.display(),
+                block.line,
+                block.rows.len()
+            );
+        }
+        Ok(blocks.iter().map(|block| (block.line + 1, block.rows[0].clone())).collect())
+    };
+    let points = single(&statuses, &status_path)?;
+    let rows = single(&operating, &op_path)?;
+    let column = |name: &str| 1 + names.iter().position(|known| known == name).expect("status.dat vector");
+    let solved_column = column("solved");
+    let solved = points.iter().filter(|(_, row)| row[solved_column] == 1.0).count();
+    if rows.len() != solved || sweeps.len() != solved {
         bail!(
-            "{}: {} operating points against {} sweeps in {}",
-            op_path.display(),
+            "{}: {solved} solved points against {} operating points in {} and {} sweeps in {}",
+            status_path.display(),
             rows.len(),
+            op_path.display(),
             sweeps.len(),
             h21_path.display()
         );
     }
 
-    let column = |name: &str| 1 + vectors.iter().position(|known| known == name).expect("op.dat vector");
-    let value = |row: &Vec<f64>, name: &str| row[column(name)];
-
-    let mut measured = Vec::with_capacity(rows.len());
-    for ((line, row), sweep) in rows.into_iter().zip(&sweeps) {
-        let nx_value = value(row, "device_nx");
+    let mut measured = Vec::with_capacity(points.len());
+    let mut solutions = rows.iter().zip(&sweeps);
+    for (line, status) in &points {
+        let nx_value = status[column("device_nx")];
         if !(nx_value >= 1.0 && nx_value <= NX_MAX as f64 && nx_value.fract() == 0.0) {
             bail!(
                 "{}: line {line}: Nx of {nx_value} is not a whole number from 1 to {NX_MAX}",
-                op_path.display()
+                status_path.display()
             );
         }
         let nx = nx_value as u32;
-        let target = value(row, "target");
-        let vce = value(row, "v(c)");
-        let place = format!("{}: line {line}: {}", op_path.display(), describe(nx, target, vce));
+        let (target, vce) = (status[column("target")], status[column("device_vce")]);
+        let place = format!("{}: line {line}: {}", status_path.display(), describe(nx, target, vce));
+        let failed_value = status[column("failed_ops")];
+        if !(failed_value >= 0.0 && failed_value <= BIAS_STEPS as f64 && failed_value.fract() == 0.0) {
+            bail!("{place}: failed_ops reads {failed_value}, not a whole number from 0 to {BIAS_STEPS}");
+        }
+        let failed_ops = failed_value as u32;
+        match status[solved_column] {
+            0.0 => {
+                measured.push(Measured {
+                    temp_c: None,
+                    failed_ops,
+                    entry: Entry::Absent { nx, ic: target, vce, reason: Absence::OpFails },
+                });
+                continue;
+            }
+            1.0 => {}
+            other => bail!("{place}: solved reads {other}, not 0 or 1"),
+        }
 
-        // bias
-        let ic = -value(row, "vc#branch");
-        let ib = value(row, "@ib[dc]");
-        let error = ic / target - 1.0;
-        if !error.is_finite() || error.abs() > IC_TOLERANCE {
+        let ((row_line, row), sweep) = solutions.next().expect("solved points counted above");
+        let found = (row[1], row[2], row[3]);
+        if found.0 != nx_value || (found.1 / target - 1.0).abs() > 1e-9 || (found.2 - vce).abs() > 1e-9 {
             bail!(
-                "{place}: Ic is {ic} A, {:.3} % from its target after {BIAS_STEPS} bias steps",
-                100.0 * error
+                "{}: line {row_line} holds {}, the next solved point is {place}",
+                op_path.display(),
+                describe(found.0 as u32, found.1, found.2)
             );
         }
-
-        let gm = value(row, &instance("gm"));
-        let gpi = value(row, &instance("gpi"));
-        let gx = value(row, &instance("gx"));
-        for (quantity, number) in [("ib", ib), ("gm", gm), ("gpi", gpi), ("gx", gx)] {
-            if number <= 0.0 {
-                bail!("{place}: {quantity} of {number} is not positive");
-            }
-        }
-
-        // capacitances
-        // cpi sums cbe (B-E depletion and diffusion at the operating point),
-        // cbex (the Vbex share, zero while wbe is 1) and the fixed overlap
-        // cbeo. cmu sums cbc, cbcx, cbep (the extrinsic B-C junction that
-        // VBIC books as the parasitic transistor's B-E) and the fixed overlap
-        // cbco. cbcp is the collector-substrate junction and stays out.
-        let cpi = value(row, &instance("cbe")) + value(row, &instance("cbex")) + value(row, &model("cbeo"));
-        let cmu = value(row, &instance("cbc"))
-            + value(row, &instance("cbcx"))
-            + value(row, &instance("cbep"))
-            + value(row, &model("cbco"));
-
-        // resistances at the device temperature, self-heating included
-        // ngspice 45 reads the kit's xrb as xrbx alone, so rbi keeps its
-        // 27 C value; 1/gx is the modulated rbi exactly as ngspice has it.
-        let temp_c = value(row, &instance("temp"));
-        let device_k = temp_c + KELVIN + value(row, "v(xq.t)");
-        let ratio = device_k / (value(row, &model("tnom")) + KELVIN);
-        let rbx = value(row, &model("rbx")) * ratio.powf(value(row, &model("xrbx")));
-        let rb = rbx + 1.0 / gx;
-        let re = value(row, &model("re")) * ratio.powf(value(row, &model("xre")));
-
-        let frequency: Vec<f64> = sweep.rows.iter().map(|r| r[0]).collect();
-        let h21: Vec<f64> = sweep.rows.iter().map(|r| r[1]).collect();
-        let ft = spot_ft(&frequency, &h21)
-            .with_context(|| format!("{}: block at line {}", h21_path.display(), sweep.line))
-            .with_context(|| place.clone())?;
-
-        let rpi = 1.0 / gpi;
-        measured.push(Measured {
-            temp_c,
-            point: HbtPoint {
-                nx,
-                ic: target,
-                vce,
-                vbe: value(row, "v(b)"),
-                ib,
-                gm,
-                rpi,
-                beta: gm * rpi,
-                cpi,
-                cmu,
-                rb,
-                re,
-                ft,
-                in_c: 2.0 * ELECTRON_CHARGE * ic,
-                in_b: 2.0 * ELECTRON_CHARGE * ib,
-                vn_rb: 4.0 * BOLTZMANN * device_k * rb,
-            },
-        });
+        let place = format!("{}: line {row_line}: {}", op_path.display(), describe(nx, target, vce));
+        let (temp_c, entry) = solved_point(&place, row, sweep, &h21_path)?;
+        measured.push(Measured { temp_c: Some(temp_c), failed_ops, entry });
     }
     Ok(measured)
+}
+
+// The ambient temperature and point of one op.dat row and its h21.dat block.
+fn solved_point(place: &str, row: &[f64], sweep: &Block, h21_path: &Path) -> Result<(f64, Entry)> {
+    let vectors = op_vectors();
+    let column = |name: &str| 1 + vectors.iter().position(|known| known == name).expect("op.dat vector");
+    let value = |name: &str| row[column(name)];
+
+    let nx = value("device_nx") as u32;
+    let target = value("target");
+    let vce = value("v(c)");
+    let temp_c = value(&instance("temp"));
+    let absent = |reason| (temp_c, Entry::Absent { nx, ic: target, vce, reason });
+
+    // bias
+    let ic = -value("vc#branch");
+    let ib = value("@ib[dc]");
+    let error = ic / target - 1.0;
+    if !error.is_finite() || error.abs() > IC_TOLERANCE {
+        return Ok(absent(Absence::IcOffTarget));
+    }
+
+    let gm = value(&instance("gm"));
+    let gpi = value(&instance("gpi"));
+    let gx = value(&instance("gx"));
+    let cbcp = value(&instance("cbcp"));
+    let csub = value(SUBSTRATE_CAPACITOR);
+    for (quantity, number) in [("ib", ib), ("gm", gm), ("gpi", gpi), ("gx", gx), ("cbcp", cbcp), ("Csub", csub)] {
+        if number <= 0.0 {
+            bail!("{place}: {quantity} of {number} is not positive");
+        }
+    }
+    let rpi = 1.0 / gpi;
+    if ic / ib > BETA_RUNAWAY * gm * rpi {
+        return Ok(absent(Absence::BetaRunaway));
+    }
+
+    // capacitances
+    // cpi sums cbe (B-E depletion and diffusion at the operating point),
+    // cbex (the Vbex share, zero while wbe is 1) and the fixed overlap
+    // cbeo. cmu sums cbc, cbcx, cbep (the extrinsic B-C junction that
+    // VBIC books as the parasitic transistor's B-E) and the fixed overlap
+    // cbco. cbcp is the collector-substrate junction, which the kit's
+    // subcircuit puts in series with Csub (and Rsub, left out here).
+    let cpi = value(&instance("cbe")) + value(&instance("cbex")) + value(&model("cbeo"));
+    let cmu = value(&instance("cbc"))
+        + value(&instance("cbcx"))
+        + value(&instance("cbep"))
+        + value(&model("cbco"));
+    let ccs = cbcp * csub / (cbcp + csub);
+
+    // resistances at the device temperature, self-heating included
+    // ngspice 45 reads the kit's xrb as xrbx alone, so rbi keeps its
+    // 27 C value; 1/gx is the modulated rbi exactly as ngspice has it.
+    let device_k = temp_c + KELVIN + value("v(xq.t)");
+    let ratio = device_k / (value(&model("tnom")) + KELVIN);
+    let rbx = value(&model("rbx")) * ratio.powf(value(&model("xrbx")));
+    let rb = rbx + 1.0 / gx;
+    let re = value(&model("re")) * ratio.powf(value(&model("xre")));
+
+    let frequency: Vec<f64> = sweep.rows.iter().map(|r| r[0]).collect();
+    let h21: Vec<f64> = sweep.rows.iter().map(|r| r[1]).collect();
+    let ft = spot_ft(&frequency, &h21)
+        .with_context(|| format!("{}: block at line {}", h21_path.display(), sweep.line))
+        .with_context(|| place.to_string())?;
+    let Some(ft) = ft else {
+        return Ok(absent(Absence::H21Slope));
+    };
+
+    Ok((
+        temp_c,
+        Entry::Reached(HbtPoint {
+            nx,
+            ic: target,
+            vce,
+            vbe: value("v(b)"),
+            ib,
+            gm,
+            rpi,
+            beta: gm * rpi,
+            cpi,
+            cmu,
+            rb,
+            re,
+            ft,
+            in_c: 2.0 * ELECTRON_CHARGE * ic,
+            in_b: 2.0 * ELECTRON_CHARGE * ib,
+            vn_rb: 4.0 * BOLTZMANN * device_k * rb,
+            ccs,
+        }),
+    ))
 }
 
 // ---------------------------------------------------------------------------
@@ -602,7 +715,7 @@ mod tests {
             .collect();
         let hand = 40e9 * 800.0 / (1.0 + (40.0 * 800.0 / 300.0_f64).powi(2)).sqrt();
         assert!((hand - 299.98e9).abs() < 0.01e9);
-        let found = spot_ft(&frequency, &h21).unwrap();
+        let found = spot_ft(&frequency, &h21).unwrap().unwrap();
         assert!((found / hand - 1.0).abs() < 1e-6, "{found}");
     }
 
@@ -612,7 +725,7 @@ mod tests {
     fn spot_between_points() {
         let frequency = vec![35e9, 50e9];
         let h21 = vec![100.0 / 35.0, 2.0];
-        assert!((spot_ft(&frequency, &h21).unwrap() / 100e9 - 1.0).abs() < 1e-12);
+        assert!((spot_ft(&frequency, &h21).unwrap().unwrap() / 100e9 - 1.0).abs() < 1e-12);
     }
 
     #[test]
@@ -620,7 +733,7 @@ mod tests {
         let frequency = vec![35e9, 50e9];
         for (slope, holds) in [(-0.79, false), (-0.81, true), (-1.19, true), (-1.21, false)] {
             let h21 = vec![3.0, 3.0 * (50.0f64 / 35.0).powf(slope)];
-            assert_eq!(spot_ft(&frequency, &h21).is_ok(), holds, "slope {slope}");
+            assert_eq!(spot_ft(&frequency, &h21).unwrap().is_some(), holds, "slope {slope}");
         }
     }
 
@@ -646,7 +759,7 @@ mod tests {
         assert_eq!(points[1], (1, 2e-4, 0.6));
         assert_eq!(points[2], (1, 1e-4, 1.4));
         assert_eq!(points[4], (3, 1e-4 * 3.0, 0.6));
-        assert_eq!(Grid::full().points().len(), 270);
+        assert_eq!(Grid::full().points().len(), 720);
     }
 
     #[test]
@@ -658,10 +771,35 @@ mod tests {
         assert!(text.contains("npn13G2 Nx={nx}\n"));
         assert!(text.contains("\nset num_threads=1\n"));
         assert!(text.contains("foreach nx 1 2 3 4 5 6 7 8 9 10\n"));
-        assert!(text.contains("foreach vce 0.6 1 1.4\n"));
+        assert!(text.contains("foreach vce 0.3 0.45 0.6 0.8 1 1.2 1.4 1.6\n"));
         assert!(text.contains("foreach per_emitter 1e-4 2e-4 3e-4 5e-4 7e-4 1e-3 1.4e-3 2e-3 2.8e-3\n"));
         assert!(text.contains(&format!("repeat {BIAS_STEPS}\n")));
-        assert!(text.ends_with(".endc\n\n.end\n"));
+        assert!(text.contains("\n      wrdata status.dat device_nx target device_vce failed_ops solved\n      if solved\n"));
+        assert!(text.contains(" @q.xq.qnpn13g2[cbcp] ") && text.contains(" @c.xq.csub[capacitance]\n"));
+        assert!(text.ends_with("\nquit 0\n.endc\n\n.end\n"));
+    }
+
+    #[test]
+    fn log_faults_need_a_failed_op() {
+        let log = Path::new("run/ngspice.log");
+        let point = |failed_ops, reason| Measured {
+            temp_c: None,
+            failed_ops,
+            entry: Entry::Absent { nx: 1, ic: 1e-4, vce: 0.3, reason },
+        };
+        let fault = || Some("reported 'Error: RHS invalid'".to_string());
+        let converged = || point(0, Absence::IcOffTarget);
+        let retried = || point(3, Absence::IcOffTarget);
+        let failed = || point(BIAS_STEPS, Absence::OpFails);
+
+        assert!(accept_faults(log, None, &[converged()]).is_ok());
+        assert!(accept_faults(log, fault(), &[converged(), retried()]).is_ok());
+        assert!(accept_faults(log, fault(), &[converged(), failed()]).is_ok());
+
+        let error = accept_faults(log, fault(), &[converged()]).unwrap_err().to_string();
+        assert!(error.contains("run/ngspice.log") && error.contains("every op converged"), "{error}");
+        let error = accept_faults(log, fault(), &[failed(), failed()]).unwrap_err().to_string();
+        assert!(error.contains("op fails at every point"), "{error}");
     }
 
     #[test]

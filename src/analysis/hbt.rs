@@ -3,11 +3,13 @@
 // ---------------------------------------------------------------------------
 
 use std::collections::{BTreeMap, HashMap};
-use std::fmt::Write as _;
+use std::fmt::{self, Write as _};
 use std::fs;
 use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
+
+use crate::analysis::characterize::{BETA_RUNAWAY, BIAS_STEPS, IC_TOLERANCE, SLOPE_HIGH, SLOPE_LOW, SPOT_HZ};
 
 /// Small-signal parameters of one npn13G2 device at one operating point,
 /// corner and temperature, in SI units. gm and rpi are intrinsic; rb and re
@@ -33,6 +35,9 @@ pub struct HbtPoint {
     pub in_b: f64,
     /// Thermal noise of rb, 4 k T rb, in V^2/Hz.
     pub vn_rb: f64,
+    /// Collector-substrate capacitance, cbcp in series with the kit's Csub
+    /// (Rsub left out).
+    pub ccs: f64,
 }
 
 impl HbtPoint {
@@ -56,12 +61,15 @@ impl HbtPoint {
             in_c: self.in_c * n,
             in_b: self.in_b * n,
             vn_rb: self.vn_rb / n,
+            ccs: self.ccs * n,
             ..*self
         }
     }
 }
 
-/// Characterised range of one Nx: collector current per device, in A, and Vce.
+/// Bounds of the characterised grid of one Nx: collector current per
+/// device, in A, and Vce. The grid can hold absent points inside these
+/// bounds, so a lookup within them can still fail.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct HbtLimits {
     pub ic_min: f64,
@@ -71,9 +79,14 @@ pub struct HbtLimits {
 }
 
 /// Operating points of one corner and temperature. A point outside the
-/// characterised Nx, current or Vce range is an error, never an extrapolation.
+/// characterised Nx, current or Vce range, or next to a point the kit's
+/// model does not reach, is an error, never an extrapolation.
 pub trait HbtModel {
     fn point(&self, nx: u32, ic: f64, vce: f64) -> Result<HbtPoint>;
+
+    /// Outer bounds of the grid for Nx. They span its absent points too, so
+    /// they keep the trial points of a solve on the grid but do not promise
+    /// a lookup.
     fn limits(&self, nx: u32) -> Result<HbtLimits>;
 
     fn vbe_for(&self, nx: u32, ic: f64, vce: f64) -> Result<f64> {
@@ -82,10 +95,103 @@ pub trait HbtModel {
 }
 
 // ---------------------------------------------------------------------------
+// Absent points
+// ---------------------------------------------------------------------------
+
+/// Why the kit's model gives no point at a grid position.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Absence {
+    /// ngspice's op does not converge
+    OpFails,
+    /// the bias steps leave Ic more than IC_TOLERANCE from its target
+    IcOffTarget,
+    /// Ic/Ib above BETA_RUNAWAY times gm rpi, from avalanche
+    BetaRunaway,
+    /// |h21| too far from -20 dB per decade at SPOT_HZ for the fT extrapolation
+    H21Slope,
+}
+
+impl Absence {
+    pub const ALL: [Absence; 4] = [Absence::OpFails, Absence::IcOffTarget, Absence::BetaRunaway, Absence::H21Slope];
+
+    /// Word of the state column.
+    pub fn name(self) -> &'static str {
+        match self {
+            Absence::OpFails => "op_fails",
+            Absence::IcOffTarget => "ic_off_target",
+            Absence::BetaRunaway => "beta_runaway",
+            Absence::H21Slope => "h21_slope",
+        }
+    }
+
+    fn criterion(self) -> String {
+        match self {
+            Absence::OpFails => "ngspice's op does not converge".to_string(),
+            Absence::IcOffTarget => format!(
+                "{BIAS_STEPS} bias steps leave Ic more than {} % from ic_a",
+                100.0 * IC_TOLERANCE
+            ),
+            Absence::BetaRunaway => format!("Ic/Ib exceeds {BETA_RUNAWAY} times gm rpi, from avalanche"),
+            Absence::H21Slope => format!(
+                "|h21| at {} GHz falls by less than {} or more than {} dB per decade",
+                SPOT_HZ / 1e9,
+                -20.0 * SLOPE_HIGH,
+                -20.0 * SLOPE_LOW
+            ),
+        }
+    }
+
+    fn from_name(name: &str) -> Option<Absence> {
+        Absence::ALL.into_iter().find(|reason| reason.name() == name)
+    }
+}
+
+impl fmt::Display for Absence {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(self.name())
+    }
+}
+
+/// One grid position of the table: the model's point there, or the reason
+/// it gives none.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Entry {
+    Reached(HbtPoint),
+    Absent { nx: u32, ic: f64, vce: f64, reason: Absence },
+}
+
+impl Entry {
+    /// Nx, collector current of the whole device and Vce.
+    pub fn position(&self) -> (u32, f64, f64) {
+        match *self {
+            Entry::Reached(point) => (point.nx, point.ic, point.vce),
+            Entry::Absent { nx, ic, vce, .. } => (nx, ic, vce),
+        }
+    }
+
+    pub fn point(&self) -> Option<&HbtPoint> {
+        match self {
+            Entry::Reached(point) => Some(point),
+            Entry::Absent { .. } => None,
+        }
+    }
+
+    pub fn absence(&self) -> Option<Absence> {
+        match *self {
+            Entry::Reached(_) => None,
+            Entry::Absent { reason, .. } => Some(reason),
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Table columns
 // ---------------------------------------------------------------------------
 
 const KEYS: [&str; 5] = ["hbt", "temp_c", "nx", "ic_a", "vce_v"];
+const STATE: &str = "state";
+const REACHED: &str = "reached";
+const ABSENT: &str = "absent";
 
 struct Column {
     name: &'static str,
@@ -96,7 +202,7 @@ struct Column {
 // and the shot noise follow the current exactly along the ic axis and
 // beta stays equal to gm rpi.
 #[rustfmt::skip]
-const COLUMNS: [Column; 13] = [
+const COLUMNS: [Column; 14] = [
     Column { name: "vbe_v",       logarithmic: false },
     Column { name: "ib_a",        logarithmic: true  },
     Column { name: "gm_s",        logarithmic: true  },
@@ -110,9 +216,10 @@ const COLUMNS: [Column; 13] = [
     Column { name: "in_c_a2_hz",  logarithmic: true  },
     Column { name: "in_b_a2_hz",  logarithmic: true  },
     Column { name: "vn_rb_v2_hz", logarithmic: false },
+    Column { name: "ccs_f",       logarithmic: false },
 ];
 
-fn values(point: &HbtPoint) -> [f64; 13] {
+fn values(point: &HbtPoint) -> [f64; 14] {
     [
         point.vbe,
         point.ib,
@@ -127,10 +234,11 @@ fn values(point: &HbtPoint) -> [f64; 13] {
         point.in_c,
         point.in_b,
         point.vn_rb,
+        point.ccs,
     ]
 }
 
-fn from_values(nx: u32, ic: f64, vce: f64, v: [f64; 13]) -> HbtPoint {
+fn from_values(nx: u32, ic: f64, vce: f64, v: [f64; 14]) -> HbtPoint {
     HbtPoint {
         nx,
         ic,
@@ -148,6 +256,7 @@ fn from_values(nx: u32, ic: f64, vce: f64, v: [f64; 13]) -> HbtPoint {
         in_c: v[10],
         in_b: v[11],
         vn_rb: v[12],
+        ccs: v[13],
     }
 }
 
@@ -155,12 +264,13 @@ fn from_values(nx: u32, ic: f64, vce: f64, v: [f64; 13]) -> HbtPoint {
 // Writer
 // ---------------------------------------------------------------------------
 
-/// One row of the table: a point at one HBT corner section and temperature.
+/// One row of the table: a grid position at one HBT corner section and
+/// temperature.
 #[derive(Debug, Clone, PartialEq)]
 pub struct TableRow {
     pub hbt: String,
     pub temp_c: f64,
-    pub point: HbtPoint,
+    pub entry: Entry,
 }
 
 // six significant digits
@@ -193,20 +303,50 @@ pub fn write_table(rows: &[TableRow]) -> String {
         out,
         "# ft_hz is 40 GHz times |h21| at 40 GHz, as in the kit's process specification."
     );
+    let _ = writeln!(
+        out,
+        "# ccs_f is the collector-substrate capacitance, cbcp in series with Csub of the kit's"
+    );
+    let _ = writeln!(
+        out,
+        "# subcircuit. Rsub, in series with Csub, is left out, which holds well below 1/(2 pi Rsub Csub)."
+    );
+    let _ = writeln!(
+        out,
+        "# state reads {REACHED}, or names why the kit's model gives no point there, and then"
+    );
+    let _ = writeln!(out, "# every measured column reads {ABSENT}.");
+    for reason in Absence::ALL {
+        let _ = writeln!(out, "#   {:<15}{}", reason.name(), reason.criterion());
+    }
 
-    let names: Vec<&str> = KEYS.iter().copied().chain(COLUMNS.iter().map(|c| c.name)).collect();
+    let names: Vec<&str> = KEYS
+        .iter()
+        .copied()
+        .chain(COLUMNS.iter().map(|c| c.name))
+        .chain([STATE])
+        .collect();
     let _ = writeln!(out, "{}", names.join(","));
 
     for row in rows {
-        let point = &row.point;
+        let (nx, ic, vce) = row.entry.position();
         let mut fields = vec![
             row.hbt.clone(),
             format!("{}", row.temp_c),
-            point.nx.to_string(),
-            sig6(point.ic),
-            sig6(point.vce),
+            nx.to_string(),
+            sig6(ic),
+            sig6(vce),
         ];
-        fields.extend(values(point).iter().map(|&value| sig6(value)));
+        match &row.entry {
+            Entry::Reached(point) => {
+                fields.extend(values(point).iter().map(|&value| sig6(value)));
+                fields.push(REACHED.to_string());
+            }
+            Entry::Absent { reason, .. } => {
+                fields.extend(COLUMNS.iter().map(|_| ABSENT.to_string()));
+                fields.push(reason.name().to_string());
+            }
+        }
         let _ = writeln!(out, "{}", fields.join(","));
     }
     out
@@ -216,7 +356,7 @@ pub fn write_table(rows: &[TableRow]) -> String {
 // Reader
 // ---------------------------------------------------------------------------
 
-/// Tolerance on a lookup at a grid edge, relative, for currents such as
+/// Tolerance on a lookup at a grid line, relative, for currents such as
 /// 2.8 mA times 3 that do not round-trip through six digits exactly.
 const EDGE: f64 = 1e-9;
 
@@ -236,19 +376,19 @@ pub struct CornerTable {
     devices: BTreeMap<u32, Grid>,
 }
 
-// Currents ascend, Vce ascends, points[current][vce].
+// Currents ascend, Vce ascends, entries[current][vce].
 #[derive(Debug, Clone)]
 struct Grid {
     ic: Vec<f64>,
     vce: Vec<f64>,
-    points: Vec<Vec<HbtPoint>>,
+    entries: Vec<Vec<Entry>>,
 }
 
 struct Record {
     line: usize,
     hbt: String,
     temp_c: f64,
-    point: HbtPoint,
+    entry: Entry,
 }
 
 impl HbtTable {
@@ -264,23 +404,20 @@ impl HbtTable {
         // duplicates
         let mut seen: HashMap<(String, u64, u32, u64, u64), usize> = HashMap::new();
         for record in &records {
-            let p = &record.point;
+            let (nx, ic, vce) = record.entry.position();
             let key = (
                 record.hbt.clone(),
                 record.temp_c.to_bits(),
-                p.nx,
-                p.ic.to_bits(),
-                p.vce.to_bits(),
+                nx,
+                ic.to_bits(),
+                vce.to_bits(),
             );
             if let Some(first) = seen.insert(key, record.line) {
                 bail!(
-                    "{name}: line {} repeats the point of line {first} ({} at {} C, Nx={}, ic {} A, Vce {} V)",
+                    "{name}: line {} repeats the point of line {first} ({} at {} C, Nx={nx}, ic {ic} A, Vce {vce} V)",
                     record.line,
                     record.hbt,
-                    record.temp_c,
-                    p.nx,
-                    p.ic,
-                    p.vce
+                    record.temp_c
                 );
             }
         }
@@ -305,7 +442,7 @@ impl HbtTable {
                     corners.len() - 1
                 }
             };
-            members[index].entry(record.point.nx).or_default().push(record);
+            members[index].entry(record.entry.position().0).or_default().push(record);
         }
 
         for (corner, devices) in corners.iter_mut().zip(members) {
@@ -363,6 +500,10 @@ fn records(path: &Path, text: &str) -> Result<Vec<Record>> {
     };
     let keys: Vec<usize> = KEYS.map(position).into_iter().collect::<Result<_>>()?;
     let measured: Vec<usize> = COLUMNS.iter().map(|c| position(c.name)).collect::<Result<_>>()?;
+    let state = position(STATE)?;
+    let known: Vec<&str> = std::iter::once(REACHED)
+        .chain(Absence::ALL.iter().map(|reason| reason.name()))
+        .collect();
 
     let mut records = Vec::new();
     for (line, text) in lines {
@@ -407,22 +548,59 @@ fn records(path: &Path, text: &str) -> Result<Vec<Record>> {
             bail!("{name}: line {line}, column ic_a: {ic} is not a positive current");
         }
 
-        let mut v = [0.0; 13];
-        for (slot, (&index, spec)) in measured.iter().zip(&COLUMNS).enumerate() {
-            v[slot] = number(index)?;
-            if spec.logarithmic && v[slot] <= 0.0 {
-                bail!(
-                    "{name}: line {line}, column {}: {} must be positive",
-                    spec.name,
-                    v[slot]
-                );
+        // state
+        let state_text = fields[state];
+        let reason = match state_text {
+            REACHED => None,
+            "" => bail!(
+                "{name}: line {line}, column {STATE}: empty, it must read one of {}",
+                known.join(", ")
+            ),
+            other => Some(Absence::from_name(other).ok_or_else(|| {
+                anyhow!(
+                    "{name}: line {line}, column {STATE}: '{other}' is none of {}",
+                    known.join(", ")
+                )
+            })?),
+        };
+
+        let entry = match reason {
+            Some(reason) => {
+                if let Some(&index) = measured.iter().find(|&&index| fields[index] != ABSENT) {
+                    bail!(
+                        "{name}: line {line}, column {}: '{}' in a row whose state is {reason}, every measured column must read {ABSENT}",
+                        names[index],
+                        fields[index]
+                    );
+                }
+                Entry::Absent { nx, ic, vce, reason }
             }
-        }
+            None => {
+                if let Some(&index) = measured.iter().find(|&&index| fields[index] == ABSENT) {
+                    bail!(
+                        "{name}: line {line}, column {}: {ABSENT} in a row whose state is {REACHED}",
+                        names[index]
+                    );
+                }
+                let mut v = [0.0; 14];
+                for (slot, (&index, spec)) in measured.iter().zip(&COLUMNS).enumerate() {
+                    v[slot] = number(index)?;
+                    if spec.logarithmic && v[slot] <= 0.0 {
+                        bail!(
+                            "{name}: line {line}, column {}: {} must be positive",
+                            spec.name,
+                            v[slot]
+                        );
+                    }
+                }
+                Entry::Reached(from_values(nx, ic, vce, v))
+            }
+        };
         records.push(Record {
             line,
             hbt,
             temp_c,
-            point: from_values(nx, ic, vce, v),
+            entry,
         });
     }
 
@@ -433,8 +611,8 @@ fn records(path: &Path, text: &str) -> Result<Vec<Record>> {
 }
 
 fn grid(path: &Path, hbt: &str, temp_c: f64, nx: u32, group: &[&Record]) -> Result<Grid> {
-    let mut ic: Vec<f64> = group.iter().map(|r| r.point.ic).collect();
-    let mut vce: Vec<f64> = group.iter().map(|r| r.point.vce).collect();
+    let mut ic: Vec<f64> = group.iter().map(|r| r.entry.position().1).collect();
+    let mut vce: Vec<f64> = group.iter().map(|r| r.entry.position().2).collect();
     for axis in [&mut ic, &mut vce] {
         axis.sort_by(f64::total_cmp);
         axis.dedup();
@@ -448,17 +626,18 @@ fn grid(path: &Path, hbt: &str, temp_c: f64, nx: u32, group: &[&Record]) -> Resu
         );
     }
 
-    let mut points = vec![vec![None; vce.len()]; ic.len()];
+    let mut slots = vec![vec![None; vce.len()]; ic.len()];
     for record in group {
-        let i = ic.partition_point(|&x| x < record.point.ic);
-        let j = vce.partition_point(|&x| x < record.point.vce);
-        points[i][j] = Some(record.point);
+        let (_, current, voltage) = record.entry.position();
+        let i = ic.partition_point(|&x| x < current);
+        let j = vce.partition_point(|&x| x < voltage);
+        slots[i][j] = Some(record.entry);
     }
-    let mut full = Vec::with_capacity(ic.len());
-    for (i, row) in points.into_iter().enumerate() {
+    let mut entries = Vec::with_capacity(ic.len());
+    for (i, row) in slots.into_iter().enumerate() {
         let mut filled = Vec::with_capacity(vce.len());
-        for (j, point) in row.into_iter().enumerate() {
-            filled.push(point.ok_or_else(|| {
+        for (j, entry) in row.into_iter().enumerate() {
+            filled.push(entry.ok_or_else(|| {
                 anyhow!(
                     "{place}: no point at ic {} A and Vce {} V, the grid has a hole",
                     ic[i],
@@ -466,9 +645,9 @@ fn grid(path: &Path, hbt: &str, temp_c: f64, nx: u32, group: &[&Record]) -> Resu
                 )
             })?);
         }
-        full.push(filled);
+        entries.push(filled);
     }
-    Ok(Grid { ic, vce, points: full })
+    Ok(Grid { ic, vce, entries })
 }
 
 // ---------------------------------------------------------------------------
@@ -482,7 +661,13 @@ fn bracket(axis: &[f64], value: f64, logarithmic: bool) -> Option<(usize, f64)> 
     if !(value >= low * (1.0 - EDGE) && value <= high * (1.0 + EDGE)) {
         return None;
     }
-    let value = value.clamp(low, high);
+    // A value within the tolerance of a grid line is taken on it, so an
+    // absent point across that line gets no weight from rounding.
+    let value = axis
+        .iter()
+        .copied()
+        .find(|&x| (value - x).abs() <= EDGE * x.abs())
+        .unwrap_or(value.clamp(low, high));
     let index = axis.partition_point(|&x| x <= value).clamp(1, axis.len() - 1) - 1;
     let (a, b) = (axis[index], axis[index + 1]);
     let weight = if logarithmic {
@@ -496,6 +681,11 @@ fn bracket(axis: &[f64], value: f64, logarithmic: bool) -> Option<(usize, f64)> 
 impl CornerTable {
     pub fn nx_values(&self) -> Vec<u32> {
         self.devices.keys().copied().collect()
+    }
+
+    /// Every grid position of every Nx, reached or absent.
+    pub fn entries(&self) -> impl Iterator<Item = &Entry> {
+        self.devices.values().flat_map(|grid| grid.entries.iter().flatten())
     }
 
     fn place(&self, nx: u32) -> String {
@@ -553,13 +743,33 @@ impl HbtModel for CornerTable {
             )
         })?;
 
-        let corners = [
-            (values(&grid.points[i][j]), (1.0 - wi) * (1.0 - wj)),
-            (values(&grid.points[i + 1][j]), wi * (1.0 - wj)),
-            (values(&grid.points[i][j + 1]), (1.0 - wi) * wj),
-            (values(&grid.points[i + 1][j + 1]), wi * wj),
+        // A corner of zero weight is not needed, so a lookup on a grid line
+        // next to an absent point still holds.
+        let cell = [
+            (&grid.entries[i][j], (1.0 - wi) * (1.0 - wj)),
+            (&grid.entries[i + 1][j], wi * (1.0 - wj)),
+            (&grid.entries[i][j + 1], (1.0 - wi) * wj),
+            (&grid.entries[i + 1][j + 1], wi * wj),
         ];
-        let mut blended = [0.0; 13];
+        let mut corners = Vec::with_capacity(cell.len());
+        for (entry, weight) in cell {
+            if weight == 0.0 {
+                continue;
+            }
+            match entry {
+                Entry::Reached(point) => corners.push((values(point), weight)),
+                Entry::Absent { ic: absent_ic, vce: absent_vce, reason, .. } => bail!(
+                    "{}: ic {} mA per emitter at Vce {} V needs the point at {} mA per emitter and Vce {} V, which the kit's model does not reach ({reason})",
+                    self.place(nx),
+                    short(per_emitter(ic) * 1e3),
+                    short(vce),
+                    short(per_emitter(*absent_ic) * 1e3),
+                    short(*absent_vce)
+                ),
+            }
+        }
+
+        let mut blended = [0.0; 14];
         for (slot, spec) in COLUMNS.iter().enumerate() {
             blended[slot] = if spec.logarithmic {
                 corners.iter().map(|(v, w)| w * v[slot].ln()).sum::<f64>().exp()

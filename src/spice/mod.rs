@@ -56,6 +56,18 @@ pub fn number(text: &str) -> Option<f64> {
 
 /// Runs `ngspice -b DECK` in `dir` with one thread (OMP_NUM_THREADS=1), stdin closed, stdout and stderr both written to dir/LOG. Returns the log text.
 pub fn run(dir: &Path, deck: &str, log: &str) -> anyhow::Result<String> {
+    let (text, fault) = run_allowing_faults(dir, deck, log)?;
+    if let Some(fault) = fault {
+        let log_path = dir.join(log);
+        let log_path = std::path::absolute(&log_path).unwrap_or(log_path);
+        bail!("{}: ngspice -b {deck} {fault}", log_path.display());
+    }
+    Ok(text)
+}
+
+/// As run, but a fault in the log is handed back with the log text, for a
+/// deck that records its own failed analyses. A failed exit still fails.
+pub fn run_allowing_faults(dir: &Path, deck: &str, log: &str) -> anyhow::Result<(String, Option<String>)> {
     let log_path = dir.join(log);
     let log_path = std::path::absolute(&log_path).unwrap_or(log_path);
     let file = File::create(&log_path).with_context(|| format!("{}: cannot be created", log_path.display()))?;
@@ -84,10 +96,7 @@ pub fn run(dir: &Path, deck: &str, log: &str) -> anyhow::Result<String> {
         let reason = fault.map(|fault| format!(", {fault}")).unwrap_or_default();
         bail!("{}: ngspice -b {deck} ended with {status}{reason}", log_path.display());
     }
-    if let Some(fault) = fault {
-        bail!("{}: ngspice -b {deck} {fault}", log_path.display());
-    }
-    Ok(text)
+    Ok((text, fault))
 }
 
 /// The first sign in a log that the run went wrong. A line counts only
