@@ -45,11 +45,66 @@ the same table.
 
 HBT parameters come from tables/npn13g2.csv and resistor and capacitor
 values from tables/passives.csv, both written by `letloop characterize` from
-the kit's models. The HBT table holds Nx 1 to 10, 0.1 to 2.8 mA per emitter
-and Vce of 0.6, 1.0 and 1.4 V at the five HBT corners. Lower Vce could not be
-characterised at the top currents (the collector resistance alone drops
-0.29 V at 2.8 mA for Nx of 1), and 1.6 V drives the bcs corner at -40 C into
-avalanche.
+the kit's models. The HBT table holds Nx 1 to 10, nine currents from 0.1 to
+2.8 mA per emitter and Vce of 0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.4 and 1.6 V at
+the five HBT corners. The table described here was written by `letloop
+characterize` on this machine on 2026-12-25 at commit c6046d4, in about
+8 s.
+
+A point where the kit's model gives no usable values is written as absent.
+Its measured columns read `absent`, and its state column names the first of
+the criteria below that it fails.
+
+| State | Criterion |
+|---|---|
+| op_fails | ngspice's op does not converge at the last bias step |
+| ic_off_target | Ic ends more than 0.1 % from its target after 20 fixed-point steps on Ib |
+| beta_runaway | Ic/Ib exceeds twice gm rpi |
+| h21_slope | \|h21\| at 40 GHz falls by less than 16 or more than 24 dB per decade |
+
+Beta falling with current keeps Ic/Ib below 1.5 times gm rpi wherever
+avalanche is weak, so beta_runaway marks points where the avalanche current
+cancels much of the base current, which the hybrid-pi columns leave out. The
+bound is a choice on a smooth curve, and at hbt_typ the point at 1.6 V and
+0.3 mA stays in at 1.99 times. No op failed in this run. Every absent point
+is absent at all ten Nx, and the table below lists them per corner, with
+currents per emitter.
+
+| Corner | Absent | At 0.3 and 0.45 V | At 1.4 and 1.6 V |
+|---|---|---|---|
+| hbt_typ, 27 C | 30 | 2.8 mA at 0.3 V (ic_off_target) | 0.1 and 0.2 mA at 1.6 V (beta_runaway) |
+| hbt_wcs, -40 C | 30 | 2.0 and 2.8 mA at 0.3 V, 2.8 mA at 0.45 V (ic_off_target) | none |
+| hbt_wcs, 125 C | 30 | 2.0 and 2.8 mA at 0.3 V (ic_off_target) | 0.1 mA at 1.6 V (beta_runaway) |
+| hbt_bcs, -40 C | 70 | 2.8 mA at 0.3 V (h21_slope) | 0.1 to 0.5 mA at 1.6 V (ic_off_target), 0.7 and 1.0 mA at 1.6 V (beta_runaway) |
+| hbt_bcs, 125 C | 80 | 2.8 mA at 0.3 V (ic_off_target) | 0.1 to 0.5 mA at 1.6 V (ic_off_target), 0.7 and 1.0 mA at 1.6 V and 0.1 mA at 1.4 V (beta_runaway) |
+
+The points at low Vce are saturated. The collector resistance rcx plus rci,
+104 ohm for Nx of 1 at hbt_typ, drops 0.29 V at 2.8 mA, so the B-C junction
+conducts and Ic grows slowly with Ib. At hbt_typ and Nx of 1 the steps stop
+with Ic/Ib at 91, against 382 at 1.0 V. These points mark where 20 steps
+fall short rather than a hard limit of the model, and most of them would
+also fail the h21 criterion. At 1.6 V in hbt_bcs the collector current at open base is
+0.35 mA per emitter at -40 C and 0.45 mA at 125 C. A lower target would need
+a negative base current, and the steps drive Ib towards zero. Between that
+current and 1.0 mA, Ic/Ib is still 2.1 to 12 times gm rpi. The point at
+1.4 V and 0.1 mA of hbt_bcs at 125 C, which the earlier table held, is now
+absent at 2.1 times.
+
+A lookup whose interpolation cell gives weight to an absent point fails and
+names the device, corner, current and Vce. HbtModel::limits still returns
+the outer bounds of the grid, which keep the trial points of the operating
+point solve on the grid, but a lookup inside them can fail. At Nx 10 and 0.3
+to 0.5 mA per emitter, where Q1 rests at the -40 C corners, every point from
+0.3 to 1.6 V is reached at hbt_wcs and from 0.3 to 1.4 V at hbt_bcs.
+
+The column ccs_f is the collector-substrate capacitance, cbcp of the VBIC
+instance at the operating point in series with the subcircuit's Csub, both
+read from ngspice. Rsub, 300 ohm plus 100 ohm per emitter in series with
+Csub, is left out. This holds well below 1/(2 pi Rsub Csub), which lies
+between 12.6 GHz for Nx of 6 and 18.5 GHz for Nx of 1, and above it the
+branch tends towards cbcp in series with Rsub. ccs_f ranges from 0.90 to
+4.97 fF. It grows with Nx up to Nx of 8 or 9 and falls at Nx of 10, because
+Csub shrinks by 1.5 fF per emitter. The analysis does not use ccs_f yet.
 
 ## 2 Results at the typical corner
 
