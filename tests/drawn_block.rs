@@ -81,10 +81,12 @@ fn fifty_picohenry_in_q2_emitter_lowers_the_bandwidth() {
         assert!(found.crossed, "{found:?}");
         found.hz
     };
-    let drop = 1.0 - bandwidth(&with) / bandwidth(&bare);
-    assert!(drop > 0.0, "{drop}");
+    let (before, after) = (bandwidth(&bare), bandwidth(&with));
+    let drop = 1.0 - after / before;
+    let text = format!("{:.2} to {:.2} GHz, {:.1} percent", before / 1e9, after / 1e9, 100.0 * drop);
+    assert!(drop > 0.0, "{text}");
     let inside = drop > 0.10 && drop < 0.30;
-    assert_eq!(pending_lists(EMITTER_ROW), !inside, "drop {:.1} percent, {EMITTER_ROW} listed: {}", 100.0 * drop, pending_lists(EMITTER_ROW));
+    assert_eq!(pending_lists(EMITTER_ROW), !inside, "{text}, {EMITTER_ROW} listed: {}", pending_lists(EMITTER_ROW));
 }
 
 #[test]
@@ -132,4 +134,17 @@ fn corner_outside_the_table_names_itself() {
     let warm = Corner { name: "warm_85".into(), temp_c: 85.0, ..typical(&corners).clone() };
     let error = format!("{:#}", tables.darlington_at(&design, &warm, None, false).unwrap_err());
     assert!(error.contains("warm_85") && error.contains("85"), "{error}");
+}
+
+// With the table from 0.3 to 1.6 V every corner of the specification gets a
+// prediction, Q1 at about 0.45 V at -40 C included
+#[test]
+fn every_corner_is_predicted() {
+    let (tables, design, corners) = setup();
+    for corner in &corners {
+        for wiring in [None, Some(&drawn())] {
+            let found = tables.darlington_at(&design, corner, wiring, false);
+            assert!(found.is_ok(), "{}: {:#}", corner.name, found.unwrap_err());
+        }
+    }
 }

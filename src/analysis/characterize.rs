@@ -630,7 +630,8 @@ fn solved_point(place: &str, row: &[f64], sweep: &Block, h21_path: &Path) -> Res
     // cbeo. cmu sums cbc, cbcx, cbep (the extrinsic B-C junction that
     // VBIC books as the parasitic transistor's B-E) and the fixed overlap
     // cbco. cbcp is the collector-substrate junction, which the kit's
-    // subcircuit puts in series with Csub (and Rsub, left out here).
+    // subcircuit puts in series with Csub and Rsub in parallel. Rsub is
+    // left out, as Csub shunts it at the frequencies of interest.
     let cpi = value(&instance("cbe")) + value(&instance("cbex")) + value(&model("cbeo"));
     let cmu = value(&instance("cbc"))
         + value(&instance("cbcx"))

@@ -490,7 +490,8 @@ impl Analysis {
 
         // Node time constants of (9), each capacitance times the
         // resistance it sees with the loop broken and the others open.
-        // Q2 is a current source into OUT, which sees the load, Rbias and Rf.
+        // Q2 is a current source into OUT, which sees the load, Rbias and Rf,
+        // and its collector-substrate capacitance sits there too.
         let r_load = parallel(Z0, v.r_bias);
         let r_source_side = parallel(Z0, v.r_f + r_load);
         let r_input_node = parallel(r_source_side, v.r_s + z_base);
@@ -508,7 +509,7 @@ impl Analysis {
             f_t1: q1.ft,
             f_t2: q2.ft,
             tau_in: r_input_node * w.c_input + r_base_node * c_base,
-            tau_out: r_out_node * w.c_output + r_mu2 * q2.cmu,
+            tau_out: r_out_node * (w.c_output + q2.ccs) + r_mu2 * q2.cmu,
             tau_mid: r_drive2 * w.c_mid,
             tau_emitter: w.l_emitter2 / (r_e + r_e2),
             tau_z1: 0.0,
@@ -661,7 +662,7 @@ impl Analysis {
         // output side, the load noiseless as in the noise bench
         stamp(&mut y, Some(IN), Some(OUT), real(1.0 / v.r_f));
         add("Rf", Some(IN), Some(OUT), thermal(1.0 / v.r_f));
-        stamp(&mut y, Some(OUT), None, real(1.0 / v.r_bias) + cap(w.c_output));
+        stamp(&mut y, Some(OUT), None, real(1.0 / v.r_bias) + cap(w.c_output + q2.ccs));
         add("Rbias", Some(OUT), None, thermal(1.0 / v.r_bias));
         stamp(&mut y, Some(OUT), None, real(1.0 / Z0));
 

@@ -35,8 +35,8 @@ pub struct HbtPoint {
     pub in_b: f64,
     /// Thermal noise of rb, 4 k T rb, in V^2/Hz.
     pub vn_rb: f64,
-    /// Collector-substrate capacitance, cbcp in series with the kit's Csub
-    /// (Rsub left out).
+    /// Collector-substrate capacitance, cbcp in series with the kit's Csub,
+    /// the value above 1/(2 pi Rsub Csub) where Csub shunts Rsub.
     pub ccs: f64,
 }
 
@@ -309,7 +309,7 @@ pub fn write_table(rows: &[TableRow]) -> String {
     );
     let _ = writeln!(
         out,
-        "# subcircuit. Rsub, in series with Csub, is left out, which holds well below 1/(2 pi Rsub Csub)."
+        "# subcircuit. Rsub, across Csub, is left out, which holds well above 1/(2 pi Rsub Csub)."
     );
     let _ = writeln!(
         out,

@@ -99,12 +99,13 @@ to 0.5 mA per emitter, where Q1 rests at the -40 C corners, every point from
 
 The column ccs_f is the collector-substrate capacitance, cbcp of the VBIC
 instance at the operating point in series with the subcircuit's Csub, both
-read from ngspice. Rsub, 300 ohm plus 100 ohm per emitter in series with
-Csub, is left out. This holds well below 1/(2 pi Rsub Csub), which lies
-between 12.6 GHz for Nx of 6 and 18.5 GHz for Nx of 1, and above it the
-branch tends towards cbcp in series with Rsub. ccs_f ranges from 0.90 to
-4.97 fF. It grows with Nx up to Nx of 8 or 9 and falls at Nx of 10, because
-Csub shrinks by 1.5 fF per emitter. The analysis does not use ccs_f yet.
+read from ngspice. Rsub, 300 ohm plus 100 ohm per emitter across Csub, is
+left out. This holds well above 1/(2 pi Rsub Csub), which lies between
+12.6 GHz for Nx of 6 and 18.5 GHz for Nx of 1. Well below it Rsub carries
+the current and the branch tends towards cbcp alone, so near 10 GHz ccs_f
+reads low. ccs_f ranges from 0.90 to 4.97 fF. It grows with Nx up to Nx of
+8 or 9 and falls at Nx of 10, because Csub shrinks by 1.5 fF per emitter.
+The analysis puts Q2's ccs_f at OUT.
 
 ## 2 Results at the typical corner
 
