@@ -20,23 +20,53 @@ as given below.
 | R_F2 | Rf plus R_in1 |
 | R_e | Re2 plus Q2's ohmic re |
 | R_S of (2) | the 50 ohm port, never Rs |
-| tau_in, tau_out | base node and output node time constants (Cmu1, Cpi1 bootstrapped, Cmu2) |
-| tau_z1, tau_z2 | zero, because Rf has no Cmu across it here and the schematic has no inductance |
+| tau_in | the IN node and Q1's base (Cmu1, Cpi1 bootstrapped, the wiring at IN, inb and b1) |
+| tau_out | OUT (Q2's ccs, the wiring at OUT) and Cmu2 across Q2's gain |
+| tau_mid, tau_emitter | Q1's emitter node, and the inductance of Q2's emitter return; not in the article |
+| tau_z1, tau_z2 | zero, because Rf has no Cmu across it here |
+
+Each time constant is a capacitance times the resistance it sees with the
+loop broken at Q1's base and every other capacitance open. Cmu2 sees Q2's
+base side (Q1's emitter, the e1 wiring and rb2), OUT and the stage's gain
+between them, R_b + R_out + G_m R_b R_out, and at tt_27 this term alone is
+about 8.7 ps of tau_out. The article prints each factor of (9) as
+(1 + j f tau / 2 pi). The analysis uses (1 + j 2 pi f tau), and a unit test
+holds every factor against a single RC.
 
 Cc1 holds Q1's collector at AC ground above 1/(2 pi Rc1 Cc1), 31 MHz at
 tt_27 (509 ohm and 10.1 pF), so Cmu1 is taken to ground. S21 is twice the
 article's A_CL, the gain from the source's open-circuit
 voltage. Blackman's relation uses the loop transmission with the port in
-question open, which is what the article's |T_mid| stands for there. The
-operating point is solved from the bias stand-in down (Rd1, the diode stack,
-Rb, Q1, Q2) with each HBT's Vbe and Ib from the table, and every device is
-looked up again at the solution. A point outside the table is an error and
-the analysis gives no figure.
+question open, which is what the article's |T_mid| stands for there.
 
-The noise figure at 2 GHz adds shares of F - 1 referred to 290 K: Rf, Rb
-and the output side against the source, and the series sources at Q1's base
-(Rs, Re2, rb and re of Q1 and Q2, both collectors' shot noise) times
-(1 + 50/Rf)^2. Correlation, Re1 and the noise of the bias node are left out.
+The operating point starts from OUT at the servo's target (vout_rest_v,
+0.85 V), which fixes Q2's current through Rbias. Q2's emitter, Q1's emitter,
+Q1's collector and Q1's base follow, with each HBT's Vbe and Ib from the
+table, and every device is looked up again at the solution. The servo does
+not hold Q1. Vce1 falls by about 1 + Rc1/Re1 times any rise of Q1's emitter,
+and Q1 rests near 0.45 V at the -40 C corners. A point outside the table,
+or in a cell with an absent point, is an error that names the corner, the
+device and the value, and the analysis gives no figure there.
+
+The drawn block's wiring enters where it lies. `letloop wiring` gives each
+net's capacitance, counted to AC ground with its coupling, and each
+branch's resistance (section 5). The branches from the IN pin to Q1's base
+add to Rs, those of Q2's emitter return to Re2, the e1 branch from Q1 to
+Q2 to Q2's base resistance, Rf's, Rbias's and Rc1's branches to their
+resistors, and Q1's emitter branch to Re1, both at DC and in the small
+signal. The loop inductance of Q2's emitter return makes the emitter
+impedance Re2 + Rwire + jwL, a pole of T at (Re2 + re2 + Rwire) / (2 pi L),
+and it is set to zero wherever the prediction is held against the RC
+extraction.
+
+The noise figure at 2 GHz comes from a nodal solve of the same hybrid-pi
+network, with the 50 ohm source, Cin, the wiring and a noiseless 50 ohm load,
+as in the noise bench. Every resistor, the wiring included, is a thermal
+source at the corner's temperature, each transistor has the shot noise of
+Ic and Ib and the thermal noise of rb and re, and F - 1 is summed against
+the source referred to 290 K. Correlation between base and collector shot
+noise, the bias node's own noise and the VBIC parasitic base resistance rbp
+are left out.
 
 The single-transistor stage of the amplifier lecture notes (section
 "Single-stage feedback amplifier design") is predicted in
