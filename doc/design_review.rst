@@ -92,19 +92,20 @@ its pending key in ``signoff/pending``.
      - high
      - Each resistor keeps its kit model and corner in every run.
      - Row s21_1g at all nine corners and s21_1g_mc. ``letloop compare
-       --corners`` prints the predicted S21 beside ngspice's at the nine
-       corners (Analysis against simulation, section 4). With the servo the product is
-       predicted at the five corners at 27 C and 125 C, within 0.23 to
-       0.39 dB; at -40 C Q1 rests below the HBT table's 0.6 V of Vce.
+       --corners`` holds the predicted S21 against ngspice's at the nine
+       corners on the schematic and the extracted netlist (Analysis against
+       simulation, section 4). The ``make compare`` run of 2026-12-25 agreed
+       within 0.3 dB on the schematic and 0.8 dB on the extracted netlist.
    * - 1.9
      - The noise budget summed in dB and missed 5 dB at 125 C.
      - high
      - Q1 at Nx 10, Rs of a few ohms, budget kept in F - 1.
-     - ``letloop compare --corners`` prints the predicted noise figure at
-       2 GHz, kept as shares of F - 1 at the circuit's temperature, beside
-       ngspice's ``.noise`` result on the schematic (Analysis against
-       simulation, sections 1 and 4). The prediction reads 0.46 to 0.55 dB low at the
-       three corners it covers. The noise bench prints nf_2g_db at the
+     - ``letloop compare --corners`` holds the predicted noise figure at
+       2 GHz, kept as shares of F - 1 at the circuit's temperature, against
+       the noise bench's deck on the extracted netlist at the two HBT-wcs
+       125 C corners (Analysis against simulation, sections 1, 3 and 4).
+       The ``make compare`` run of 2026-12-25 read 0.32 and 0.33 dB low
+       there. The noise bench prints nf_2g_db at the
        nine corners on the extracted netlist, and its measurement gives a
        6 dB pad's loss at 290 K in ``cargo test``. The run of commit
        b7b01ba gave 3.85 to 4.97 dB at -40 C and 27 C and 5.71 to 6.43 dB
@@ -334,27 +335,46 @@ the rest.
      - Covered now
      - Still to cover
    * - 5.1 loop transmission never compared
-     - Nothing yet.
+     - The closed-loop figures and the operating point agree at nine
+       corners on both netlists (``letloop compare --corners``, Analysis
+       against simulation, section 4); the loop itself is not measured.
      - The loop-gain bench on both netlists at nine corners (sizing step,
-       plan 5a).
+       plan 5a, the next issue).
    * - 5.2 emitter inductance with the wrong sign
      - ``letloop wiring`` estimates the loop of Q2's emitter return at
-       86 pH (136 um of drawn path), the OUT loop at 10 pH and the IN loop
-       at 650 pH, with Grover's bar formula checked against a hand value in
-       a unit test (views::wiring, loop_against_hand_inductance).
-     - The analysis's emitter impedance Re2 + Rwire + jwL, the 50 pH unit
-       test and the run with the inductors inserted (sizing step).
+       86 pH, with Grover's bar formula checked against a hand value in a
+       unit test (views::wiring, loop_against_hand_inductance). The
+       analysis takes the emitter impedance as Re2 + Rwire + jwL, a pole of
+       T, and every factor of (9) as 1 + j 2 pi f tau, each held against a
+       single RC (darlington, each_factor_against_single_rc). The 50 pH
+       test (drawn_block, fifty_picohenry_in_q2_emitter_lowers_the_bandwidth)
+       gives a fall of 5.8 percent, short of the 10 to 30 percent asked,
+       and stands in signoff/pending as ``letloop:analysis:emitter_50ph``.
+       An ngspice run with the inductance in Q2's emitters gave 8.9 percent
+       for 50 pH and 18.9 percent for 86 pH, where the analysis gives 19
+       (Analysis against simulation, section 6).
+     - The sp rows with the inductors inserted (floorplan step, plan 5b).
    * - 5.3 Q1 leaves the table at -40 C
-     - The servo's own row vce_min at every corner (section 5).
-     - Table from 0.3 to 1.6 V with absent points and a sizing test with a
-       candidate that leaves the table.
+     - The servo's own row vce_min at every corner (section 5). The HBT
+       table reaches 0.3 to 1.6 V with absent points marked (hbt_table
+       tests), every corner gets a prediction (drawn_block,
+       every_corner_is_predicted), a point just outside the table on each
+       side fails with the device's name (darlington,
+       operating_point_just_outside_the_table_fails_with_the_device), and
+       Q1's Vce agrees within 35 mV at the nine corners on both netlists.
+     - A sizing test with a candidate that leaves the table (sizing step).
    * - 5.4 sizing ignores bandwidth
-     - Nothing yet; ``letloop:sizing`` is pending.
-     - bw_3db at nine corners with the drawn block's wiring as a sizing
-       constraint.
+     - The analysis states bw_3db at nine corners with the drawn block's
+       wiring, within -2 to +7 percent of the extracted netlist (Analysis
+       against simulation, section 4). ``letloop:sizing`` is pending.
+     - bw_3db of at least 8 GHz as a sizing constraint (sizing step).
    * - 5.5 input wiring resistance missing from the noise prediction
      - ``letloop wiring --check`` in ``make test`` states the input path's
        resistance and holds it against the extraction (27 ohm from the IN
-       pin to Q1's base, section 3).
-     - The analysis's noise model with that resistance in series with Rs,
-       and the comparison's NF rows on the extracted netlist.
+       pin to Q1's base, section 3). The analysis puts that resistance in
+       series with Rs and the emitter wiring in as noisy resistors, with a
+       hand check for one ohm (darlington,
+       one_ohm_of_input_wiring_by_hand), and the comparison's nf_2g rows on
+       the extracted netlist agree within 0.33 dB at the two HBT-wcs 125 C
+       corners.
+     - The input-route resistance budget (floorplan step, plan 5b).

@@ -112,7 +112,10 @@ compared", which counts as a miss. Every miss must stand in
 worst corner), and the command fails on a miss that is not listed and on a
 listed row that no longer misses. With `--corners` the Darlington is
 compared at the nine corners on the schematic and on the extracted netlist
-of build/pex, whose extractor is printed. On the extracted netlist the
+of build/pex, whose extractor is printed. There the prediction carries the
+drawn block's wiring as `letloop wiring` estimates it from the layout
+writer's shapes and build/cells, with the inductance at zero because the
+extraction holds only R and C. On the extracted netlist the
 noise figure at 2 GHz is also compared at the two wcs corners at 125 C
 (within 1 dB), and on both netlists OUT and each HBT instance's Vce must
 agree within 50 mV and its collector current within 10 percent. A pending

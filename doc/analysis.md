@@ -44,7 +44,7 @@ The operating point starts from OUT at the servo's target (vout_rest_v,
 Q1's collector and Q1's base follow, with each HBT's Vbe and Ib from the
 table, and every device is looked up again at the solution. The servo does
 not hold Q1. Vce1 falls by about 1 + Rc1/Re1 times any rise of Q1's emitter,
-and Q1 rests near 0.45 V at the -40 C corners. A point outside the table,
+and Q1 rests at 0.40 to 0.54 V at the -40 C corners (section 4). A point outside the table,
 or in a cell with an absent point, is an error that names the corner, the
 device and the value, and the analysis gives no figure there.
 
@@ -79,7 +79,8 @@ the kit's models. The HBT table holds Nx 1 to 10, nine currents from 0.1 to
 2.8 mA per emitter and Vce of 0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.4 and 1.6 V at
 the five HBT corners. The table described here was written by `letloop
 characterize` on this machine on 2026-12-25 at commit c6046d4, in about
-8 s.
+8 s, and written again at commit 18a9a0f with the same rows and a corrected
+header line.
 
 A point where the kit's model gives no usable values is written as absent.
 Its measured columns read `absent`, and its state column names the first of
@@ -139,12 +140,13 @@ The analysis puts Q2's ccs_f at OUT.
 
 ## 2 Results at the typical corner
 
-The table below was printed by `make compare` (`letloop compare` with both
-descriptions and `--corners`) on 2026-12-24, on the schematic netlists at
-tt_27, once the servo had replaced the bias stand-in. The comparison's own
-sweep runs from 50 MHz to 105.7 GHz, and the prediction searches for the
-3 dB fall up to 100 GHz. A figure that one side cannot state is "not
-compared", which counts as a miss and stands in signoff/pending.
+The tables of sections 2 and 4 were printed by `make compare` (`letloop
+compare` with both descriptions and `--corners`) on 2026-12-25, at the code
+of commit e270f47, with the extraction of that commit by klayout-pex 0.11.1.
+The comparison's own sweep runs from 50 MHz to 105.7 GHz, and the
+prediction searches for the 3 dB fall up to 100 GHz. A figure that one side
+cannot state is "not compared", which counts as a miss and stands in
+signoff/pending. The feedback stage is compared at tt_27 on its schematic.
 
 | Design | Figure | Predicted | ngspice | Difference |
 |---|---|---|---|---|
@@ -152,38 +154,44 @@ compared", which counts as a miss and stands in signoff/pending.
 | feedback_stage | Rin at 1 GHz | 65.7 ohm | 65.7 ohm | +0.0 % |
 | feedback_stage | Rout at 1 GHz | 53.3 ohm | 53.3 ohm | +0.1 % |
 | feedback_stage | 3 dB bandwidth | 49.5 GHz | 50.2 GHz | -1.4 % |
-| darlington | S21 at 1 GHz | 16.4 dB | 16.2 dB | +0.20 dB |
-| darlington | Rin at 1 GHz | 45.8 ohm | 46.5 ohm | -1.5 % |
-| darlington | Rout at 1 GHz | 34.7 ohm | 34.2 ohm | +1.6 % |
-| darlington | 3 dB bandwidth | no fall by 100 GHz | 26.0 GHz | not compared |
+| darlington, schematic | S21 at 1 GHz | 16.4 dB | 16.2 dB | +0.2 dB |
+| darlington, schematic | Rin at 1 GHz | 45.8 ohm | 46.4 ohm | -1.3 % |
+| darlington, schematic | Rout at 1 GHz | 34.8 ohm | 34.2 ohm | +1.8 % |
+| darlington, schematic | 3 dB bandwidth | 36.5 GHz | 33.9 GHz | +7.7 % |
+| darlington, extracted | S21 at 1 GHz | 15.4 dB | 14.8 dB | +0.6 dB |
+| darlington, extracted | Rin at 1 GHz | 55.9 ohm | 60.6 ohm | -7.8 % |
+| darlington, extracted | Rout at 1 GHz | 41.4 ohm | 42.7 ohm | -3.0 % |
+| darlington, extracted | 3 dB bandwidth | 12.7 GHz | 12.5 GHz | +1.6 % |
 
-The analysis takes OUT at the servo's target of 0.85 V (vout_rest_v of the
-description), which fixes Q2's current through Rbias. ngspice rests OUT at
-0.853 V. The servo and clamp draw no share of the predicted supply current.
-
-The case tests/cases/compare/darlington_active.toml, the block with the
-stand-in's Rd1 drawn longer so that Q2 was active, was compared until the
-servo held the product's rest point. It was removed with the stand-in,
-because the analysis no longer models a diode bias.
+The drawn block's wiring takes 1.0 dB of S21 at tt_27 in the prediction
+and 1.4 dB in ngspice, and about two thirds of the bandwidth in both. Most
+of the bandwidth goes at the input, where the 27 ohm from the IN pin to
+Q1's base and the 285 fF of IN, inb and b1 raise tau_in from 0.9 to
+14.9 ps, and at OUT, where the 134 fF of wiring and Rf's wiring add 5.8 ps
+to tau_out.
 
 ## 3 Differences by figure
 
-Gain agrees within 0.20 dB on both circuits. Equation (3) leaves out the
-direct path through Rf, which is of that size. Its share of the residue was
-not measured.
+Gain agrees within 0.3 dB on the schematic and reads 0.6 to 0.8 dB high on
+the extracted netlist. Equation (3) leaves out the direct path through Rf,
+which is of the schematic's size. On the extracted netlist Q2's emitter
+path carries about 0.42 ohm more than the estimate, because klayout-pex
+ties each emitter terminal to one finger (section 5), and e1 from Q1 to Q2
+1.3 ohm more. How much of the residue each accounts for was not measured.
 
-Input resistance reads 1.5 percent low and output resistance 1.6 percent
-high on the Darlington. The analysis leaves out Q2's output resistance (the
-table has no output conductance) and the direct path through Rf. Which of
-them makes which part of the difference was not measured.
+Input resistance reads 1 to 4 percent low on the schematic and 7 to 9
+percent low on the extracted netlist, output resistance within 5 percent
+on both. The analysis leaves out Q2's output resistance (the table has no
+output conductance) and the direct path through Rf.
 
-The 3 dB bandwidth of the feedback stage agrees within 1.4 percent. It is
-the only bandwidth that is compared. On the Darlington ngspice gives
-26.0 GHz, but the prediction does not fall 3 dB by 100 GHz. Its only poles
-are fT of Q1 and Q2 and the base and output nodes of equation (9), and the
-predicted S21 rises before it falls. Which element the prediction lacks
-(Cmu across Rf, Q1's collector node or the wiring of the drawn block) was
-not found.
+The Darlington's 3 dB bandwidth is now stated at every corner, and reads 5
+to 14 percent high on the schematic and -2 to +7 percent on the extracted
+netlist. Without Cmu2 across Q2's gain the prediction did not fall 3 dB by
+100 GHz (the earlier runs of this section). Q2's collector-substrate
+capacitance at OUT lowers it by about 4 percent at tt_27. The capacitance of the
+resistor bodies at OUT (the kit's rppd model gives Rbias about 15 fF there
+on the schematic) and the collector capacitance of the clamp Qsh are left
+out, which is one reason the schematic reads high.
 
 The predicted loop transmission with both ports terminated stays below 1 at
 every frequency, so T(f) has no unity crossing and the phase margin is not
@@ -192,28 +200,80 @@ ngspice.
 
 The simulated noise figure comes from the noise bench's own deck
 (tb/noise.sp, with noiseless source and load resistors), so it is the
-bench's figure. For the product description at all nine corners it equalled
-what `signoff sim signoff/darlington.toml noise --schematic` printed to the
-bench's five digits (3.3233 dB at tt_27), in a run on 2026-12-24 at commit
-e9f203c. The earlier deck left the load resistor noisy and read 0.03 dB
-higher at tt_27. With the servo in place the prediction reads 0.72 dB
-below ngspice at tt_27 (2.84 against 3.56 dB) and 0.69 to 1.04 dB below at
-the 125 C corners, in the run of section 2. The shares left
-out are correlation, the bias node, Re1 and the output network beyond Rf.
-ngspice's list of noise sources for the Darlington at tt_27 also holds a
-source for rbp, the VBIC parasitic base resistance, which the table's rb
-(rbx plus rbi) leaves out. How the difference splits among these was not
-measured.
+bench's figure. It is compared on the extracted netlist at the two
+HBT-wcs corners at 125 C, where the prediction reads 0.33 and 0.32 dB low
+(6.48 against 6.81 dB and 6.66 against 6.98 dB). The shares of F - 1 were
+held against ngspice's own list of noise sources once, outside CI, on the
+schematic at tt_27 (`noise v(p2) vsrc_ext dec 1 2e9 2e9 1` on the bench's
+deck, run on 2026-12-25). The table below gives F - 1 by source. The
+prediction reads 3.25 dB there against 3.56 dB.
+
+| Source | Predicted | ngspice |
+|---|---|---|
+| Q1 rb (rbx and rbi) | 0.310 | 0.308 |
+| Rf | 0.171 | 0.171 |
+| Q1 collector shot | 0.160 | 0.159 |
+| Q2, all sources but rbp | 0.195 | 0.193 |
+| Q1 re | 0.089 | 0.089 |
+| Rb | 0.085 | 0.086 |
+| Re2 | 0.057 | 0.057 |
+| Rs | 0.021 | 0.021 |
+| Re1 | 0.017 | 0.017 |
+| Q1 rbp | left out | 0.115 |
+| Q2 rbp | left out | 0.042 |
+
+Every source the analysis holds agrees within 2 percent. The difference is
+the VBIC parasitic base resistance rbp, which ngspice lists with about 9
+percent of the block's noise for Q1 and 3 percent for Q2. rbp lies between
+the parasitic PNP's base and the collector, and how its noise reaches the
+output in ngspice's VBIC was not found, so it is not added.
 
 ## 4 Corners
 
-`--corners` prints predicted and simulated S21 at 1 GHz and the noise figure
-at 2 GHz at the nine corners. In the run of section 2 the analysis predicts
-the five corners at 27 C and 125 C, within 0.23 to 0.39 dB of ngspice on
-S21, and reads the noise figure 0.7 to 1.0 dB low. At the four -40 C
-corners Q1 rests at 0.47 to 0.54 V of Vce, below the table's 0.6 V, so no
-prediction is made there. ngspice spreads S21 by 2.36 dB over the nine
-corners, and the five predicted corners spread by 1.24 dB.
+The Darlington is compared at the nine corners on the schematic netlist,
+with no wiring in the prediction, and on the klayout-pex netlist that the
+benches run, with the wiring estimate and no inductance. The tables below
+give predicted and simulated figures. No figure misses its 1 dB or
+20 percent allowance on either netlist.
+
+| Corner | S21 dB | Rin ohm | Rout ohm | BW GHz |
+|---|---|---|---|---|
+| tt_27 | 16.4 / 16.2 | 45.8 / 46.4 | 34.8 / 34.2 | 36.5 / 33.9 |
+| hbt_wcs_res_wcs_m40 | 16.7 / 16.6 | 49.6 / 50.2 | 38.0 / 37.3 | 33.3 / 31.7 |
+| hbt_wcs_res_wcs_125 | 15.5 / 15.2 | 61.1 / 62.7 | 46.0 / 45.1 | 24.4 / 21.5 |
+| hbt_wcs_res_bcs_m40 | 16.2 / 16.0 | 39.9 / 40.5 | 29.9 / 29.5 | 39.4 / 37.3 |
+| hbt_wcs_res_bcs_125 | 15.1 / 14.9 | 48.2 / 49.0 | 35.7 / 35.0 | 29.1 / 25.8 |
+| hbt_bcs_res_bcs_m40 | 16.8 / 16.7 | 35.3 / 35.8 | 26.8 / 26.5 | 54.1 / 50.9 |
+| hbt_bcs_res_bcs_125 | 15.7 / 15.4 | 44.1 / 45.0 | 33.1 / 32.6 | 37.2 / 33.3 |
+| hbt_bcs_res_wcs_m40 | 17.4 / 17.2 | 44.5 / 45.0 | 34.5 / 34.0 | 44.7 / 42.5 |
+| hbt_bcs_res_wcs_125 | 16.0 / 15.7 | 56.6 / 58.7 | 43.0 / 42.6 | 30.6 / 27.2 |
+
+On the extracted netlist the noise figure is also compared at the two
+corners named in section 3.
+
+| Corner | S21 dB | Rin ohm | Rout ohm | BW GHz | NF dB |
+|---|---|---|---|---|---|
+| tt_27 | 15.4 / 14.8 | 55.9 / 60.6 | 41.4 / 42.7 | 12.7 / 12.5 | |
+| hbt_wcs_res_wcs_m40 | 15.8 / 15.2 | 60.0 / 64.8 | 44.9 / 46.2 | 11.9 / 11.9 | |
+| hbt_wcs_res_wcs_125 | 14.6 / 13.8 | 71.8 / 78.1 | 52.9 / 53.3 | 10.4 / 9.76 | 6.48 / 6.81 |
+| hbt_wcs_res_bcs_m40 | 15.2 / 14.6 | 49.5 / 53.8 | 36.2 / 37.6 | 13.3 / 13.3 | |
+| hbt_wcs_res_bcs_125 | 14.2 / 13.5 | 58.1 / 63.0 | 42.1 / 42.9 | 11.7 / 11.1 | 6.66 / 6.98 |
+| hbt_bcs_res_bcs_m40 | 15.8 / 15.2 | 44.9 / 49.0 | 33.3 / 34.8 | 15.1 / 15.3 | |
+| hbt_bcs_res_bcs_125 | 14.7 / 14.0 | 54.0 / 58.8 | 39.4 / 40.6 | 13.1 / 12.6 | |
+| hbt_bcs_res_wcs_m40 | 16.4 / 15.8 | 55.0 / 59.6 | 41.6 / 43.2 | 13.4 / 13.6 | |
+| hbt_bcs_res_wcs_125 | 15.1 / 14.3 | 67.2 / 73.7 | 50.0 / 50.9 | 11.5 / 11.0 | |
+
+The operating point is compared beside the figures, OUT and each
+instance's Ic and Vce, with a miss where a current differs by more than 10
+percent or a voltage by more than 50 mV. None misses. On the schematic
+every Q1 current agrees within 0.5 percent and every Q1 Vce within 12 mV,
+and Q2's current reads up to 5.0 percent high at the 125 C corners, where
+ngspice rests OUT up to 19 mV above the servo's target. On the extracted
+netlist Q1's Vce reads 12 to 35 mV high and the three Q2 devices differ
+from each other by up to 8 percent, which the analysis, with one Q2 current,
+cannot state. Q1 rests at 0.40 to 0.49 V of Vce at the four -40 C corners
+of the extracted netlist in ngspice (0.47 to 0.54 V on the schematic),
+inside the table that now reaches 0.3 V.
 
 ## 5 Wiring of the drawn block
 
@@ -351,3 +411,30 @@ not broken down. At
 about 0.028 of F - 1 an ohm at 125 C (plan section 2.2) that is far more
 than the noise budget allows, and it is one cause of the nf_2g row that
 stays pending. The input loop is 0.70 mm long and about 0.65 nH.
+
+## 6 Emitter inductance
+
+The loop of Q2's emitter return is 85.9 pH as drawn (section 5). In the
+analysis it is a pole of T at (Re2 + re2 + Rwire) / (2 pi L). The unit test
+`fifty_picohenry_in_q2_emitter_lowers_the_bandwidth` (tests/drawn_block.rs)
+adds 50 pH to the drawn block's wiring at tt_27, and the predicted
+bandwidth falls from 12.66 to 11.93 GHz, 5.8 percent. The plan asks for a
+fall of 10 to 30 percent, after the review's bench probe (12.9 to 10.5 GHz
+with 50 pH between the VSS pin and ground), so the test stands as a miss in
+signoff/pending (letloop:analysis:emitter_50ph).
+
+The same case was run once in ngspice, outside CI, on the klayout-pex
+netlist at tt_27 (2026-12-25), with the inductance in series with Q2's
+emitters on new nodes as design review finding 6.1 asks: 150 pH in series
+with each of the three emitters, or 50 pH for the three together. The
+results are given below.
+
+| Inductance | ngspice bandwidth | Fall | Predicted fall |
+|---|---|---|---|
+| none | 12.52 GHz | | |
+| 50 pH | 11.41 GHz | 8.9 % | 5.8 % |
+| 85.9 pH | 10.16 GHz | 18.9 % | 19 % |
+
+The emitter form falls less than the review's probe, whose inductor at the
+VSS pin also rang with the decoupling. The analysis's fall for 50 pH is 3
+points short of ngspice's.
