@@ -143,6 +143,8 @@ The analysis puts Q2's ccs_f at OUT.
 The tables of sections 2 and 4 were printed by `make compare` (`letloop
 compare` with both descriptions and `--corners`) on 2026-12-25, at the code
 of commit e270f47, with the extraction of that commit by klayout-pex 0.11.1.
+The `.ci/run` of commit e899cf0 on a fresh clone (CI budget, section 9)
+printed the same tables, figure for figure.
 The comparison's own sweep runs from 50 MHz to 105.7 GHz, and the
 prediction searches for the 3 dB fall up to 100 GHz. A figure that one side
 cannot state is "not compared", which counts as a miss and stands in
@@ -153,7 +155,7 @@ signoff/pending. The feedback stage is compared at tt_27 on its schematic.
 | feedback_stage | S21 at 1 GHz | 9.89 dB | 9.89 dB | -0.00 dB |
 | feedback_stage | Rin at 1 GHz | 65.7 ohm | 65.7 ohm | +0.0 % |
 | feedback_stage | Rout at 1 GHz | 53.3 ohm | 53.3 ohm | +0.1 % |
-| feedback_stage | 3 dB bandwidth | 49.5 GHz | 50.2 GHz | -1.4 % |
+| feedback_stage | 3 dB bandwidth | 49.8 GHz | 50.2 GHz | -0.8 % |
 | darlington, schematic | S21 at 1 GHz | 16.4 dB | 16.2 dB | +0.2 dB |
 | darlington, schematic | Rin at 1 GHz | 45.8 ohm | 46.4 ohm | -1.3 % |
 | darlington, schematic | Rout at 1 GHz | 34.8 ohm | 34.2 ohm | +1.8 % |

@@ -205,3 +205,33 @@ The wiring check itself is one ngspice operating point on the copied
 resistors of fourteen branches. The sign-off took 109 s longer than in
 section 7 on the same layout and netlist, so the difference lies in the
 machine's load during the run, which was not measured.
+
+## 9 Nine-corner comparison on both netlists
+
+With the comparison after the klayout-pex extraction, on the schematic and
+on the extracted netlist at nine corners (commit e899cf0), `.ci/run` was run
+on 2026-12-25 on a fresh clone with an empty HOME and a new empty TMPDIR,
+pinned to two cores with `taskset -c 0,1`. It took 50 min 3 s from the
+first to the last STAMP line, make test exited 0, the run ended SIGNOFF
+OPEN with every missed row pending, the three faults passed, and TMPDIR was
+left empty. The split is given below.
+
+| Step | Wall time |
+|---|---|
+| apt packages, crates and venv | 27 s |
+| unit tests | 83 s |
+| views | 3 s |
+| device tables | 26 s |
+| fallback extraction and signoff's pex check | 12 s |
+| klayout-pex extraction | 225 s |
+| comparison (`make compare`, two jobs) | 29 s |
+| `letloop wiring --check` | under 1 s |
+| `signoff run` (drc 16 s, spec rows 2519 s, faults 78 s) | 2598 s |
+| Total | 3003 s |
+
+The spec rows took 3.9 times as long as on eight cores in section 8
+(650 s), and they are 84 percent of the run. The run ends 10 minutes
+inside the hour on two cores, so a bench added to the sign-off
+configuration has to be timed on two cores before it goes in. The
+comparison tables that this run printed are the same, figure for figure,
+as those of the analysis document, sections 2 and 4.
