@@ -136,11 +136,10 @@ fn run(cli: Cli) -> Result<()> {
         Command::Wiring { design, cells, pdk_root, check, pending, work } => {
             let design = design::load(&design)?;
             let stack = views::stack::Stack::for_kit(&kit_root(pdk_root)?)?;
-            let (_, routing) = views::layout::draw_routed(&design, &cells)?;
-            let wiring = views::wiring::estimate(&design, &routing, &stack)?;
+            let wiring = drawn_wiring(&design, &cells, &stack)?;
             print!("{}", letloop::report::wiring::table(&wiring, &stack));
             if let Some(extraction) = check {
-                let pending_text = std::fs::read_to_string(&pending).with_context(|| format!("{}: cannot be read", pending.display()))?;
+                let pending_text = read(&pending)?;
                 let judgement = letloop::report::wiring::check(&design, &wiring, &extraction, &work, &pending_text)?;
                 if !judgement.passes() {
                     bail!("the wiring check and signoff/pending disagree");
@@ -229,8 +228,7 @@ fn run_compare(args: CompareArgs) -> Result<()> {
                 origin: extracted.display().to_string(),
                 text: read(&extracted)?,
             });
-            let (_, routing) = views::layout::draw_routed(&design, &args.cells)?;
-            wirings.insert(design.name.clone(), views::wiring::estimate(&design, &routing, stack)?);
+            wirings.insert(design.name.clone(), drawn_wiring(&design, &args.cells, stack)?);
         }
         subjects.push(compare::Subject { design, sources });
     }
@@ -262,6 +260,13 @@ fn run_compare(args: CompareArgs) -> Result<()> {
         bail!("the comparison and signoff/pending disagree");
     }
     Ok(())
+}
+
+/// Wiring of the drawn block, estimated from the routing that the layout
+/// view draws.
+fn drawn_wiring(design: &design::Design, cells: &Path, stack: &views::stack::Stack) -> Result<letloop::analysis::wiring::Wiring> {
+    let (_, routing) = views::layout::draw_routed(design, cells)?;
+    views::wiring::estimate(design, &routing, stack)
 }
 
 fn read(path: &Path) -> Result<String> {

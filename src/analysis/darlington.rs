@@ -125,11 +125,8 @@ pub fn t_of_f(t_mid: f64, c: &TimeConstants, f: f64) -> Complex64 {
         * factor(c.tau_out, f)
         * factor(c.tau_mid, f)
         * factor(c.tau_emitter, f);
-    let coupling = if c.tau_cin > 0.0 {
-        (factor(c.tau_cin, f) - one) / factor(c.tau_cin, f)
-    } else {
-        one
-    };
+    let cin = factor(c.tau_cin, f);
+    let coupling = if c.tau_cin > 0.0 { (cin - one) / cin } else { one };
     -t_mid.abs() * zeros * coupling / poles
 }
 

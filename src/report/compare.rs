@@ -549,12 +549,10 @@ pub fn find_hbts(text: &str, origin: &str, design: &Design) -> Result<Vec<Hbt>> 
         if ports.is_none() || !lower.starts_with('x') {
             continue;
         }
-        let split = fields.iter().position(|f| f.contains('=')).unwrap_or(fields.len());
-        if split < 3 {
+        let Some((nodes, model, _)) = spice::instance_fields(&fields) else {
             bail!("{origin}: instance line '{line}' cannot be read");
-        }
-        let nodes = fields[1..split - 1].iter().map(|f| f.to_string()).collect();
-        instances.push((fields[0].to_string(), nodes, fields[split - 1].to_string()));
+        };
+        instances.push((fields[0].to_string(), nodes.iter().map(|f| f.to_string()).collect(), model.to_string()));
     }
     let Some(ports) = ports.filter(|_| ended) else { bail!("{origin}: no whole .subckt {cell}") };
     if ports.len() != DECK_PORTS.len() || !ports.iter().zip(DECK_PORTS).all(|(p, d)| p.eq_ignore_ascii_case(d)) {
@@ -1199,6 +1197,10 @@ pub fn compare(options: &Options) -> Result<Judgement> {
     }
     Ok(judgement)
 }
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
 
 #[cfg(test)]
 mod tests {

@@ -221,18 +221,15 @@ fn read_extraction(path: &Path, cell: &str) -> Result<Extraction> {
             }
             Some('c') => {}
             Some('x') => {
-                let split = fields.iter().position(|f| f.contains('=')).unwrap_or(fields.len());
-                if split < 3 {
-                    return Err(garbled());
-                }
+                let (nodes, model, pairs) = crate::spice::instance_fields(&fields).ok_or_else(garbled)?;
                 let mut parameters = BTreeMap::new();
-                for pair in &fields[split..] {
+                for pair in pairs {
                     let (key, value) = pair.split_once('=').ok_or_else(garbled)?;
                     parameters.insert(key.to_ascii_lowercase(), crate::spice::number(value).ok_or_else(garbled)?);
                 }
                 instances.push(Instance {
-                    nodes: fields[1..split - 1].iter().map(|s| s.to_string()).collect(),
-                    model: fields[split - 1].into(),
+                    nodes: nodes.iter().map(|s| s.to_string()).collect(),
+                    model: model.into(),
                     parameters,
                 });
             }

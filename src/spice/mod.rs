@@ -50,6 +50,17 @@ pub fn number(text: &str) -> Option<f64> {
     Some(value * scale(suffix)?).filter(|v| v.is_finite())
 }
 
+/// Nodes, subcircuit and parameters of the fields of an X instance line,
+/// split at the first field holding '='; none where no node lies before
+/// the subcircuit.
+pub fn instance_fields<'a, 'b>(fields: &'b [&'a str]) -> Option<(&'b [&'a str], &'a str, &'b [&'a str])> {
+    let split = fields.iter().position(|f| f.contains('=')).unwrap_or(fields.len());
+    if split < 3 {
+        return None;
+    }
+    Some((&fields[1..split - 1], fields[split - 1], &fields[split..]))
+}
+
 // ---------------------------------------------------------------------------
 // Runner
 // ---------------------------------------------------------------------------
@@ -155,6 +166,16 @@ pub(crate) fn scratch(name: &str) -> Scratch {
 mod tests {
     use super::*;
     use crate::spice::data::Table;
+
+    #[test]
+    fn instance_fields_split_at_the_first_parameter() {
+        let fields = ["xq1", "c1", "b1", "e1", "npn13G2", "Nx=10", "m=1"];
+        let (nodes, model, parameters) = instance_fields(&fields).unwrap();
+        assert_eq!((nodes, model, parameters), (&fields[1..4], "npn13G2", &fields[5..]));
+        assert_eq!(instance_fields(&["xr1", "a", "rsil"]).unwrap().1, "rsil");
+        assert!(instance_fields(&["xr1", "rsil", "w=1u"]).is_none());
+        assert!(instance_fields(&["xr1"]).is_none());
+    }
 
     #[test]
     fn numbers_with_and_without_suffix() {
