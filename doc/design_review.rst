@@ -335,11 +335,20 @@ the rest.
      - Covered now
      - Still to cover
    * - 5.1 loop transmission never compared
-     - The closed-loop figures and the operating point agree at nine
-       corners on both netlists (``letloop compare --corners``, Analysis
-       against simulation, section 4); the loop itself is not measured.
-     - The loop-gain bench on both netlists at nine corners (sizing step,
-       plan 5a, the next issue).
+     - The loop-gain bench (tb/loopgain.sp) breaks the loop at Q1's base
+       with Tian's double-injection probe, on the schematic
+       (``letloop build --loop-probe``) and on the klayout-pex netlist
+       (``letloop loop-probe``), in three terminations at nine corners.
+       ``letloop compare --corners`` sets (9) against it: -T at 0.1, 1, 3
+       and 10 GHz and the smallest abs(1 - T) with both ports in 50 ohm,
+       and the unity crossing and phase margin with IN open and with OUT
+       open (Analysis against simulation, section 7). The bench's post is
+       held against a test loop of known gain and poles within 1 percent
+       and 1 degree (measure::loopgain, hand_check_on_a_known_loop).
+     - Three rows miss and stand in signoff/pending: the IN-open crossing
+       on the schematic (56.8 against 38.8 GHz at worst), and the OUT-open
+       crossing and margin on the extracted netlist (3.31 against
+       2.60 GHz, 98.0 against 110.1 degrees).
    * - 5.2 emitter inductance with the wrong sign
      - ``letloop wiring`` estimates the loop of Q2's emitter return at
        86 pH, with Grover's bar formula checked against a hand value in a

@@ -31,6 +31,18 @@ enum Command {
         /// Write the netlist only (no PCell cells needed)
         #[arg(long)]
         netlist_only: bool,
+        /// Also write the netlist with the loop-gain bench's probe at Q1's
+        /// base, as OUT/loop/NAME.spice
+        #[arg(long)]
+        loop_probe: bool,
+    },
+    /// Write a netlist of the block (an extraction) with the loop-gain
+    /// bench's probe at Q1's base
+    LoopProbe {
+        design: PathBuf,
+        netlist: PathBuf,
+        #[arg(long)]
+        out: PathBuf,
     },
     /// Print the npn13G2 Nx values that the layout needs, comma separated
     Cells {
@@ -64,6 +76,30 @@ enum Command {
     /// Set the analysis against ngspice; the Darlington at every corner and
     /// on the extraction with --corners
     Compare(CompareArgs),
+    /// Evaluations of one candidate per second: the analysis at every
+    /// corner against ngspice's sp deck at every corner, on one thread
+    Speed {
+        #[arg(default_value = "design/darlington.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "signoff/darlington.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        /// Folder of the kit-made cells, for the drawing of each evaluation
+        #[arg(long, default_value = "build/cells")]
+        cells: PathBuf,
+        /// Kit root (default: $PDK_ROOT)
+        #[arg(long)]
+        pdk_root: Option<PathBuf>,
+        #[arg(long, default_value = "build/speed")]
+        work: PathBuf,
+        /// Evaluations with the analysis
+        #[arg(long, default_value_t = 100)]
+        analysis_count: usize,
+        /// Evaluations in ngspice
+        #[arg(long, default_value_t = 2)]
+        spice_count: usize,
+    },
     /// Print the wiring of the drawn block, estimated from its shapes
     Wiring {
         design: PathBuf,
@@ -98,7 +134,8 @@ struct CompareArgs {
     pending: PathBuf,
     #[arg(long, default_value = "build/compare")]
     work: PathBuf,
-    /// Folder of the benches, whose noise deck the comparison runs
+    /// Folder of the benches, whose noise and loop-gain decks the
+    /// comparison runs
     #[arg(long, default_value = "tb")]
     benches: PathBuf,
     /// Kit root (default: $PDK_ROOT)
@@ -132,7 +169,12 @@ fn main() -> ExitCode {
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Compare(args) => run_compare(args),
-        Command::Build { design, out, netlist_only } => build(&design, &out, netlist_only),
+        Command::Build { design, out, netlist_only, loop_probe } => build(&design, &out, netlist_only, loop_probe),
+        Command::LoopProbe { design, netlist, out } => {
+            let design = design::load(&design)?;
+            let origin = netlist.display().to_string();
+            write(&out, &views::probe::insert(&read(&netlist)?, &origin, &design)?)
+        }
         Command::Wiring { design, cells, pdk_root, check, pending, work } => {
             let design = design::load(&design)?;
             let stack = views::stack::Stack::for_kit(&kit_root(pdk_root)?)?;
@@ -166,6 +208,13 @@ fn run(cli: Cli) -> Result<()> {
                 Some(d) => d,
                 None => PathBuf::from(std::env::var("SIGNOFF_DIR").context("no --dir and SIGNOFF_DIR is not set")?),
             };
+            // the loop-gain bench prints a crossing that is absent as a note
+            if bench == "loopgain" {
+                for line in measure::loopgain::lines(&dir)? {
+                    println!("{line}");
+                }
+                return Ok(());
+            }
             let figures = measure::measure(&bench, &dir)?;
             if figures.is_empty() {
                 bail!("bench {bench} gave no figures");
@@ -173,6 +222,41 @@ fn run(cli: Cli) -> Result<()> {
             for (name, value) in figures {
                 println!("{name} = {value}");
             }
+            Ok(())
+        }
+        Command::Speed { design, limits, tables, cells, pdk_root, work, analysis_count, spice_count } => {
+            let origin = design.display().to_string();
+            let design = design::load(&design)?;
+            let tables = Tables::read(&tables)?;
+            let corners = corner::load(&limits)?;
+            let pdk_root = kit_root(pdk_root)?;
+            let stack = views::stack::Stack::for_kit(&pdk_root)?;
+            let wiring = |candidate: &design::Design| drawn_wiring(candidate, &cells, &stack);
+            let options = letloop::report::speed::Options {
+                design: &design,
+                origin: &origin,
+                tables: &tables,
+                corners: &corners,
+                wiring: &wiring,
+                pdk_root,
+                work,
+                analysis_count,
+                spice_count,
+            };
+            let rates = letloop::report::speed::run(&options)?;
+            let cores = std::thread::available_parallelism().map_or(0, |n| n.get());
+            println!("one candidate at {} corners on one thread; cores open to this run: {cores}", corners.len());
+            println!(
+                "analysis, drawn in memory each time: {:>9.3} evaluations/s ({analysis_count} evaluations)",
+                rates.analysis_per_s
+            );
+            println!(
+                "analysis, wiring of one drawing:     {:>9.3} evaluations/s ({analysis_count} evaluations)",
+                rates.analysis_only_per_s
+            );
+            println!("ngspice sp on the schematic:         {:>9.3} evaluations/s ({spice_count} evaluations)", rates.spice_per_s);
+            println!("ratio, analysis drawn each time to ngspice: {:.0}", rates.ratio());
+            println!("ratio, analysis alone to ngspice:           {:.0}", rates.analysis_only_per_s / rates.spice_per_s);
             Ok(())
         }
         Command::ServoMargin => {
@@ -205,6 +289,7 @@ fn run_compare(args: CompareArgs) -> Result<()> {
     let corner_list = corner::load(&args.limits)?;
     let pending_text = read(&args.pending)?;
     let noise_bench = read(&args.benches.join("noise.sp"))?;
+    let loop_bench = read(&args.benches.join("loopgain.sp"))?;
     let pdk_root = kit_root(args.pdk_root)?;
 
     // the extraction and the wiring that it is predicted with
@@ -250,6 +335,7 @@ fn run_compare(args: CompareArgs) -> Result<()> {
         work: args.work,
         pdk_root,
         noise_bench,
+        loop_bench,
         predict: &predict,
         darlington: &darlington,
         jobs: args.jobs,
@@ -280,11 +366,16 @@ fn write(path: &Path, text: &str) -> Result<()> {
     std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
 }
 
-fn build(path: &Path, out: &Path, netlist_only: bool) -> Result<()> {
+fn build(path: &Path, out: &Path, netlist_only: bool, loop_probe: bool) -> Result<()> {
     let design = design::load(path)?;
 
     let netlist = views::netlist::write(&design, &path.display().to_string());
-    write(&out.join("netlist").join(format!("{}.spice", design.name)), &netlist)?;
+    let file = format!("{}.spice", design.name);
+    write(&out.join("netlist").join(&file), &netlist)?;
+    if loop_probe {
+        let origin = format!("the schematic written from {}", path.display());
+        write(&out.join("loop").join(&file), &views::probe::insert(&netlist, &origin, &design)?)?;
+    }
 
     if !netlist_only {
         let gds = out.join("gds").join(format!("{}.gds", design.name));

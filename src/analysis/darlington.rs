@@ -11,6 +11,7 @@ use num_complex::Complex64;
 
 use super::corner::Passives;
 use super::hbt::{HbtModel, HbtPoint};
+use super::loopgain::Termination;
 use super::nodal::{solve, stamp};
 use super::prediction::{bandwidth, Bandwidth, Prediction, REFERENCE_HZ};
 use super::wiring::Wiring;
@@ -411,7 +412,10 @@ pub struct Analysis {
     pub a_cl_ideal: f64,
     pub s_re1: f64,
     pub s_re2: f64,
+    /// Time constants of (9) with both ports terminated
     pub time_constants: TimeConstants,
+    /// Time constants of (9) in each termination of Termination::ALL
+    pub loop_constants: [TimeConstants; 3],
 }
 
 impl Analysis {
@@ -486,33 +490,41 @@ impl Analysis {
         let s_re2 = sensitivity_re2(r_e2, r_e, &terms, r_e1);
 
         // Node time constants of (9), each capacitance times the
-        // resistance it sees with the loop broken and the others open.
-        // Q2 is a current source into OUT, which sees the load, Rbias and Rf,
-        // and its collector-substrate capacitance sits there too.
-        let r_load = parallel(Z0, v.r_bias);
-        let r_source_side = parallel(Z0, v.r_f + r_load);
-        let r_input_node = parallel(r_source_side, v.r_s + z_base);
-        let r_base_node = parallel(v.r_s + r_source_side, z_base);
+        // resistance it sees with the loop broken and the others open, for
+        // the source and load resistances at the ports (infinite where a
+        // port is open). Q2 is a current source into OUT, which sees the
+        // load, Rbias and Rf, and its collector-substrate capacitance sits
+        // there too.
         let z_e1 = parallel(v.r_e1, r_in2);
         let c_base = q1.cmu + q1.cpi / (1.0 + q1.gm * z_e1) + w.c_base1;
-        let r_out_node = parallel(r_load, v.r_f + parallel(Z0, v.r_s + z_base));
-
         // Cmu2 spans Q2's gain from its base, fed by Q1's emitter
         let r_base2 = parallel(r_drive2 + w.r_mid + q2.rb, q2.rpi + (beta2 + 1.0) * (q2.re + v.r_e2));
         let gm_stage = 1.0 / (r_e + r_e2);
-        let r_mu2 = r_base2 + r_out_node + gm_stage * r_base2 * r_out_node;
-
-        let time_constants = TimeConstants {
-            f_t1: q1.ft,
-            f_t2: q2.ft,
-            tau_in: r_input_node * w.c_input + r_base_node * c_base,
-            tau_out: r_out_node * (w.c_output + q2.ccs) + r_mu2 * q2.cmu,
-            tau_mid: r_drive2 * w.c_mid,
-            tau_emitter: w.l_emitter2 / (r_e + r_e2),
-            tau_z1: 0.0,
-            tau_z2: 0.0,
-            tau_cin: v.c_in * (z_base + v.r_s + parallel(Z0, v.r_f)),
+        let constants_for = |r_source: f64, r_load: f64| {
+            let r_load = parallel(r_load, v.r_bias);
+            let r_source_side = parallel(r_source, v.r_f + r_load);
+            let r_input_node = parallel(r_source_side, v.r_s + z_base);
+            let r_base_node = parallel(v.r_s + r_source_side, z_base);
+            let r_out_node = parallel(r_load, v.r_f + parallel(r_source, v.r_s + z_base));
+            let r_mu2 = r_base2 + r_out_node + gm_stage * r_base2 * r_out_node;
+            TimeConstants {
+                f_t1: q1.ft,
+                f_t2: q2.ft,
+                tau_in: r_input_node * w.c_input + r_base_node * c_base,
+                tau_out: r_out_node * (w.c_output + q2.ccs) + r_mu2 * q2.cmu,
+                tau_mid: r_drive2 * w.c_mid,
+                tau_emitter: w.l_emitter2 / (r_e + r_e2),
+                tau_z1: 0.0,
+                tau_z2: 0.0,
+                tau_cin: v.c_in * (z_base + v.r_s + r_source_side),
+            }
         };
+        let loop_constants = [
+            constants_for(Z0, Z0),
+            constants_for(f64::INFINITY, Z0),
+            constants_for(Z0, f64::INFINITY),
+        ];
+        let time_constants = loop_constants[0];
 
         Analysis {
             values,
@@ -531,12 +543,24 @@ impl Analysis {
             s_re1,
             s_re2,
             time_constants,
+            loop_constants,
         }
     }
 
     // (9)
     pub fn loop_gain(&self, f: f64) -> Complex64 {
         t_of_f(self.t_mid, &self.time_constants, f)
+    }
+
+    /// Return ratio -T of (9) in one termination of the loop-gain bench,
+    /// each with its own T_mid and time constants.
+    pub fn return_ratio(&self, termination: Termination, f: f64) -> Complex64 {
+        let (t_mid, constants) = match termination {
+            Termination::Ported => (self.t_mid, &self.loop_constants[0]),
+            Termination::InOpen => (self.t_mid_in_open, &self.loop_constants[1]),
+            Termination::OutOpen => (self.t_mid_out_open, &self.loop_constants[2]),
+        };
+        -t_of_f(t_mid, constants, f)
     }
 
     // (3) with (9); twice the gain from the source's open-circuit voltage

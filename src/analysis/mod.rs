@@ -8,6 +8,7 @@ pub mod darlington;
 pub mod feedback_stage;
 pub mod hbt;
 pub mod kit;
+pub mod loopgain;
 pub mod nodal;
 pub mod passives;
 pub mod prediction;

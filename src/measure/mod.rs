@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod dc;
+pub mod loopgain;
 pub mod noise;
 pub mod p1db;
 pub mod power;

@@ -11,20 +11,24 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::analysis::corner::Corner;
+use crate::analysis::loopgain::{phase_difference, LoopFigures, Termination, Unity};
 use crate::analysis::prediction::{Prediction, HIGHEST_HZ};
 use crate::analysis::twoport::{db, input_resistance, output_resistance, Z0_OHM};
 use crate::design::{Design, Kind};
+use crate::measure::loopgain;
 use crate::measure::noise::noise_figure_db;
 use crate::measure::sp::{Sweep, REFERENCE_HZ};
 use crate::report::predict::CornerPrediction;
 use crate::spice;
 use crate::spice::data::Table;
+use crate::views::probe;
 
 pub const GAIN_LIMIT_DB: f64 = 1.0;
 pub const NOISE_LIMIT_DB: f64 = 1.0;
 pub const RELATIVE_LIMIT: f64 = 0.20;
 pub const CURRENT_LIMIT: f64 = 0.10;
 pub const VOLTAGE_LIMIT_V: f64 = 0.050;
+pub const PHASE_LIMIT_DEG: f64 = 10.0;
 pub const PENDING_PREFIX: &str = "letloop:compare:";
 
 /// Topology that is compared at every corner and on the extraction
@@ -67,16 +71,46 @@ pub enum Figure {
     IcQ2,
     VceQ1,
     VceQ2,
+    /// |T| of the terminated loop at LOOP_HZ[i]
+    LoopMag(usize),
+    /// Phase of -T of the terminated loop at LOOP_HZ[i]
+    LoopPhase(usize),
+    /// Smallest |1 - T| of the terminated loop
+    OneMinusT,
+    /// Unity crossing of an open-port loop
+    Unity(Termination),
+    /// Phase margin of an open-port loop
+    Margin(Termination),
 }
 
 enum Allowance {
     Absolute(f64),
     /// Share of the simulated value
     Relative(f64),
+    /// Degrees, the difference taken between -180 and 180
+    Phase(f64),
 }
+
+const LOOP_MAG_KEYS: [&str; 4] = ["t_mag_0g1", "t_mag_1g", "t_mag_3g", "t_mag_10g"];
+const LOOP_PHASE_KEYS: [&str; 4] = ["t_phase_0g1", "t_phase_1g", "t_phase_3g", "t_phase_10g"];
 
 impl Figure {
     pub const SIGNAL: [Figure; 4] = [Figure::S21, Figure::Rin, Figure::Rout, Figure::Bandwidth];
+    pub const LOOP: [Figure; 13] = [
+        Figure::LoopMag(0),
+        Figure::LoopMag(1),
+        Figure::LoopMag(2),
+        Figure::LoopMag(3),
+        Figure::LoopPhase(0),
+        Figure::LoopPhase(1),
+        Figure::LoopPhase(2),
+        Figure::LoopPhase(3),
+        Figure::OneMinusT,
+        Figure::Unity(Termination::InOpen),
+        Figure::Margin(Termination::InOpen),
+        Figure::Unity(Termination::OutOpen),
+        Figure::Margin(Termination::OutOpen),
+    ];
 
     pub fn key(self) -> &'static str {
         match self {
@@ -90,6 +124,13 @@ impl Figure {
             Figure::IcQ2 => "op_ic_q2",
             Figure::VceQ1 => "op_vce_q1",
             Figure::VceQ2 => "op_vce_q2",
+            Figure::LoopMag(i) => LOOP_MAG_KEYS[i],
+            Figure::LoopPhase(i) => LOOP_PHASE_KEYS[i],
+            Figure::OneMinusT => "one_minus_t_min",
+            Figure::Unity(Termination::OutOpen) => "out_open_unity",
+            Figure::Unity(_) => "in_open_unity",
+            Figure::Margin(Termination::OutOpen) => "out_open_margin",
+            Figure::Margin(_) => "in_open_margin",
         }
     }
 
@@ -100,6 +141,9 @@ impl Figure {
             Figure::Bandwidth => "GHz",
             Figure::IcQ1 | Figure::IcQ2 => "mA",
             Figure::Out | Figure::VceQ1 | Figure::VceQ2 => "V",
+            Figure::LoopMag(_) | Figure::OneMinusT => "",
+            Figure::LoopPhase(_) | Figure::Margin(_) => "deg",
+            Figure::Unity(_) => "GHz",
         }
     }
 
@@ -110,6 +154,8 @@ impl Figure {
             Figure::Out | Figure::VceQ1 | Figure::VceQ2 => Allowance::Absolute(VOLTAGE_LIMIT_V),
             Figure::IcQ1 | Figure::IcQ2 => Allowance::Relative(CURRENT_LIMIT),
             Figure::Rin | Figure::Rout | Figure::Bandwidth => Allowance::Relative(RELATIVE_LIMIT),
+            Figure::LoopMag(_) | Figure::OneMinusT | Figure::Unity(_) => Allowance::Relative(RELATIVE_LIMIT),
+            Figure::LoopPhase(_) | Figure::Margin(_) => Allowance::Phase(PHASE_LIMIT_DEG),
         }
     }
 
@@ -124,8 +170,28 @@ impl Figure {
 
     fn format(self, value: f64) -> String {
         match self.unit() {
-            "V" => format!("{value:.3}"),
+            "V" | "" => format!("{value:.3}"),
+            "deg" => format!("{value:.1}"),
             _ => significant(value),
+        }
+    }
+
+    /// The figure in a loop's figures, or why it is absent
+    fn of_loops(self, loops: &[LoopFigures]) -> Reading {
+        let [ported, in_open, out_open] = loops else { return Reading::Missing };
+        let unity = |figures: &LoopFigures, margin: bool| match figures.unity {
+            Unity::At { hz, margin_deg } => Reading::finite(if margin { margin_deg } else { hz / 1e9 }),
+            absent => Reading::Absent(absent.note()),
+        };
+        match self {
+            Figure::LoopMag(i) => Reading::finite(ported.magnitude[i]),
+            Figure::LoopPhase(i) => Reading::finite(ported.phase_deg[i]),
+            Figure::OneMinusT => Reading::finite(ported.min_one_minus_t),
+            Figure::Unity(Termination::OutOpen) => unity(out_open, false),
+            Figure::Unity(_) => unity(in_open, false),
+            Figure::Margin(Termination::OutOpen) => unity(out_open, true),
+            Figure::Margin(_) => unity(in_open, true),
+            _ => Reading::Missing,
         }
     }
 
@@ -149,6 +215,8 @@ pub enum Reading {
     NoFall(f64),
     /// No prediction, or a value that is not finite
     Missing,
+    /// A loop's unity crossing that does not exist, with the reason
+    Absent(&'static str),
 }
 
 impl Reading {
@@ -171,7 +239,7 @@ impl Reading {
         match self {
             Reading::Value(value) => figure.format(value),
             Reading::NoFall(end) => format!("> {}", significant(end)),
-            Reading::Missing => "none".into(),
+            Reading::Missing | Reading::Absent(_) => "none".into(),
         }
     }
 
@@ -180,6 +248,7 @@ impl Reading {
             Reading::Value(value) => format!("{} {}", figure.format(value), figure.unit()),
             Reading::NoFall(end) => format!("none (no 3 dB fall by {} GHz)", significant(end)),
             Reading::Missing => "none".into(),
+            Reading::Absent(note) => format!("none ({note})"),
         }
     }
 }
@@ -232,6 +301,7 @@ impl Comparison {
         Some(match self.figure.allowance() {
             Allowance::Absolute(limit) => (predicted - simulated).abs() / limit,
             Allowance::Relative(share) => (predicted - simulated).abs() / (share * simulated.abs()),
+            Allowance::Phase(limit) => phase_difference(predicted, simulated).abs() / limit,
         })
     }
 
@@ -254,6 +324,7 @@ impl Comparison {
             (Some(predicted), Some(simulated)) => match self.figure.unit() {
                 "dB" => format!("{:+.2} dB", predicted - simulated),
                 "V" => format!("{:+.0} mV", 1e3 * (predicted - simulated)),
+                "deg" => format!("{:+.1} deg", phase_difference(predicted, simulated)),
                 _ => format!("{:+.1} %", 100.0 * (predicted / simulated - 1.0)),
             },
             _ => "-".into(),
@@ -316,6 +387,12 @@ pub fn darlington_rows(
     if let Some(nf) = simulated.nf_db {
         let predicted = prediction.map_or(Reading::Missing, |p| Reading::finite(p.nf_db));
         rows.push(row(Figure::Noise, predicted, Reading::finite(nf), None));
+    }
+    if let Some(loops) = &simulated.loops {
+        for figure in Figure::LOOP {
+            let predicted = prediction.map_or(Reading::Missing, |p| figure.of_loops(&p.loops));
+            rows.push(row(figure, predicted, figure.of_loops(loops), None));
+        }
     }
 
     // operating point
@@ -501,6 +578,8 @@ pub struct Hbt {
     pub current: String,
     pub collector: String,
     pub emitter: String,
+    /// Node on the base terminal, as the netlist spells it
+    pub base_node: String,
 }
 
 /// Net of a node: the name before klayout-pex's "__N" suffix.
@@ -599,6 +678,7 @@ pub fn find_hbts(text: &str, origin: &str, design: &Design) -> Result<Vec<Hbt>> 
                 current,
                 collector: vector(&nodes[0]),
                 emitter: vector(&nodes[2]),
+                base_node: nodes[1].clone(),
             });
         }
     }
@@ -631,6 +711,8 @@ pub struct Simulated {
     pub devices: Vec<DeviceReading>,
     /// Noise figure at 2 GHz, where the noise deck ran
     pub nf_db: Option<f64>,
+    /// Figures of the loop-gain bench in each termination, where it ran
+    pub loops: Option<Vec<LoopFigures>>,
 }
 
 /// Vectors that the deck's operating point writes.
@@ -684,6 +766,7 @@ pub fn simulated(dir: &Path, hbts: &[Hbt]) -> Result<Simulated> {
         icc,
         devices,
         nf_db: None,
+        loops: None,
     })
 }
 
@@ -760,22 +843,34 @@ pub const BENCH_CELL: &str = "darlington";
 /// `cell` in place of the bench's cell, so that the comparison's noise
 /// figure is the bench's.
 pub fn noise_deck(corner: &Corner, models: &Path, cell: &str, bench: &str) -> Result<String> {
-    let (_, body) = bench.split_once('\n').context("the noise bench has nothing after its title line")?;
-    let mut deck = header("noise", corner, models, cell)?;
+    bench_deck("noise", corner, models, cell, bench, 1)
+}
+
+/// The loop-gain bench's own deck (tb/loopgain.sp), as noise_deck, with
+/// its three copies of the block.
+pub fn loopgain_deck(corner: &Corner, models: &Path, cell: &str, bench: &str) -> Result<String> {
+    bench_deck("loop gain", corner, models, cell, bench, Termination::ALL.len())
+}
+
+/// A bench of tb/ with the corner's header in place of its title line and
+/// `cell` in place of BENCH_CELL on each of its `copies` instances.
+fn bench_deck(title: &str, corner: &Corner, models: &Path, cell: &str, bench: &str, copies: usize) -> Result<String> {
+    let (_, body) = bench.split_once('\n').with_context(|| format!("the {title} bench has nothing after its title line"))?;
+    let mut deck = header(title, corner, models, cell)?;
 
     let mut placed = 0;
     for line in body.lines() {
         let instance = line.trim_end();
         match instance.strip_suffix(BENCH_CELL) {
-            Some(head) if instance.starts_with("xdut ") && head.ends_with(char::is_whitespace) => {
+            Some(head) if instance.starts_with('x') && head.ends_with(char::is_whitespace) => {
                 writeln!(deck, "{head}{cell}")?;
                 placed += 1;
             }
             _ => writeln!(deck, "{line}")?,
         }
     }
-    if placed != 1 {
-        bail!("the noise bench places xdut as {BENCH_CELL} {placed} times, not once");
+    if placed != copies {
+        bail!("the {title} bench places {BENCH_CELL} {placed} times, not {copies}");
     }
     Ok(deck)
 }
@@ -874,6 +969,8 @@ pub struct Options<'a> {
     pub pdk_root: PathBuf,
     /// Text of the noise bench, tb/noise.sp
     pub noise_bench: String,
+    /// Text of the loop-gain bench, tb/loopgain.sp
+    pub loop_bench: String,
     pub predict: &'a (dyn Fn(&Design, &Corner) -> Result<Prediction> + Sync),
     pub darlington: &'a (dyn Fn(&Design, &Corner, Netlist) -> Result<CornerPrediction> + Sync),
     /// ngspice runs at once
@@ -899,6 +996,8 @@ struct Part<'a> {
     source: &'a Source,
     hbts: Vec<Hbt>,
     corners: Vec<&'a Corner>,
+    /// The netlist with the loop probe at Q1's base, for the Darlington
+    probed: Option<String>,
 }
 
 struct Run<'a> {
@@ -910,12 +1009,7 @@ struct Run<'a> {
 
 fn simulate(options: &Options, models: &Path, part: &Part, run: &Run) -> Result<Simulated> {
     let cell = &part.subject.design.name;
-    for data in [SPARAM, OP, NOISE] {
-        let path = run.dir.join(data);
-        if path.exists() {
-            fs::remove_file(&path).with_context(|| format!("{}: cannot be removed", path.display()))?;
-        }
-    }
+    remove_stale(&run.dir, &[SPARAM, OP, NOISE])?;
     let deck = sp_deck(run.corner, models, cell, &op_vectors(&part.hbts))?;
     run_deck(&run.dir, "sp", &deck, &part.source.text, &options.pdk_root)?;
     let mut simulated = simulated(&run.dir, &part.hbts)?;
@@ -924,8 +1018,31 @@ fn simulate(options: &Options, models: &Path, part: &Part, run: &Run) -> Result<
         run_deck(&run.dir, "noise", &deck, &part.source.text, &options.pdk_root)?;
         simulated.nf_db = Some(noise_figure_db(&run.dir)?);
     }
+    if let Some(probed) = &part.probed {
+        // the probed netlist runs in a folder of its own
+        let dir = run.dir.join(LOOP_FOLDER);
+        remove_stale(&dir, &[loopgain::VOLTAGE_DATA, loopgain::CURRENT_DATA])?;
+        let deck = loopgain_deck(run.corner, models, cell, &options.loop_bench)?;
+        run_deck(&dir, "loopgain", &deck, probed, &options.pdk_root)?;
+        simulated.loops = Some(loopgain::figures(&dir)?);
+    }
     Ok(simulated)
 }
+
+/// Removes what an earlier run left, so that a deck that writes nothing
+/// fails.
+fn remove_stale(dir: &Path, names: &[&str]) -> Result<()> {
+    for name in names {
+        let path = dir.join(name);
+        if path.exists() {
+            fs::remove_file(&path).with_context(|| format!("{}: cannot be removed", path.display()))?;
+        }
+    }
+    Ok(())
+}
+
+/// Folder of a run's loop-gain deck, inside the run's own folder
+pub const LOOP_FOLDER: &str = "loopgain";
 
 fn phase_margin(prediction: Option<&Prediction>) -> String {
     let margin = prediction.map_or(f64::NAN, |p| p.phase_margin_deg);
@@ -955,13 +1072,18 @@ fn print_typical(design: &str, rows: &[Comparison]) {
 }
 
 /// Figures of the Darlington on one netlist, one line a corner.
-fn print_figures(corners: &[&Corner], rows: &[Comparison]) {
-    let figures = [Figure::S21, Figure::Rin, Figure::Rout, Figure::Bandwidth, Figure::Noise];
+fn print_figures(corners: &[&Corner], rows: &[Comparison], figures: &[Figure]) {
     let mut title = format!("{:<22}", "corner");
     let mut sides = format!("{:<22}", "");
+    let mut widths = Vec::new();
     for figure in figures {
-        let _ = write!(title, " {:<15}", format!("{} {}", figure.key(), figure.unit()));
-        let _ = write!(sides, " {:>7} {:>7}", "pred", "sim");
+        let name = format!("{} {}", figure.key(), figure.unit());
+        let name = name.trim_end();
+        // two cells of at least seven characters under each title
+        let cell = 7.max(name.len().div_ceil(2));
+        let _ = write!(title, " {:<width$}", name, width = 2 * cell + 1);
+        let _ = write!(sides, " {:>cell$} {:>cell$}", "pred", "sim");
+        widths.push(cell);
     }
     println!("{title} misses");
     println!("{sides}");
@@ -969,16 +1091,16 @@ fn print_figures(corners: &[&Corner], rows: &[Comparison]) {
         let at: Vec<&Comparison> = rows.iter().filter(|r| r.corner == corner.name && r.instance.is_none()).collect();
         let mut line = format!("{:<22}", corner.name);
         let mut missed = Vec::new();
-        for figure in figures {
+        for (&figure, &cell) in figures.iter().zip(&widths) {
             match at.iter().find(|r| r.figure == figure) {
                 Some(row) => {
-                    let _ = write!(line, " {:>7} {:>7}", row.predicted.cell(figure), row.simulated.cell(figure));
+                    let _ = write!(line, " {:>cell$} {:>cell$}", row.predicted.cell(figure), row.simulated.cell(figure));
                     if row.misses() {
                         missed.push(figure.key());
                     }
                 }
                 None => {
-                    let _ = write!(line, " {:>7} {:>7}", "-", "-");
+                    let _ = write!(line, " {:>cell$} {:>cell$}", "-", "-");
                 }
             }
         }
@@ -1059,7 +1181,8 @@ pub fn compare(options: &Options) -> Result<Judgement> {
             let darlington = subject.is_darlington();
             let hbts = if darlington { find_hbts(&source.text, &source.origin, &subject.design)? } else { Vec::new() };
             let corners = if darlington && options.every_corner { options.corners.iter().collect() } else { vec![typical] };
-            parts.push(Part { subject, source, hbts, corners });
+            let probed = if darlington { Some(probe::insert(&source.text, &source.origin, &subject.design)?) } else { None };
+            parts.push(Part { subject, source, hbts, corners, probed });
         }
     }
     let mut runs = Vec::new();
@@ -1151,7 +1274,18 @@ pub fn compare(options: &Options) -> Result<Judgement> {
                 ));
             }
         }
-        print_figures(&part.corners, &compared);
+        print_figures(&part.corners, &compared, &[Figure::S21, Figure::Rin, Figure::Rout, Figure::Bandwidth, Figure::Noise]);
+        if part.probed.is_some() {
+            println!();
+            println!("Return ratio -T at Q1's base (tb/loopgain.sp), both ports in 50 ohm: |T| and the smallest |1 - T|:");
+            print_figures(&part.corners, &compared, &Figure::LOOP[..4].iter().chain([&Figure::OneMinusT]).copied().collect::<Vec<_>>());
+            println!();
+            println!("Phase of -T in degrees, both ports in 50 ohm:");
+            print_figures(&part.corners, &compared, &Figure::LOOP[4..8]);
+            println!();
+            println!("IN open and OUT open: unity crossing of |T| and the phase margin there:");
+            print_figures(&part.corners, &compared, &Figure::LOOP[9..]);
+        }
         println!();
         println!("Operating point (Ic in mA, OUT and Vce in V):");
         print_operating_point(&part.corners, &compared);
@@ -1746,5 +1880,111 @@ Rw1 e1 e1__2 2.5
         assert!(q2.iter().all(|d| (d.ic / q2[0].ic - 1.0).abs() < 1e-6 && d.ic > 1e-3), "{q2:?}");
         assert!(simulated.devices.iter().all(|d| d.vce > 0.3 && d.vce < 3.3), "{:?}", simulated.devices);
         assert!((simulated.v_out - q2[0].vce).abs() < 0.1);
+    }
+
+    // ---------------------------------------------------------------------------
+    // Loop gain
+    // ---------------------------------------------------------------------------
+
+    // magnitudes, |1 - T| and crossings within 20 percent of the simulated
+    // figure, phases and margins within 10 degrees
+    #[test]
+    fn loop_figures_just_past_their_limits_miss() {
+        assert!(!row("d", Figure::LoopMag(2), 0.75, 0.625).misses());
+        assert!(row("d", Figure::LoopMag(2), 0.7501, 0.625).misses());
+        assert!(row("d", Figure::LoopMag(0), 0.4999, 0.625).misses());
+        assert!(!row("d", Figure::OneMinusT, 0.4, 0.5).misses());
+        assert!(row("d", Figure::OneMinusT, 0.3999, 0.5).misses());
+        assert!(!row("d", Figure::Unity(Termination::InOpen), 12.0, 10.0).misses());
+        assert!(row("d", Figure::Unity(Termination::InOpen), 12.01, 10.0).misses());
+        assert!(row("d", Figure::Unity(Termination::OutOpen), 7.99, 10.0).misses());
+        assert!(!row("d", Figure::LoopPhase(3), -50.0, -40.0).misses());
+        assert!(row("d", Figure::LoopPhase(3), -50.01, -40.0).misses());
+        assert!(row("d", Figure::LoopPhase(1), -29.99, -40.0).misses());
+        assert!(!row("d", Figure::Margin(Termination::OutOpen), 45.0, 55.0).misses());
+        assert!(row("d", Figure::Margin(Termination::OutOpen), 44.99, 55.0).misses());
+        assert!(row("d", Figure::Margin(Termination::InOpen), 65.01, 55.0).misses());
+    }
+
+    // phases are compared the short way round the circle
+    #[test]
+    fn loop_phase_compares_across_the_half_turn() {
+        assert!(!row("d", Figure::LoopPhase(3), 175.5, -175.0).misses());
+        assert!(row("d", Figure::LoopPhase(3), -174.5, 175.0).misses());
+        assert_eq!(row("d", Figure::LoopPhase(3), -174.0, 175.0).difference(), "+11.0 deg");
+        assert_eq!(row("d", Figure::LoopPhase(3), 175.0, -174.0).difference(), "-11.0 deg");
+    }
+
+    // 15 degrees is 1.5 allowances, 25 degrees 2.5
+    #[test]
+    fn worst_loop_corner_in_both_orders() {
+        let margin = Figure::Margin(Termination::OutOpen);
+        let cold = at(margin, 60.0, 75.0, "tt_m40", Netlist::Extracted);
+        let hot = at(margin, 60.0, 85.0, "tt_125", Netlist::Extracted);
+        for rows in [vec![cold.clone(), hot.clone()], vec![hot.clone(), cold.clone()]] {
+            let judgement = judge(&rows, &keys(&[]), &[]);
+            assert_eq!(judgement.misses.len(), 1);
+            let miss = &judgement.misses[0];
+            assert_eq!((miss.worst.corner.as_str(), miss.corners), ("tt_125", 2));
+            let text = miss.pending_row();
+            assert!(text.starts_with("letloop:compare:darlington:out_open_margin:extracted "), "{text}");
+            assert!(text.contains("predicted 60.0 deg, simulated 85.0 deg (worst at tt_125, 2 of 2 corners miss"), "{text}");
+        }
+    }
+
+    fn loop_figures(unity: Unity) -> LoopFigures {
+        LoopFigures {
+            magnitude: [0.7, 0.74, 0.72, 0.62],
+            phase_deg: [11.0, -3.0, -13.0, -42.0],
+            min_one_minus_t: 0.9,
+            min_hz: 56e9,
+            unity,
+        }
+    }
+
+    // a loop with no unity crossing is not compared, and its pending row
+    // says why
+    #[test]
+    fn absent_crossing_is_not_compared() {
+        let crossing = Unity::At { hz: 6.0e9, margin_deg: 65.0 };
+        let simulated = Simulated {
+            figures: predicted(Bandwidth { hz: 12e9, crossed: true }),
+            v_out: 0.85,
+            icc: 0.02,
+            devices: Vec::new(),
+            nf_db: None,
+            loops: Some(vec![loop_figures(Unity::StaysBelow), loop_figures(Unity::StaysBelow), loop_figures(crossing)]),
+        };
+        let prediction = CornerPrediction {
+            figures: simulated.figures,
+            nf_db: 5.0,
+            v_out: 0.85,
+            devices: Vec::new(),
+            loops: vec![loop_figures(Unity::StaysBelow), loop_figures(crossing), loop_figures(crossing)],
+        };
+        let rows = darlington_rows("darlington", "tt_27", Netlist::Schematic, Some(&prediction), &simulated);
+        let loop_rows: Vec<&Comparison> = rows.iter().filter(|r| Figure::LOOP.contains(&r.figure)).collect();
+        assert_eq!(loop_rows.len(), 13);
+        let missed: Vec<&str> = loop_rows.iter().filter(|r| r.misses()).map(|r| r.figure.key()).collect();
+        assert_eq!(missed, ["in_open_unity", "in_open_margin"]);
+        let unity = loop_rows.iter().find(|r| r.figure == Figure::Unity(Termination::InOpen)).unwrap();
+        assert_eq!(unity.verdict(), Verdict::NotCompared);
+        let text = pending_rows(&rows).remove(0);
+        assert!(text.contains("predicted 6.00 GHz, simulated none (absent: |T| stays below 1"), "{text}");
+
+        // no loop rows where the bench did not run
+        let without = Simulated { loops: None, ..simulated };
+        let rows = darlington_rows("darlington", "tt_27", Netlist::Schematic, Some(&prediction), &without);
+        assert!(!rows.iter().any(|r| Figure::LOOP.contains(&r.figure)));
+    }
+
+    #[test]
+    fn loopgain_deck_places_three_copies() {
+        let bench = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tb/loopgain.sp")).unwrap();
+        let deck = loopgain_deck(&corner(), Path::new("models"), "cell", &bench).unwrap();
+        for instance in ["xboth", "xinopen", "xoutopen"] {
+            assert!(deck.lines().any(|l| l.starts_with(instance) && l.ends_with(" cell")), "{instance}");
+        }
+        assert!(loopgain_deck(&corner(), Path::new("models"), "cell", "* title\nxdut in out vcc vss darlington\n").is_err());
     }
 }

@@ -4,6 +4,7 @@
 
 pub mod compare;
 pub mod predict;
+pub mod speed;
 pub mod wiring;
 
 use std::collections::BTreeSet;

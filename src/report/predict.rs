@@ -10,6 +10,7 @@ use crate::analysis::corner::Corner;
 use crate::analysis::darlington::{Analysis, BlockWiring};
 use crate::analysis::feedback_stage;
 use crate::analysis::hbt::HbtTable;
+use crate::analysis::loopgain::{LoopFigures, Termination};
 use crate::analysis::passives::PassiveTable;
 use crate::analysis::prediction::Prediction;
 use crate::analysis::wiring::Wiring;
@@ -42,6 +43,9 @@ pub struct CornerPrediction {
     pub nf_db: f64,
     pub v_out: f64,
     pub devices: Vec<DeviceState>,
+    /// Figures of the return ratio -T of (9) in each termination of the
+    /// loop-gain bench, in the order of Termination::ALL
+    pub loops: Vec<LoopFigures>,
 }
 
 impl Tables {
@@ -77,7 +81,11 @@ impl Tables {
         if let Some(Kind::Npn13g2 { .. }) = design.device("Q2").map(|d| &d.kind) {
             devices.push(DeviceState { device: "Q2".into(), ic: op.ic2, vce: op.vce2() });
         }
-        Ok(CornerPrediction { figures: analysis.prediction(), nf_db: analysis.noise_figure_db()?, v_out: op.v_out, devices })
+        let loops = Termination::ALL
+            .iter()
+            .map(|&termination| LoopFigures::of(|f| analysis.return_ratio(termination, f)))
+            .collect::<Result<Vec<_>>>()?;
+        Ok(CornerPrediction { figures: analysis.prediction(), nf_db: analysis.noise_figure_db()?, v_out: op.v_out, devices, loops })
     }
 
     pub fn predict(&self, design: &Design, corner: &Corner) -> Result<Prediction> {

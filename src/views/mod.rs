@@ -5,6 +5,7 @@
 pub mod geometry;
 pub mod devices;
 pub mod netlist;
+pub mod probe;
 pub mod layout;
 pub mod stack;
 pub mod wiring;

@@ -123,6 +123,34 @@ row of a netlist that was not run at every corner is left unjudged. The
 simulated noise figure comes from the noise bench's own deck, tb/noise.sp.
 The results and their differences are in Analysis against simulation.
 
+The loop itself is compared too. The loop-gain bench, tb/loopgain.sp,
+breaks the loop at Q1's base with Tian's double-injection probe: Q1's base
+terminal moves to node loop_q1b, a zero-volt source vloop runs from there
+to the base net and a zero-amp source iloop injects into the base net.
+`letloop build DESIGN --loop-probe` writes the schematic with the probe as
+build/loop/NAME.spice beside the unchanged one, and `letloop loop-probe
+DESIGN NETLIST --out FILE` puts the same probe into another netlist of the
+block, such as the klayout-pex one. The deck runs three copies of the
+block (both ports in 50 ohm, IN open, OUT open) with a voltage and a
+current injection from 10 MHz to 100 GHz, and `letloop measure loopgain
+--dir RUN` prints the return ratio's figures: |T| and the phase of -T at
+0.1, 1, 3 and 10 GHz and the smallest |1 - T| with both ports terminated,
+and for each open port the unity crossing and the phase margin, or a line
+that says the crossing is absent. signoff does not run this bench, because
+its netlists hold no probe. `letloop compare` runs it on the probed
+schematic and, with `--corners`, on the probed extraction at every corner,
+in the folder loopgain/ of each run, and sets the figures of (9) against it
+(20 percent on magnitudes, |1 - T| and crossings, 10 degrees on phases and
+margins). Method, hand check and results are in Analysis against
+simulation, section 7.
+
+`letloop speed` evaluates the description as one candidate of a sizing
+search, on one thread: the analysis at every corner with its drawing made
+in memory each time, the analysis alone with the wiring of one drawing,
+and ngspice's sp deck of the comparison at every corner. It prints the
+rate of each and the ratios. It is a benchmark, not a test; its figures
+are in Analysis against simulation, section 8.
+
 The analysis reads two tables, both written by `letloop characterize` from
 the kit's models under PDK_ROOT and committed. tables/npn13g2.csv holds the
 npn13G2 small-signal parameters from ngspice operating points, and
@@ -135,6 +163,7 @@ them with the committed ones.
 | `make tables` | writes build/tables from the kit (`letloop characterize`) |
 | `make compare` | runs `letloop compare` on both descriptions with `--corners`, after the klayout-pex extraction |
 | `make wiring` | prints the wiring table of the drawn block and holds it against the klayout-pex extraction (`letloop wiring --check build/pex`) |
+| `letloop speed` | the analysis against ngspice in evaluations of one candidate per second (run it pinned to one core, `taskset -c 0`) |
 
 `letloop wiring design/darlington.toml` prints each net's capacitance, the
 series resistance of the branches that the description lists and the

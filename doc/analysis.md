@@ -440,3 +440,229 @@ results are given below.
 The emitter form falls less than the review's probe, whose inductor at the
 VSS pin also rang with the decoupling. The analysis's fall for 50 pH is 3
 points short of ngspice's.
+
+## 7 Loop gain
+
+### 7.1 The bench
+
+The loop-gain bench, tb/loopgain.sp, breaks the loop at Q1's base, where
+the article breaks it, with Tian's double-injection probe. `letloop build
+--loop-probe` writes the schematic with the probe as build/loop/darlington.spice,
+and `letloop loop-probe DESIGN NETLIST --out FILE` puts the same probe into
+the klayout-pex netlist. In both, Q1's base terminal moves to a new node,
+loop_q1b, a zero-volt source vloop runs from there to the node of the base
+net that the terminal was on (b1 on the schematic, one node of b1 on the
+extraction), and a zero-amp source iloop injects into that node. The
+converter fails on a netlist whose Q1 instance is missing or found twice
+(views::probe, its unit tests). The netlists without a probe are unchanged,
+and signoff's rebuilt check still compares the committed schematic.
+
+The deck places three copies of the block, one for each termination: both
+ports in 50 ohm, IN open, and OUT open. A first `ac` sweep drives every
+vloop with 1 V, a second drives every iloop with 1 A, both from 10 MHz to
+100 GHz at 40 points a decade (161 points), with ngspice's KLU solver.
+`letloop measure loopgain` forms the return ratio by Middlebrook's general
+feedback theorem, the form of Tian's method used here:
+
+    Tv = (1 - v(loop_q1b)) / v(loop_q1b)         voltage injection
+    Ti = (1 + i(vloop)) / (-i(vloop))             current injection
+    -T = (Tv Ti - 1) / (Tv + Ti + 2)
+
+-T is positive at mid-band and 1 - T = 1 + (-T). For a loop of gain A that
+drives the break through Zs into a load Zd, this gives -A Zd / (Zd + Zs)
+for any Zd and Zs, where either injection alone does not (unit test
+return_ratio_of_a_bilateral_break).
+
+The figures are the same code on both sides (analysis::loopgain). With both
+ports terminated, |T| and the phase of -T at 0.1, 1, 3 and 10 GHz
+(interpolated in log magnitude and in phase against log frequency, the phase
+followed without a jump from 10 MHz) and the smallest |1 - T| over the
+sweep with its frequency. With IN open and with OUT open, the first
+frequency where |T| falls through 1 and the phase margin there, 180 degrees
+plus the phase of -T. A loop with no such crossing is printed as absent
+with the reason, and the comparison calls it "not compared".
+
+The analysis gives -T from (9) in each termination with that termination's
+own T_mid of (1) and its own time constants: each node resistance is
+formed again with the open port's resistance infinite. It is sampled at
+the same 161 frequencies. For the klayout-pex netlist the prediction
+carries the drawn block's wiring, with the inductance at zero, as in
+section 4. Blackman's relation for the predicted Rin and Rout of the
+earlier sections still uses the open-port T_mid with the terminated time
+constants; that was left as it was.
+
+### 7.2 Hand check
+
+The unit test hand_check_on_a_known_loop runs tb/loopgain.sp itself on a
+test loop in place of the block: a transconductance of 100 mS into 200 ohm
+and 0.4 pF (with the OUT port's 50 ohm across it when OUT is terminated),
+a buffer, a second pole of 100 ohm and 0.1 pF, a buffer, and 500 ohm into
+the base net, which Q1's side loads with 1 kohm (with the IN port's 50 ohm
+across it when IN is terminated). Both sides of the break are finite, so
+neither injection alone gives the loop. In all three terminations the
+bench's magnitudes at the four frequencies, the smallest |1 - T| and the
+unity crossing agree with the hand formula within 1 percent, and the
+phases and margins within 1 degree. Further unit tests give a two-pole loop
+of gain 6 whose crossing is solved by hand, a loop with no crossing, a loop
+that crosses twice (the first fall is kept), and records that are cut
+short, garbled, missing a column, on shifted frequencies or damaged in one
+of the two files, each of which must fail.
+
+### 7.3 Results
+
+The tables below are those that `letloop compare --corners` printed on
+2026-12-25 on this machine from the committed tables and the klayout-pex
+extraction of the description as committed. The limits are 20 percent on
+magnitudes, |1 - T| and crossing frequencies, and 10 degrees on phases and
+margins.
+
+Schematic netlist, both ports in 50 ohm:
+
+```
+corner                 t_mag_0g1       t_mag_1g        t_mag_3g        t_mag_10g       one_minus_t_min   misses
+                          pred     sim    pred     sim    pred     sim    pred     sim     pred      sim
+tt_27                    0.732   0.700   0.749   0.738   0.739   0.725   0.650   0.625    0.901    0.899
+hbt_wcs_res_wcs_m40      0.689   0.667   0.700   0.691   0.690   0.679   0.600   0.579    0.908    0.902
+hbt_wcs_res_wcs_125      0.532   0.478   0.540   0.523   0.529   0.509   0.437   0.404    0.923    0.931
+hbt_wcs_res_bcs_m40      0.830   0.791   0.858   0.844   0.847   0.830   0.743   0.719    0.889    0.881
+hbt_wcs_res_bcs_125      0.657   0.609   0.679   0.667   0.667   0.650   0.560   0.527    0.905    0.912
+hbt_bcs_res_bcs_m40      0.960   0.914   0.993   0.977   0.985   0.967   0.902   0.877    0.879    0.866
+hbt_bcs_res_bcs_125      0.734   0.670   0.760   0.741   0.750   0.729   0.661   0.626    0.901    0.906
+hbt_bcs_res_wcs_m40      0.785   0.759   0.798   0.788   0.791   0.778   0.719   0.698    0.901    0.891
+hbt_bcs_res_wcs_125      0.586   0.509   0.596   0.571   0.588   0.560   0.511   0.473    0.920    0.928
+```
+
+```
+corner                 t_phase_0g1 deg   t_phase_1g deg  t_phase_3g deg  t_phase_10g deg   misses
+                           pred      sim    pred     sim    pred     sim     pred      sim
+tt_27                      12.4     11.5    -2.8    -3.4   -11.8   -13.5    -38.0    -42.5
+hbt_wcs_res_wcs_m40        10.4      9.6    -3.2    -3.9   -12.5   -14.2    -39.7    -44.2
+hbt_wcs_res_wcs_125        10.5     15.2    -4.1    -4.2   -15.3   -17.3    -47.1    -52.1
+hbt_wcs_res_bcs_m40        14.8     12.8    -2.6    -3.2   -11.8   -13.5    -38.2    -42.5
+hbt_wcs_res_bcs_125        15.0     14.7    -3.4    -4.0   -14.3   -16.4    -45.0    -50.2
+hbt_bcs_res_bcs_m40        14.8     12.9    -1.7    -2.3    -9.2   -10.6    -30.8    -34.5
+hbt_bcs_res_bcs_125        14.9     15.3    -2.5    -2.8   -11.6   -13.2    -37.5    -41.9
+hbt_bcs_res_wcs_m40        10.5      9.8    -2.3    -2.8    -9.8   -11.3    -32.1    -36.1
+hbt_bcs_res_wcs_125        10.5     17.4    -3.2    -2.8   -12.4   -13.9    -39.5    -43.7
+```
+
+Schematic netlist, IN open and OUT open:
+
+```
+corner                 in_open_unity GHz   in_open_margin deg  out_open_unity GHz  out_open_margin deg   misses
+                            pred       sim      pred       sim      pred       sim       pred        sim
+tt_27                       40.4      27.7      37.8      35.9      12.9      11.6      101.4      101.4 in_open_unity
+hbt_wcs_res_wcs_m40         36.5      25.6      38.7      35.9      11.5      10.4      102.2      102.2 in_open_unity
+hbt_wcs_res_wcs_125         27.3      18.9      46.2      45.7      7.18      6.09      110.7      114.7 in_open_unity
+hbt_wcs_res_bcs_m40         41.4      29.0      36.3      34.3      14.7      13.4       98.4       97.1 in_open_unity
+hbt_wcs_res_bcs_125         31.7      21.9      42.7      42.7      9.61      8.45      105.8      107.7 in_open_unity
+hbt_bcs_res_bcs_m40         56.8      38.8      32.6      30.1      21.5      19.5       94.4       91.4 in_open_unity
+hbt_bcs_res_bcs_125         42.0      28.7      39.6      39.0      13.2      11.6      102.5      103.9 in_open_unity
+hbt_bcs_res_wcs_m40         49.4      33.9      35.4      32.2      16.5      14.8       98.6       97.4 in_open_unity
+hbt_bcs_res_wcs_125         35.8      24.5      43.3      42.5      9.70      8.20      107.5      111.4 in_open_unity
+```
+
+klayout-pex netlist, both ports in 50 ohm:
+
+```
+corner                 t_mag_0g1       t_mag_1g        t_mag_3g        t_mag_10g       one_minus_t_min   misses
+                          pred     sim    pred     sim    pred     sim    pred     sim     pred      sim
+tt_27                    0.578   0.526   0.587   0.544   0.549   0.510   0.314   0.293    0.892    0.878
+hbt_wcs_res_wcs_m40      0.549   0.504   0.554   0.516   0.515   0.481   0.288   0.270    0.899    0.885
+hbt_wcs_res_wcs_125      0.436   0.378   0.439   0.405   0.405   0.372   0.215   0.191    0.907    0.905
+hbt_wcs_res_bcs_m40      0.646   0.584   0.661   0.611   0.618   0.573   0.354   0.331    0.884    0.866
+hbt_wcs_res_bcs_125      0.525   0.468   0.538   0.499   0.499   0.462   0.273   0.246    0.891    0.886
+hbt_bcs_res_bcs_m40      0.729   0.654   0.747   0.685   0.705   0.650   0.429   0.405    0.877    0.856
+hbt_bcs_res_bcs_125      0.579   0.507   0.594   0.546   0.557   0.512   0.324   0.296    0.886    0.878
+hbt_bcs_res_wcs_m40      0.614   0.559   0.619   0.573   0.582   0.542   0.345   0.329    0.894    0.876
+hbt_bcs_res_wcs_125      0.476   0.399   0.480   0.436   0.448   0.407   0.253   0.227    0.903    0.900
+```
+
+```
+corner                 t_phase_0g1 deg   t_phase_1g deg  t_phase_3g deg  t_phase_10g deg   misses
+                           pred      sim    pred     sim    pred     sim     pred      sim
+tt_27                      11.2      9.3   -10.5   -11.3   -34.3   -36.1    -97.2   -103.9
+hbt_wcs_res_wcs_m40         9.3      7.7   -11.1   -11.8   -35.2   -37.1    -98.9   -105.9
+hbt_wcs_res_wcs_125         9.3     12.8   -12.2   -12.7   -38.7   -41.3   -107.7   -114.8
+hbt_wcs_res_bcs_m40        13.4     10.4   -10.2   -11.0   -33.9   -35.7    -96.1   -103.2
+hbt_wcs_res_bcs_125        13.6     12.2   -11.2   -12.1   -36.8   -39.5   -103.8   -111.1
+hbt_bcs_res_bcs_m40        13.5     10.5    -9.2    -9.7   -31.0   -32.1    -89.3    -94.9
+hbt_bcs_res_bcs_125        13.6     12.8   -10.2   -10.7   -33.9   -35.7    -97.2   -103.3
+hbt_bcs_res_wcs_m40         9.4      7.8   -10.0   -10.5   -32.3   -33.5    -92.1    -97.7
+hbt_bcs_res_wcs_125         9.3     14.8   -11.2   -11.1   -35.7   -37.5   -101.1   -107.1
+```
+
+klayout-pex netlist, IN open and OUT open:
+
+```
+corner                 in_open_unity GHz   in_open_margin deg  out_open_unity GHz  out_open_margin deg   misses
+                            pred       sim      pred       sim      pred       sim       pred        sim
+tt_27                       5.96      6.27      71.3      64.7      5.11      4.40       90.2       97.6
+hbt_wcs_res_wcs_m40         5.56      5.89      72.3      65.5      4.69      4.06       91.7       98.7
+hbt_wcs_res_wcs_125         4.42      4.58      78.2      73.1      3.31      2.60      104.7      116.2 out_open_unity out_open_margin
+hbt_wcs_res_bcs_m40         6.56      6.85      68.4      61.6      5.65      4.93       87.1       93.6
+hbt_wcs_res_bcs_125         5.37      5.55      73.3      67.5      4.20      3.46       98.2      107.3 out_open_unity
+hbt_bcs_res_bcs_m40         7.59      8.00      66.7      59.8      7.04      6.29       80.0       85.9
+hbt_bcs_res_bcs_125         6.09      6.35      71.5      65.7      5.21      4.38       91.2      100.4
+hbt_bcs_res_wcs_m40         6.37      6.80      71.0      64.1      5.85      5.16       84.9       91.6
+hbt_bcs_res_wcs_125         4.97      5.17      76.7      71.9      4.10      3.27       98.0      110.1 out_open_unity out_open_margin
+```
+
+With both ports terminated |T| stays below 1 at every corner (0.41 to 0.98
+at 1 GHz in ngspice), so no crossing exists and the loop is judged by -T itself and by the
+smallest |1 - T|, 0.86 to 0.93. Every magnitude, phase and |1 - T| of the
+terminated loop agrees within its limit on both netlists. The prediction
+is high in magnitude throughout, by 1 to 19 percent, most at 0.1 GHz at
+125 C (0.476 against 0.399 on the extraction at hbt_bcs_res_wcs_125, near
+the limit), and 4 to 7 degrees short in phase at 10 GHz. The largest phase difference is at 0.1 GHz at the 125 C
+corners of the schematic (6.9 degrees at hbt_bcs_res_wcs_125), where Cin's
+high-pass still turns the phase.
+
+The two loops of Blackman's relation have a loop gain of 4.5 (IN open) and
+2.5 (OUT open) at 1 GHz on the schematic at tt_27, against the hand
+estimate near 6 of the plan. Their phase margins are 30 to 46 degrees with
+IN open and above 90 degrees with OUT open on the schematic, and 60 to 73
+and 86 to 116 degrees on the extraction. After extraction the IN-open
+crossing falls from 18.9 to 38.8 GHz to 4.6 to 8.0 GHz, because the input
+wiring's capacitance (section 5) sits on the IN node, which is no longer
+held by 50 ohm.
+
+Three rows miss and stand in signoff/pending:
+
+- in_open_unity on the schematic, at all nine corners (worst
+  hbt_bcs_res_bcs_m40, 56.8 GHz predicted, 38.8 GHz simulated). The
+  margins agree, the crossing does not: at tt_27 (9) gives |T| of 3.72 at
+  -55 degrees at 10 GHz where the bench gives 3.68 at -71 degrees, and
+  1.54 at 30 GHz where the bench gives 0.87. With IN open the schematic's
+  IN node holds no capacitance, so the loop reaches 30 GHz before it
+  crosses, and there (9)'s product of single-pole factors turns too little.
+  Which pole it lacks was not found.
+- out_open_unity and out_open_margin on the klayout-pex netlist, at three
+  and two corners (worst 3.31 against 2.60 GHz at hbt_wcs_res_wcs_125, and
+  98.0 against 110.1 degrees at hbt_bcs_res_wcs_125). With OUT open, OUT's
+  time constant sets the crossing, and the analysis leaves out two
+  capacitances there: Qsh's collector (the clamp, an npn13G2 of Nx = 10)
+  and the body capacitance of Rbias (the kit's rppd model gives about
+  90 aF per um2 and 25 aF per um, near 8 fF at each end of each of the two
+  10.5 um by 14.3 um devices).
+
+To see what those capacitances cost, the bench was run once outside CI on
+the probed schematic at tt_27 with Qsh removed, with Rbias as ideal
+resistors of the same value (2 x 360.234 ohm, the tables' value at tt_27),
+and with both. The figures are given below.
+
+| Schematic at tt_27 | IN-open crossing | IN-open margin | OUT-open crossing | OUT-open margin |
+|---|---|---|---|---|
+| as drawn | 27.7 GHz | 35.9 deg | 11.6 GHz | 101.4 deg |
+| without Qsh | 28.3 GHz | 36.5 deg | 12.7 GHz | 100.1 deg |
+| Rbias ideal | 28.1 GHz | 36.4 deg | 12.3 GHz | 100.8 deg |
+| both | 28.7 GHz | 37.1 deg | 13.5 GHz | 99.4 deg |
+| predicted | 40.4 GHz | 37.8 deg | 12.9 GHz | 101.4 deg |
+
+Without them the OUT-open crossing rises 16.6 percent, past the predicted
+12.9 GHz, so on the schematic these two capacitances account for the
+OUT-open difference, and they are the next terms that the analysis needs
+at OUT. The same run was not made on the klayout-pex netlist, where the
+rows miss. The IN-open
+crossing moves by 3.5 percent only, so the IN-open miss does not come from
+them.
