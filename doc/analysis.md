@@ -666,3 +666,34 @@ at OUT. The same run was not made on the klayout-pex netlist, where the
 rows miss. The IN-open
 crossing moves by 3.5 percent only, so the IN-open miss does not come from
 them.
+
+## 8 Speed
+
+`letloop speed` evaluates the description as it stands as one candidate of
+a sizing search, each evaluation at all nine corners and every figure that
+the comparison states (S21, Rin, Rout, bandwidth, noise figure, rest point
+and the three loops of section 7), with the loop inductances in. It times
+the analysis with the candidate drawn in memory each time and its wiring
+estimated from the drawing, as the sizing step will evaluate it, and the
+analysis alone with the wiring of one drawing. It then runs ngspice's sp
+deck of the comparison (operating point and S-parameters from 50 MHz to
+105.7 GHz) on the schematic at the nine corners, one after the other, and
+reads each run back. Counts, not times, bound the run.
+
+It was run once on 2026-12-25 at commit 3292aba on this machine, which
+has 8 cores, pinned to one of them (`taskset -c 0 letloop speed
+--analysis-count 200 --spice-count 3`), with nothing else running:
+
+| Evaluation of one candidate at nine corners | Evaluations per second | Ratio to ngspice |
+|---|---|---|
+| analysis, drawn in memory each time | 10.6 | 60 |
+| analysis, wiring of one drawing | 735 | 4185 |
+| ngspice sp on the schematic | 0.176 | 1 |
+
+The analysis itself takes about 1.4 ms for nine corners, and the drawing
+and its wiring estimate take about 93 ms, so the drawing sets the pace of a
+search that draws every candidate. ngspice's figure is for the schematic
+netlist; on the klayout-pex netlist each sp run takes longer. Earlier runs
+of the same command on this machine, while other jobs ran on other cores,
+gave 12.5 and 14.2 evaluations a second with the drawing, so the figures
+carry a spread of some 20 percent.
