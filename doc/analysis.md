@@ -693,7 +693,7 @@ has 8 cores, pinned to one of them (`taskset -c 0 letloop speed
 The analysis itself takes about 1.4 ms for nine corners, and the drawing
 and its wiring estimate take about 93 ms, so the drawing sets the pace of a
 search that draws every candidate. ngspice's figure is for the schematic
-netlist; on the klayout-pex netlist each sp run takes longer. Earlier runs
-of the same command on this machine, while other jobs ran on other cores,
-gave 12.5 and 14.2 evaluations a second with the drawing, so the figures
-carry a spread of some 20 percent.
+netlist; on the klayout-pex netlist each sp run takes longer. Two shorter
+runs on this machine while the command was written, with other jobs on
+other cores, gave 12.5 and 14.2 evaluations a second with the drawing, so
+the figure carries a spread of some 20 percent.
