@@ -635,8 +635,17 @@ Three rows miss and stand in signoff/pending:
   -55 degrees at 10 GHz where the bench gives 3.68 at -71 degrees, and
   1.54 at 30 GHz where the bench gives 0.87. With IN open the schematic's
   IN node holds no capacitance, so the loop reaches 30 GHz before it
-  crosses, and there (9)'s product of single-pole factors turns too little.
-  Which pole it lacks was not found.
+  crosses. Q1's base then sees about 230 ohm (Rs, Rf and OUT's load), and
+  tau_in takes Cpi1 bootstrapped by Q1's emitter load at DC, Re1 in
+  parallel with Q2's input, about 240 ohm, which leaves 1.8 fF of Cpi1's
+  53 fF. Near 30 GHz Q2's input capacitance (178 fF for the three devices,
+  30 ohm at 30 GHz) takes that load down, and Cpi1 comes back. In a trial
+  outside the product, with the bootstrap formed with 30 ohm and then
+  10 ohm in place of 240 ohm at tt_27, the predicted IN-open crossing fell
+  from 40.4 to 34.1 and 28.8 GHz (27.7 GHz in ngspice), and the terminated
+  loop and the OUT-open crossing moved by 1 percent or less. A time
+  constant of (9) cannot carry a capacitance whose bootstrap falls with
+  frequency, so the trial was not kept, and the row stays listed.
 - out_open_unity and out_open_margin on the klayout-pex netlist, at three
   and two corners (worst 3.31 against 2.60 GHz at hbt_wcs_res_wcs_125, and
   98.0 against 110.1 degrees at hbt_bcs_res_wcs_125). With OUT open, OUT's
