@@ -235,3 +235,35 @@ inside the hour on two cores, so a bench added to the sign-off
 configuration has to be timed on two cores before it goes in. The
 comparison tables that this run printed are the same, figure for figure,
 as those of the analysis document, sections 2 and 4.
+
+## 10 Loop-gain bench in the comparison
+
+With the loop-gain bench in the comparison (commit b294633), `.ci/run` was
+run on 2026-12-25 on a fresh clone with an empty HOME and a new empty
+TMPDIR, pinned to two cores with `taskset -c 0,1`. It took 53 min 40 s from
+the first to the last STAMP line, make test exited 0, the run ended SIGNOFF
+OPEN with every missed row pending, the three faults passed, and TMPDIR was
+left empty. The split is given below.
+
+| Step | Wall time |
+|---|---|
+| apt packages, crates and venv | 31 s |
+| unit tests | 103 s |
+| views | 4 s |
+| device tables | 31 s |
+| fallback extraction and signoff's pex check | 12 s |
+| klayout-pex extraction | 271 s |
+| comparison (`make compare`, two jobs, with the loop-gain deck) | 54 s |
+| `letloop wiring --check` | under 1 s |
+| `signoff run` (spec rows 2644 s, faults 69 s) | 2714 s |
+| Total | 3220 s |
+
+The loop-gain deck adds 18 ngspice runs to the comparison, one for each
+corner and netlist, each with three copies of the block and two `ac`
+sweeps; the comparison took 25 s longer than in section 9. The deck uses
+ngspice's KLU solver, without which one run on the extracted netlist at
+hbt_wcs_res_bcs_125 took 49.6 s against 7.7 s with it, with the same
+figures to six digits. The spec rows took 125 s longer than in section 9
+with the same benches, which is the spread between two runs. The run ends
+6 minutes inside the hour, so the benches must come back inside their
+budgets (issue 23) before another one joins the sign-off.
