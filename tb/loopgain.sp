@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* KLU solves the three copies of the extracted netlist about six times as
+* KLU solves the three copies of the extracted netlist about four times as
 * fast as the default sparse solver, with the same figures to six digits
 * (hbt_wcs_res_bcs_125, 2026-12-25).
 option klu

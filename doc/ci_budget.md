@@ -261,9 +261,10 @@ left empty. The split is given below.
 The loop-gain deck adds 18 ngspice runs to the comparison, one for each
 corner and netlist, each with three copies of the block and two `ac`
 sweeps; the comparison took 25 s longer than in section 9. The deck uses
-ngspice's KLU solver, without which one run on the extracted netlist at
-hbt_wcs_res_bcs_125 took 49.6 s against 7.7 s with it, with the same
-figures to six digits. The spec rows took 125 s longer than in section 9
+ngspice's KLU solver: one run of the deck on the extracted netlist at
+hbt_wcs_res_bcs_125, on one otherwise idle core, took 31.6 s with the
+default sparse solver and 7.3 s with KLU, with the same figures to six
+digits. The spec rows took 125 s longer than in section 9
 with the same benches, which is the spread between two runs. The run ends
 6 minutes inside the hour, so the benches must come back inside their
 budgets (issue 23) before another one joins the sign-off.
