@@ -555,12 +555,12 @@ impl Analysis {
     /// Return ratio -T of (9) in one termination of the loop-gain bench,
     /// each with its own T_mid and time constants.
     pub fn return_ratio(&self, termination: Termination, f: f64) -> Complex64 {
-        let (t_mid, constants) = match termination {
-            Termination::Ported => (self.t_mid, &self.loop_constants[0]),
-            Termination::InOpen => (self.t_mid_in_open, &self.loop_constants[1]),
-            Termination::OutOpen => (self.t_mid_out_open, &self.loop_constants[2]),
+        let t_mid = match termination {
+            Termination::Ported => self.t_mid,
+            Termination::InOpen => self.t_mid_in_open,
+            Termination::OutOpen => self.t_mid_out_open,
         };
-        -t_of_f(t_mid, constants, f)
+        -t_of_f(t_mid, &self.loop_constants[termination.index()], f)
     }
 
     // (3) with (9); twice the gain from the source's open-circuit voltage

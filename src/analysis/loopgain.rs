@@ -17,6 +17,10 @@ pub const POINTS_PER_DECADE: usize = 40;
 
 /// Frequencies at which the terminated loop's magnitude and phase are given
 pub const LOOP_HZ: [f64; 4] = [0.1e9, 1.0e9, 3.0e9, 10.0e9];
+/// Names of |T| and of the phase of -T at LOOP_HZ, for the bench's post
+/// and the comparison alike
+pub const MAGNITUDE_KEYS: [&str; 4] = ["t_mag_0g1", "t_mag_1g", "t_mag_3g", "t_mag_10g"];
+pub const PHASE_KEYS: [&str; 4] = ["t_phase_0g1", "t_phase_1g", "t_phase_3g", "t_phase_10g"];
 
 /// Share of a frequency within which a sample counts as the sweep's end
 const END_TOLERANCE: f64 = 1e-6;
@@ -48,6 +52,16 @@ impl Termination {
             Termination::Ported => "ported",
             Termination::InOpen => "in_open",
             Termination::OutOpen => "out_open",
+        }
+    }
+
+    /// Place in Termination::ALL, and in every list of figures kept in
+    /// that order
+    pub fn index(self) -> usize {
+        match self {
+            Termination::Ported => 0,
+            Termination::InOpen => 1,
+            Termination::OutOpen => 2,
         }
     }
 
@@ -201,14 +215,16 @@ pub fn phase_difference(a: f64, b: f64) -> f64 {
 
 /// Return ratio of a loop of mid-band gain `gain` with real poles at
 /// `poles` Hz, for tests and hand checks.
-pub fn two_pole(gain: f64, poles: [f64; 2], f: f64) -> Complex64 {
+#[cfg(test)]
+pub(crate) fn two_pole(gain: f64, poles: [f64; 2], f: f64) -> Complex64 {
     let factor = |p: f64| Complex64::new(1.0, f / p);
     Complex64::new(gain, 0.0) / (factor(poles[0]) * factor(poles[1]))
 }
 
 /// Unity crossing and phase margin of `two_pole` by hand: |R| = 1 solved
 /// for f^2 as a quadratic, and 180 degrees less both poles' phase there.
-pub fn two_pole_unity(gain: f64, poles: [f64; 2]) -> (f64, f64) {
+#[cfg(test)]
+pub(crate) fn two_pole_unity(gain: f64, poles: [f64; 2]) -> (f64, f64) {
     let (a, b) = (poles[0].powi(2), poles[1].powi(2));
     // (1 + x/a)(1 + x/b) = gain^2 with x = f^2
     let (qa, qb, qc) = (1.0 / (a * b), 1.0 / a + 1.0 / b, 1.0 - gain * gain);
@@ -225,6 +241,13 @@ pub fn two_pole_unity(gain: f64, poles: [f64; 2]) -> (f64, f64) {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn index_is_the_place_in_all() {
+        for (i, termination) in Termination::ALL.iter().enumerate() {
+            assert_eq!(termination.index(), i);
+        }
+    }
 
     #[test]
     fn sweep_ends_on_the_bench_grid() {

@@ -19,7 +19,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use num_complex::Complex64;
 
-use crate::analysis::loopgain::{LoopFigures, Termination, Unity, LOOP_HZ};
+use crate::analysis::loopgain::{LoopFigures, Termination, Unity, LOOP_HZ, MAGNITUDE_KEYS, PHASE_KEYS};
 use crate::spice::data::Table;
 
 pub const VOLTAGE_DATA: &str = "loop_v.dat";
@@ -78,26 +78,15 @@ pub fn figures(dir: &Path) -> Result<Vec<LoopFigures>> {
         .collect()
 }
 
-/// Name of a fixed frequency in a figure's name: 0g1, 1g, 3g, 10g.
-pub fn frequency_key(hz: f64) -> String {
-    let ghz = hz / 1e9;
-    if ghz < 1.0 {
-        format!("0g{}", (ghz * 10.0).round())
-    } else {
-        format!("{}g", ghz.round())
-    }
-}
-
 /// `name = value` lines of the bench, and for a loop without a unity
 /// crossing a line that says it is absent.
 pub fn lines(dir: &Path) -> Result<Vec<String>> {
     let loops = figures(dir)?;
     let mut lines = Vec::new();
     let ported = &loops[0];
-    for (i, &hz) in LOOP_HZ.iter().enumerate() {
-        let key = frequency_key(hz);
-        lines.push(format!("t_mag_{key} = {}", ported.magnitude[i]));
-        lines.push(format!("t_phase_{key}_deg = {}", ported.phase_deg[i]));
+    for i in 0..LOOP_HZ.len() {
+        lines.push(format!("{} = {}", MAGNITUDE_KEYS[i], ported.magnitude[i]));
+        lines.push(format!("{}_deg = {}", PHASE_KEYS[i], ported.phase_deg[i]));
     }
     lines.push(format!("one_minus_t_min = {}", ported.min_one_minus_t));
     lines.push(format!("one_minus_t_min_hz = {}", ported.min_hz));
@@ -211,12 +200,6 @@ mod tests {
         let text = lines(&run.0).unwrap();
         assert!(text.contains(&format!("in_open_unity_hz = {}", Unity::StaysBelow.note())), "{text:?}");
         assert!(!text.iter().any(|l| l.starts_with("in_open_margin_deg")));
-    }
-
-    #[test]
-    fn frequency_keys() {
-        let keys: Vec<String> = LOOP_HZ.iter().map(|&hz| frequency_key(hz)).collect();
-        assert_eq!(keys, ["0g1", "1g", "3g", "10g"]);
     }
 
     #[test]

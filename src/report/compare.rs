@@ -11,7 +11,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::analysis::corner::Corner;
-use crate::analysis::loopgain::{phase_difference, LoopFigures, Termination, Unity};
+use crate::analysis::loopgain::{phase_difference, LoopFigures, Termination, Unity, MAGNITUDE_KEYS, PHASE_KEYS};
 use crate::analysis::prediction::{Prediction, HIGHEST_HZ};
 use crate::analysis::twoport::{db, input_resistance, output_resistance, Z0_OHM};
 use crate::design::{Design, Kind};
@@ -91,8 +91,6 @@ enum Allowance {
     Phase(f64),
 }
 
-const LOOP_MAG_KEYS: [&str; 4] = ["t_mag_0g1", "t_mag_1g", "t_mag_3g", "t_mag_10g"];
-const LOOP_PHASE_KEYS: [&str; 4] = ["t_phase_0g1", "t_phase_1g", "t_phase_3g", "t_phase_10g"];
 
 impl Figure {
     pub const SIGNAL: [Figure; 4] = [Figure::S21, Figure::Rin, Figure::Rout, Figure::Bandwidth];
@@ -124,13 +122,15 @@ impl Figure {
             Figure::IcQ2 => "op_ic_q2",
             Figure::VceQ1 => "op_vce_q1",
             Figure::VceQ2 => "op_vce_q2",
-            Figure::LoopMag(i) => LOOP_MAG_KEYS[i],
-            Figure::LoopPhase(i) => LOOP_PHASE_KEYS[i],
+            Figure::LoopMag(i) => MAGNITUDE_KEYS[i],
+            Figure::LoopPhase(i) => PHASE_KEYS[i],
             Figure::OneMinusT => "one_minus_t_min",
+            Figure::Unity(Termination::Ported) => "ported_unity",
+            Figure::Unity(Termination::InOpen) => "in_open_unity",
             Figure::Unity(Termination::OutOpen) => "out_open_unity",
-            Figure::Unity(_) => "in_open_unity",
+            Figure::Margin(Termination::Ported) => "ported_margin",
+            Figure::Margin(Termination::InOpen) => "in_open_margin",
             Figure::Margin(Termination::OutOpen) => "out_open_margin",
-            Figure::Margin(_) => "in_open_margin",
         }
     }
 
@@ -178,19 +178,20 @@ impl Figure {
 
     /// The figure in a loop's figures, or why it is absent
     fn of_loops(self, loops: &[LoopFigures]) -> Reading {
-        let [ported, in_open, out_open] = loops else { return Reading::Missing };
-        let unity = |figures: &LoopFigures, margin: bool| match figures.unity {
+        if loops.len() != Termination::ALL.len() {
+            return Reading::Missing;
+        }
+        let unity = |termination: Termination, margin: bool| match loops[termination.index()].unity {
             Unity::At { hz, margin_deg } => Reading::finite(if margin { margin_deg } else { hz / 1e9 }),
             absent => Reading::Absent(absent.note()),
         };
+        let ported = &loops[Termination::Ported.index()];
         match self {
             Figure::LoopMag(i) => Reading::finite(ported.magnitude[i]),
             Figure::LoopPhase(i) => Reading::finite(ported.phase_deg[i]),
             Figure::OneMinusT => Reading::finite(ported.min_one_minus_t),
-            Figure::Unity(Termination::OutOpen) => unity(out_open, false),
-            Figure::Unity(_) => unity(in_open, false),
-            Figure::Margin(Termination::OutOpen) => unity(out_open, true),
-            Figure::Margin(_) => unity(in_open, true),
+            Figure::Unity(termination) => unity(termination, false),
+            Figure::Margin(termination) => unity(termination, true),
             _ => Reading::Missing,
         }
     }

@@ -17,7 +17,7 @@ use anyhow::{bail, Result};
 use crate::analysis::corner::Corner;
 use crate::analysis::wiring::Wiring;
 use crate::design::Design;
-use crate::report::compare::{find_hbts, models_dir, op_vectors, run_deck, simulated, sp_deck};
+use crate::report::compare::{find_hbts, models_dir, Hbt, op_vectors, run_deck, simulated, sp_deck};
 use crate::report::predict::Tables;
 
 pub struct Options<'a> {
@@ -60,13 +60,12 @@ fn analyse(options: &Options, wiring: &Wiring) -> Result<()> {
 }
 
 /// One evaluation in ngspice: the sp deck at each corner, read back.
-fn simulate(options: &Options, models: &Path, netlist: &str) -> Result<()> {
-    let hbts = find_hbts(netlist, options.origin, options.design)?;
+fn simulate(options: &Options, models: &Path, netlist: &str, hbts: &[Hbt]) -> Result<()> {
     for corner in options.corners {
         let dir = options.work.join(&corner.name);
-        let deck = sp_deck(corner, models, &options.design.name, &op_vectors(&hbts))?;
+        let deck = sp_deck(corner, models, &options.design.name, &op_vectors(hbts))?;
         run_deck(&dir, "sp", &deck, netlist, &options.pdk_root)?;
-        simulated(&dir, &hbts)?;
+        simulated(&dir, hbts)?;
     }
     Ok(())
 }
@@ -77,6 +76,7 @@ pub fn run(options: &Options) -> Result<Rates> {
     }
     let models = models_dir(&options.pdk_root)?;
     let netlist = crate::views::netlist::write(options.design, options.origin);
+    let hbts = find_hbts(&netlist, options.origin, options.design)?;
 
     // one of each first, so that a failure stops the run before timing
     let drawn = (options.wiring)(options.design)?;
@@ -94,7 +94,7 @@ pub fn run(options: &Options) -> Result<Rates> {
 
     let start = Instant::now();
     for _ in 0..options.spice_count {
-        simulate(options, &models, &netlist)?;
+        simulate(options, &models, &netlist, &hbts)?;
     }
     let spice_s = start.elapsed().as_secs_f64();
 
