@@ -149,6 +149,7 @@ pub struct BranchSpec {
     pub net: String,
     pub from: String,
     pub to: String,
+    pub budget_ohm: f64,
 }
 
 impl BranchSpec {
@@ -157,11 +158,14 @@ impl BranchSpec {
     }
 }
 
-/// A signal loop, as the branches its current runs through in turn.
+/// A signal loop, as the branches its current runs through in turn. The
+/// ohm budget, when given, bounds the sum of its branches' resistance.
 #[derive(Debug, Clone, PartialEq)]
 pub struct LoopSpec {
     pub name: String,
     pub branches: Vec<String>,
+    pub budget_ph: f64,
+    pub budget_ohm: Option<f64>,
 }
 
 impl Design {
@@ -258,20 +262,40 @@ pub fn parse(text: &str) -> Result<Design, DesignError> {
 // Wiring entries
 // ---------------------------------------------------------------------------
 
-fn strings(t: &Table, entry: &str, keys: &[&str]) -> Result<Vec<String>, DesignError> {
-    for key in t.keys() {
-        if !keys.contains(&key.as_str()) {
-            return Err(DesignError::Wiring { entry: entry.into(), message: format!("unknown key {key}") });
-        }
+fn wiring_error(entry: &str, message: impl Into<String>) -> DesignError {
+    DesignError::Wiring { entry: entry.into(), message: message.into() }
+}
+
+fn known_keys(t: &Table, entry: &str, keys: &[&str]) -> Result<(), DesignError> {
+    match t.keys().find(|key| !keys.contains(&key.as_str())) {
+        Some(key) => Err(wiring_error(entry, format!("unknown key {key}"))),
+        None => Ok(()),
     }
-    keys.iter()
-        .map(|key| {
-            t.get(*key).and_then(Value::as_str).map(str::to_owned).ok_or_else(|| DesignError::Wiring {
-                entry: entry.into(),
-                message: format!("missing key {key} (a string)"),
-            })
-        })
-        .collect()
+}
+
+fn string(t: &Table, entry: &str, key: &str) -> Result<String, DesignError> {
+    t.get(key)
+        .and_then(Value::as_str)
+        .map(str::to_owned)
+        .ok_or_else(|| wiring_error(entry, format!("missing key {key} (a string)")))
+}
+
+/// A budget of the drawn wiring: none when the key is absent, else a
+/// finite number of at least zero.
+fn budget(t: &Table, entry: &str, key: &str, unit: &str) -> Result<Option<f64>, DesignError> {
+    let Some(value) = t.get(key) else { return Ok(None) };
+    let number = value
+        .as_float()
+        .or_else(|| value.as_integer().map(|i| i as f64))
+        .ok_or_else(|| wiring_error(entry, format!("{key} must be a number in {unit}")))?;
+    if !number.is_finite() || number < 0.0 {
+        return Err(wiring_error(entry, format!("{key} of {number} {unit} must be finite and at least zero")));
+    }
+    Ok(Some(number))
+}
+
+fn required_budget(t: &Table, entry: &str, key: &str, unit: &str) -> Result<f64, DesignError> {
+    budget(t, entry, key, unit)?.ok_or_else(|| wiring_error(entry, format!("missing key {key} (a budget in {unit})")))
 }
 
 fn parse_wiring(table: &Table) -> Result<(Vec<BranchSpec>, Vec<LoopSpec>), DesignError> {
@@ -291,24 +315,33 @@ fn parse_wiring(table: &Table) -> Result<(Vec<BranchSpec>, Vec<LoopSpec>), Desig
 
     let mut branches = Vec::new();
     for (index, t) in entries("branch")?.into_iter().enumerate() {
-        let fields = strings(t, &format!("branch {}", index + 1), &["net", "from", "to"])?;
-        branches.push(BranchSpec { net: fields[0].clone(), from: fields[1].clone(), to: fields[2].clone() });
+        let entry = format!("branch {}", index + 1);
+        known_keys(t, &entry, &["net", "from", "to", "budget_ohm"])?;
+        let mut branch = BranchSpec {
+            net: string(t, &entry, "net")?,
+            from: string(t, &entry, "from")?,
+            to: string(t, &entry, "to")?,
+            budget_ohm: 0.0,
+        };
+        branch.budget_ohm = required_budget(t, &branch.name(), "budget_ohm", "ohm")?;
+        branches.push(branch);
     }
+
     let mut loops = Vec::new();
     for (index, t) in entries("loop")?.into_iter().enumerate() {
-        let entry = format!("loop {}", index + 1);
-        let name = t.get("name").and_then(Value::as_str).ok_or_else(|| DesignError::Wiring { entry: entry.clone(), message: "missing key name (a string)".into() })?;
+        let name = string(t, &format!("loop {}", index + 1), "name")?;
         let list = match t.get("branches") {
             Some(Value::Array(items)) => items.iter().map(|v| v.as_str().map(str::to_owned)).collect::<Option<Vec<_>>>(),
             _ => None,
         };
-        let list = list.filter(|l| !l.is_empty()).ok_or_else(|| DesignError::Wiring { entry: name.into(), message: "branches must be a list of branch names".into() })?;
-        for key in t.keys() {
-            if !["name", "branches"].contains(&key.as_str()) {
-                return Err(DesignError::Wiring { entry: name.into(), message: format!("unknown key {key}") });
-            }
-        }
-        loops.push(LoopSpec { name: name.into(), branches: list });
+        let list = list.filter(|l| !l.is_empty()).ok_or_else(|| wiring_error(&name, "branches must be a list of branch names"))?;
+        known_keys(t, &name, &["name", "branches", "budget_ph", "budget_ohm"])?;
+        loops.push(LoopSpec {
+            branches: list,
+            budget_ph: required_budget(t, &name, "budget_ph", "pH")?,
+            budget_ohm: budget(t, &name, "budget_ohm", "ohm")?,
+            name,
+        });
     }
     Ok((branches, loops))
 }

@@ -137,3 +137,40 @@ fn loop_through_unlisted_branch() {
     assert!(e.contains("loop out") || e.contains("wiring out"), "{e}");
     assert!(e.contains("OUT:pin-Q1"), "{e}");
 }
+
+// ---------------------------------------------------------------------------
+// Wiring budgets
+// ---------------------------------------------------------------------------
+
+#[test]
+fn branch_budget_missing_negative_or_garbled() {
+    for (file, words) in [
+        ("budget_branch_missing.toml", "missing key budget_ohm"),
+        ("budget_branch_negative.toml", "-0.5 ohm"),
+        ("budget_branch_garbled.toml", "must be a number"),
+    ] {
+        let e = case(file);
+        assert!(e.contains("wiring OUT:Q1-Rl") && e.contains("budget_ohm") && e.contains(words), "{file}: {e}");
+    }
+}
+
+#[test]
+fn loop_budget_missing_negative_or_garbled() {
+    for (file, key, words) in [
+        ("budget_loop_missing.toml", "budget_ph", "missing key budget_ph"),
+        ("budget_loop_negative.toml", "budget_ph", "-20 pH"),
+        ("budget_loop_garbled.toml", "budget_ph", "must be a number"),
+        ("budget_route_nan.toml", "budget_ohm", "finite"),
+    ] {
+        let e = case(file);
+        assert!(e.contains("wiring out") && e.contains(key) && e.contains(words), "{file}: {e}");
+    }
+}
+
+#[test]
+fn budgets_are_read() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/design/wiring_valid.toml");
+    let design = load(&path).unwrap();
+    assert_eq!(design.branches[0].budget_ohm, 1.0);
+    assert_eq!((design.loops[0].budget_ph, design.loops[0].budget_ohm), (50.0, None));
+}

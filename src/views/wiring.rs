@@ -486,7 +486,7 @@ mod tests {
         routing.end("n", "A", a);
         let b = routing.bar("n", layer, a, rect.width(), rect.height());
         routing.end("n", "B", b);
-        (routing, BranchSpec { net: "n".into(), from: "A".into(), to: "B".into() })
+        (routing, BranchSpec { net: "n".into(), from: "A".into(), to: "B".into(), budget_ohm: 1.0 })
     }
 
     // By hand from the kit's ITF: the bar's bottom H is the sum of the
@@ -529,7 +529,7 @@ mod tests {
         routing.link("n", lower, upper, Piece::Cuts { layer: VIA3, count: 4 });
         let b = routing.bar("n", METAL4, upper, 50_000, 2_000);
         routing.end("n", PIN, b);
-        let spec = BranchSpec { net: "n".into(), from: "A".into(), to: PIN.into() };
+        let spec = BranchSpec { net: "n".into(), from: "A".into(), to: PIN.into(), budget_ohm: 1.0 };
         assert!(close(resistance(&routing, &stack, &spec).unwrap(), 8.85));
     }
 
@@ -550,7 +550,7 @@ mod tests {
             branches: vec![spec.clone()],
             loops: vec![],
         };
-        let one = LoopSpec { name: "bar".into(), branches: vec![spec.name()] };
+        let one = LoopSpec { name: "bar".into(), branches: vec![spec.name()], budget_ph: 100.0, budget_ohm: None };
         let found = inductance(&design, &routing, &stack, &one).unwrap();
         assert!(close(found.henries * 1e12, 97.896), "{} pH", found.henries * 1e12);
         assert!(close(found.length, 100e-6));

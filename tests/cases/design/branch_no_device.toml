@@ -22,6 +22,7 @@ segments = 2
 nets = { plus = "OUT", minus = "VSS" }
 
 [[branch]]
-net  = "OUT"
-from = "pin"
-to   = "Rx"
+net        = "OUT"
+from       = "pin"
+to         = "Rx"
+budget_ohm = 1.0

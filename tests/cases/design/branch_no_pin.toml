@@ -38,6 +38,7 @@ segments = 1
 nets = { plus = "mid", minus = "OUT" }
 
 [[branch]]
-net  = "mid"
-from = "pin"
-to   = "Rm"
+net        = "mid"
+from       = "pin"
+to         = "Rm"
+budget_ohm = 1.0

@@ -22,6 +22,7 @@ segments = 2
 nets = { plus = "OUT", minus = "VSS" }
 
 [[branch]]
-net  = "IN"
-from = "pin"
-to   = "Rl"
+net        = "IN"
+from       = "pin"
+to         = "Rl"
+budget_ohm = 1.0

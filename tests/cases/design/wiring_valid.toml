@@ -22,10 +22,12 @@ segments = 2
 nets = { plus = "OUT", minus = "VSS" }
 
 [[branch]]
-net  = "OUT"
-from = "Q1"
-to   = "Rl"
+net        = "OUT"
+from       = "Q1"
+to         = "Rl"
+budget_ohm = 1.0
 
 [[loop]]
-name     = "out"
-branches = ["OUT:Q1-Rl"]
+name       = "out"
+branches   = ["OUT:Q1-Rl"]
+budget_ph  = 50
