@@ -176,16 +176,21 @@ fn run(cli: Cli) -> Result<()> {
             write(&out, &views::probe::insert(&read(&netlist)?, &origin, &design)?)
         }
         Command::Wiring { design, cells, pdk_root, check, pending, work } => {
+            use letloop::report::wiring as report;
             let design = design::load(&design)?;
             let stack = views::stack::Stack::for_kit(&kit_root(pdk_root)?)?;
             let wiring = drawn_wiring(&design, &cells, &stack)?;
-            print!("{}", letloop::report::wiring::table(&wiring, &stack));
+            let pending_text = read(&pending)?;
+            print!("{}", report::table(&wiring, &stack));
+            let budgets = report::judge_budgets(report::budgets(&design, &wiring)?, &pending_text);
+            print!("{}", report::budget_table(&budgets));
+
+            let mut disputed = budgets.disputed();
             if let Some(extraction) = check {
-                let pending_text = read(&pending)?;
-                let judgement = letloop::report::wiring::check(&design, &wiring, &extraction, &work, &pending_text)?;
-                if !judgement.passes() {
-                    bail!("the wiring check and signoff/pending disagree");
-                }
+                disputed.extend(report::check(&design, &wiring, &extraction, &work, &pending_text)?.disputed());
+            }
+            if !disputed.is_empty() {
+                bail!("the wiring and {} disagree on {}", pending.display(), disputed.join(", "));
             }
             Ok(())
         }

@@ -187,3 +187,31 @@ fn wiring_on_a_level_outside_the_stack_names_it() {
     let error = letloop::views::wiring::estimate(&design, &routing, &stack).unwrap_err().to_string();
     assert!(error.contains("Metal4") && error.contains("stack_no_metal4.itf"), "{error}");
 }
+
+#[test]
+fn wiring_command_fails_on_budget_rows_that_disagree() {
+    let dir = scratch("budget_rows");
+    fake_npn(&dir, 10);
+    let run = |pending: &str| {
+        let path = dir.join("pending");
+        std::fs::write(&path, pending).unwrap();
+        let output = std::process::Command::new(env!("CARGO_BIN_EXE_letloop"))
+            .arg("wiring")
+            .arg(case("budget_zero.toml"))
+            .arg("--cells")
+            .arg(&dir)
+            .arg("--pending")
+            .arg(&path)
+            .output()
+            .unwrap();
+        (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
+    };
+
+    let listed = "letloop:wiring:budget:OUT:Q1-Rl   drawn ...\n";
+    assert_eq!(run(listed), (true, String::new()));
+    let (passed, error) = run("");
+    assert!(!passed && error.contains("letloop:wiring:budget:OUT:Q1-Rl"), "{error}");
+    let (passed, error) = run(&format!("{listed}letloop:wiring:budget:out   drawn ...\n"));
+    assert!(!passed && error.contains("letloop:wiring:budget:out") && !error.contains("Q1-Rl"), "{error}");
+    std::fs::remove_dir_all(&dir).ok();
+}

@@ -21,6 +21,8 @@ pub const LEAST_FARADS: f64 = 5e-15;
 pub const LEAST_OHMS: f64 = 0.5;
 
 pub const PENDING_PREFIX: &str = "letloop:wiring:";
+/// Budget rows share the comparison's prefix, which must pass them over.
+pub const BUDGET_PREFIX: &str = "letloop:wiring:budget:";
 
 // ---------------------------------------------------------------------------
 // Table
@@ -67,6 +69,7 @@ pub fn table(wiring: &Wiring, stack: &Stack) -> String {
 pub enum Quantity {
     Capacitance,
     Resistance,
+    Inductance,
 }
 
 impl Quantity {
@@ -74,14 +77,23 @@ impl Quantity {
         match self {
             Quantity::Capacitance => ("fF", 1e15),
             Quantity::Resistance => ("ohm", 1.0),
+            Quantity::Inductance => ("pH", 1e12),
         }
     }
 
+    /// Smallest figure that is compared. The extraction gives no
+    /// inductance, so only budgets hold one.
     fn least(self) -> f64 {
         match self {
             Quantity::Capacitance => LEAST_FARADS,
             Quantity::Resistance => LEAST_OHMS,
+            Quantity::Inductance => 0.0,
         }
+    }
+
+    fn figure(self, value: Option<f64>) -> String {
+        let (unit, scale) = self.unit();
+        value.map_or("none".into(), |v| format!("{:.2} {unit}", v * scale))
     }
 }
 
@@ -121,8 +133,7 @@ impl Row {
     }
 
     fn figure(&self, value: Option<f64>) -> String {
-        let (unit, scale) = self.quantity.unit();
-        value.map_or("none".into(), |v| format!("{:.2} {unit}", v * scale))
+        self.quantity.figure(value)
     }
 
     pub fn pending_row(&self) -> String {
@@ -146,25 +157,140 @@ pub fn largest(rows: &[Row]) -> Option<&Row> {
 }
 
 #[derive(Debug, Clone, PartialEq)]
-pub struct Judgement {
-    pub rows: Vec<Row>,
+pub struct Judgement<T = Row> {
+    pub rows: Vec<T>,
     /// Misses without a pending row
     pub unlisted: Vec<String>,
     /// Pending rows under which nothing misses
     pub stale: Vec<String>,
 }
 
-impl Judgement {
+impl<T> Judgement<T> {
     pub fn passes(&self) -> bool {
         self.unlisted.is_empty() && self.stale.is_empty()
+    }
+
+    /// Keys on which the figures and signoff/pending disagree
+    pub fn disputed(&self) -> Vec<String> {
+        self.unlisted.iter().chain(&self.stale).cloned().collect()
+    }
+
+    fn disagreements(&self) -> String {
+        let mut text = String::new();
+        for key in &self.unlisted {
+            let _ = writeln!(text, "wiring: {key} misses and is not in signoff/pending");
+        }
+        for key in &self.stale {
+            let _ = writeln!(text, "wiring: {key} is in signoff/pending but nothing misses under it");
+        }
+        text
     }
 }
 
 pub fn judge(rows: Vec<Row>, pending: &str) -> Judgement {
-    let listed = super::pending_keys(pending, PENDING_PREFIX);
+    let listed: BTreeSet<String> =
+        super::pending_keys(pending, PENDING_PREFIX).into_iter().filter(|key| !key.starts_with(BUDGET_PREFIX)).collect();
     let missed: BTreeSet<String> = rows.iter().filter(|r| r.misses()).map(Row::key).collect();
     let (unlisted, stale) = super::reconcile(&missed, &listed);
     Judgement { rows, unlisted, stale }
+}
+
+// ---------------------------------------------------------------------------
+// Budgets
+// ---------------------------------------------------------------------------
+
+/// One drawn figure against the budget that the description sets for it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Budget {
+    pub name: String,
+    pub quantity: Quantity,
+    pub drawn: f64,
+    pub budget: f64,
+}
+
+impl Budget {
+    /// A drawn figure that is not a number misses.
+    pub fn misses(&self) -> bool {
+        !(self.drawn <= self.budget)
+    }
+
+    pub fn ratio(&self) -> f64 {
+        self.drawn / self.budget
+    }
+
+    pub fn key(&self) -> String {
+        format!("{BUDGET_PREFIX}{}", self.name)
+    }
+
+    pub fn pending_row(&self) -> String {
+        format!(
+            "{:<40} drawn {} against a budget of {} (letloop wiring)",
+            self.key(),
+            self.quantity.figure(Some(self.drawn)),
+            self.quantity.figure(Some(self.budget))
+        )
+    }
+}
+
+/// Every budget of the description against the drawn wiring: each
+/// branch's resistance, each loop's inductance and, where the loop has an
+/// ohm budget, the sum of its branches (NAME:route).
+pub fn budgets(design: &Design, wiring: &Wiring) -> Result<Vec<Budget>> {
+    let ohms = |name: &str| {
+        wiring.branches.iter().find(|b| b.name() == name).map(|b| b.ohms).ok_or_else(|| anyhow!("the drawn wiring has no branch {name}"))
+    };
+    let mut budgets = Vec::new();
+    for spec in &design.branches {
+        let name = spec.name();
+        budgets.push(Budget { drawn: ohms(&name)?, name, quantity: Quantity::Resistance, budget: spec.budget_ohm });
+    }
+    for spec in &design.loops {
+        let drawn = wiring.loops.iter().find(|l| l.name == spec.name).ok_or_else(|| anyhow!("the drawn wiring has no loop {}", spec.name))?;
+        budgets.push(Budget { name: spec.name.clone(), quantity: Quantity::Inductance, drawn: drawn.henries, budget: spec.budget_ph * 1e-12 });
+        if let Some(budget) = spec.budget_ohm {
+            let route = spec.branches.iter().map(|name| ohms(name)).sum::<Result<f64>>()?;
+            budgets.push(Budget { name: format!("{}:route", spec.name), quantity: Quantity::Resistance, drawn: route, budget });
+        }
+    }
+    Ok(budgets)
+}
+
+/// The miss farthest over its budget, as the drawn figure over the budget.
+pub fn largest_budget(budgets: &[Budget]) -> Option<&Budget> {
+    budgets.iter().filter(|b| b.misses()).max_by(|a, b| a.ratio().total_cmp(&b.ratio()))
+}
+
+pub fn judge_budgets(budgets: Vec<Budget>, pending: &str) -> Judgement<Budget> {
+    let listed = super::pending_keys(pending, BUDGET_PREFIX);
+    let missed: BTreeSet<String> = budgets.iter().filter(|b| b.misses()).map(Budget::key).collect();
+    let (unlisted, stale) = super::reconcile(&missed, &listed);
+    Judgement { rows: budgets, unlisted, stale }
+}
+
+pub fn budget_table(judgement: &Judgement<Budget>) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text);
+    let _ = writeln!(text, "Budgets of the drawn wiring");
+    let _ = writeln!(text, "{:<20} {:>12} {:>12}", "figure", "drawn", "budget");
+    for row in &judgement.rows {
+        let verdict = if row.misses() { "miss" } else { "met" };
+        let (drawn, budget) = (row.quantity.figure(Some(row.drawn)), row.quantity.figure(Some(row.budget)));
+        let _ = writeln!(text, "{:<20} {drawn:>12} {budget:>12}  {verdict}", row.name);
+    }
+    match largest_budget(&judgement.rows) {
+        None => {
+            let _ = writeln!(text, "Every budget is met.");
+        }
+        Some(worst) => {
+            let _ = writeln!(text, "Misses, as signoff/pending must hold them:");
+            for miss in judgement.rows.iter().filter(|b| b.misses()) {
+                let _ = writeln!(text, "  {}", miss.pending_row());
+            }
+            let _ = writeln!(text, "Largest miss: {} at {:.2} times its budget.", worst.name, worst.ratio());
+        }
+    }
+    text.push_str(&judgement.disagreements());
+    text
 }
 
 // ---------------------------------------------------------------------------
@@ -551,12 +677,7 @@ pub fn check(design: &Design, wiring: &Wiring, folder: &Path, work: &Path, pendi
             }
         }
     }
-    for key in &judgement.unlisted {
-        println!("wiring: {key} misses and is not in signoff/pending");
-    }
-    for key in &judgement.stale {
-        println!("wiring: {key} is in signoff/pending but nothing misses under it");
-    }
+    print!("{}", judgement.disagreements());
     Ok(judgement)
 }
 
@@ -618,6 +739,101 @@ mod tests {
         assert_eq!(bare.unlisted, vec!["letloop:wiring:a".to_string()]);
         let stale = judge(rows, "letloop:wiring:a x\nletloop:wiring:b y\nletloop:compare:z w\n");
         assert_eq!(stale.stale, vec!["letloop:wiring:b".to_string()]);
+    }
+
+    #[test]
+    fn comparison_passes_over_budget_rows() {
+        let rows = vec![capacitance("a", 200.0, 100.0), capacitance("b", 100.0, 100.0)];
+        assert!(judge(rows.clone(), "letloop:wiring:a x\nletloop:wiring:budget:b y\nletloop:wiring:budget:a z\n").passes());
+        let bare = judge(rows, "letloop:wiring:budget:a z\n");
+        assert_eq!((bare.unlisted, bare.stale), (vec!["letloop:wiring:a".to_string()], vec![]));
+    }
+
+    // ---------------------------------------------------------------------
+    // Budgets
+    // ---------------------------------------------------------------------
+
+    /// The drawn wiring of design(): its two branches and its loop.
+    fn drawn(first: f64, second: f64, picohenries: f64) -> Wiring {
+        let branch = |net: &str, from: &str, to: &str, ohms: f64| crate::analysis::wiring::Branch {
+            net: net.into(),
+            from: from.into(),
+            to: to.into(),
+            ohms,
+        };
+        Wiring {
+            nets: BTreeMap::new(),
+            branches: vec![branch("a", "pin", "Rx", first), branch("mid", "Rx", "Ry", second)],
+            loops: vec![crate::analysis::wiring::Loop { name: "through".into(), length: 1e-4, henries: picohenries * 1e-12 }],
+        }
+    }
+
+    fn missed(wiring: &Wiring) -> Vec<String> {
+        budgets(&design(), wiring).unwrap().into_iter().filter(Budget::misses).map(|b| b.name).collect()
+    }
+
+    // budgets of 1 and 2 ohm, 50 pH and 2.5 ohm for the route
+    #[test]
+    fn budgets_just_inside_and_just_past() {
+        assert!(missed(&drawn(0.999, 1.49, 49.9)).is_empty());
+        assert!(missed(&drawn(1.0, 1.5, 50.0)).is_empty());
+        assert_eq!(missed(&drawn(1.001, 1.49, 49.9)), ["a:pin-Rx"]);
+        assert_eq!(missed(&drawn(0.999, 2.001, 49.9)), ["mid:Rx-Ry", "through:route"]);
+        assert_eq!(missed(&drawn(0.999, 1.49, 50.1)), ["through"]);
+        assert_eq!(missed(&drawn(0.9, 1.61, 49.9)), ["through:route"]);
+        assert_eq!(missed(&drawn(0.9, 1.59, 49.9)), Vec::<String>::new());
+    }
+
+    #[test]
+    fn budget_of_a_figure_the_drawing_lacks_fails() {
+        let mut wiring = drawn(0.5, 0.5, 10.0);
+        wiring.branches.pop();
+        let error = budgets(&design(), &wiring).unwrap_err().to_string();
+        assert!(error.contains("mid:Rx-Ry"), "{error}");
+        let mut wiring = drawn(0.5, 0.5, 10.0);
+        wiring.loops.clear();
+        let error = budgets(&design(), &wiring).unwrap_err().to_string();
+        assert!(error.contains("loop through"), "{error}");
+    }
+
+    // the pick goes by the ratio: 0.3 over 0.1 ohm beats 3 over 2 ohm
+    #[test]
+    fn largest_budget_miss_in_both_orders() {
+        let ohms = |name: &str, drawn: f64, budget: f64| Budget { name: name.into(), quantity: Quantity::Resistance, drawn, budget };
+        let wide = ohms("wide", 3.0, 2.0);
+        let steep = ohms("steep", 0.3, 0.1);
+        let met = ohms("met", 0.1, 5.0);
+        for rows in [vec![wide.clone(), steep.clone(), met.clone()], vec![met, steep, wide]] {
+            assert_eq!(largest_budget(&rows).unwrap().name, "steep");
+        }
+        assert!(largest_budget(&[ohms("met", 1.0, 1.0)]).is_none());
+    }
+
+    #[test]
+    fn budget_misses_must_be_pending() {
+        let rows = budgets(&design(), &drawn(1.5, 1.0, 60.0)).unwrap();
+        let listed = "letloop:wiring:budget:a:pin-Rx   drawn ...\nletloop:wiring:budget:through   drawn ...\n";
+        let judgement = judge_budgets(rows.clone(), listed);
+        assert!(judgement.passes());
+        assert!(budget_table(&judgement).contains("Largest miss: a:pin-Rx at 1.50 times its budget."));
+
+        let unlisted = judge_budgets(rows.clone(), "letloop:wiring:budget:through x\nletloop:wiring:a:pin-Rx y\n");
+        assert_eq!(unlisted.disputed(), ["letloop:wiring:budget:a:pin-Rx"]);
+        let stale = judge_budgets(rows, &format!("{listed}letloop:wiring:budget:through:route z\n"));
+        assert_eq!(stale.stale, ["letloop:wiring:budget:through:route"]);
+        assert!(budget_table(&stale).contains("letloop:wiring:budget:through:route is in signoff/pending"));
+    }
+
+    #[test]
+    fn budget_rows_for_signoff_pending() {
+        let rows = budgets(&design(), &drawn(1.5, 1.0, 60.0)).unwrap();
+        assert_eq!(
+            rows[0].pending_row(),
+            "letloop:wiring:budget:a:pin-Rx           drawn 1.50 ohm against a budget of 1.00 ohm (letloop wiring)"
+        );
+        assert!(rows[2].pending_row().contains("drawn 60.00 pH against a budget of 50.00 pH"));
+        let table = budget_table(&judge_budgets(rows, ""));
+        assert!(table.contains("through:route            2.50 ohm     2.50 ohm  met"), "{table}");
     }
 
 
@@ -685,6 +901,21 @@ Cw1 a__1 VSS 1f
             l = 1.0
             segments = 1
             nets = { plus = "VSS", minus = "a" }
+            [[branch]]
+            net        = "a"
+            from       = "pin"
+            to         = "Rx"
+            budget_ohm = 1.0
+            [[branch]]
+            net        = "mid"
+            from       = "Rx"
+            to         = "Ry"
+            budget_ohm = 2.0
+            [[loop]]
+            name       = "through"
+            branches   = ["a:pin-Rx", "mid:Rx-Ry"]
+            budget_ph  = 50
+            budget_ohm = 2.5
             "#,
         )
         .unwrap()

@@ -1,0 +1,33 @@
+# -----------------------------------------------------------------------------
+# budget_zero.toml : branch budget that every drawing misses
+# -----------------------------------------------------------------------------
+name      = "pair"
+topology  = "darlington"
+ports     = ["IN", "OUT", "VCC", "VSS"]
+substrate = "VSS"
+
+[[device]]
+name = "Q1"
+kind = "npn13g2"
+nx = 10
+count = 1
+nets = { c = "VCC", b = "IN", e = "OUT" }
+
+[[device]]
+name = "Rl"
+kind = "rppd"
+w = 2.0
+l = 9.0
+segments = 2
+nets = { plus = "OUT", minus = "VSS" }
+
+[[branch]]
+net        = "OUT"
+from       = "Q1"
+to         = "Rl"
+budget_ohm = 0
+
+[[loop]]
+name       = "out"
+branches   = ["OUT:Q1-Rl"]
+budget_ph  = 1e6
