@@ -173,6 +173,9 @@ draws and the kit's layer stack (the ITF file under PDK_ROOT). With
 ngspice's DC solution on the full extracted netlist. Agreement must be
 within 20 percent on every net above 5 fF and every branch above 0.5 ohm,
 and every miss stands in `signoff/pending` under `letloop:wiring:NAME`.
+The description also sets a budget on each branch and loop, which the
+command judges on the drawn figures at every run (misses under
+`letloop:wiring:budget:NAME`).
 Method and results are in Analysis against simulation, section 5.
 
 ## 5 Extraction

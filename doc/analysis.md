@@ -312,6 +312,24 @@ L = mu0 l / 2 pi [ln(2 l / (w + t)) + 0.50049 + (w + t) / 3 l]. Mutual
 inductance between the runs and with the return path is left out, so the
 figure is the forward path's own inductance.
 
+The description sets a budget on every branch and every loop, and
+`letloop wiring` judges each one on the drawn figures at every run, with or
+without `--check`. The budgets belong to the layout. They state what the
+drawing is meant to reach and are never the specification's limits. The
+keys and the rows of `signoff/pending` that hold a miss are given below.
+
+| Entry | Key | Bound | Pending row |
+|---|---|---|---|
+| `[[branch]]` | `budget_ohm` | drawn resistance of the branch | `letloop:wiring:budget:BRANCH` |
+| `[[loop]]` | `budget_ph` | drawn inductance of the loop | `letloop:wiring:budget:LOOP` |
+| `[[loop]]` | `budget_ohm` (optional) | sum of the drawn resistance of the loop's branches | `letloop:wiring:budget:LOOP:route` |
+
+A budget must be a finite number of at least zero. One that is missing or
+not such a number is a load error that names the entry. The command prints every figure against
+its budget and names the largest miss as a multiple of its budget. It fails
+when a miss has no pending row or a pending budget row has nothing missing
+under it.
+
 `letloop wiring --check build/pex` holds the table against the klayout-pex
 extraction. A net's capacitance is compared with the sum of every capacitor
 on that net in klayout-pex's capacitor table, to the substrate and to
@@ -323,7 +341,8 @@ extracted nets and the instances of each device are matched to the
 description by model, size and the nets they join. Agreement must be
 within 20 percent on every net above 5 fF and every branch above 0.5 ohm,
 and every miss stands in `signoff/pending` under `letloop:wiring:NAME`.
-`make test` runs the check after the extraction.
+The comparison passes over the budget rows. `make test` runs the check
+after the extraction.
 
 The table below was printed by `letloop wiring design/darlington.toml
 --check build/pex` on 2026-12-25, outside CI, on the klayout-pex 0.11.1 extraction of the
