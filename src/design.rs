@@ -137,6 +137,15 @@ pub struct Design {
     /// Wiring whose series resistance the wiring table reports.
     pub branches: Vec<BranchSpec>,
     pub loops: Vec<LoopSpec>,
+    /// Devices drawn as the RF core, and the box that must hold them.
+    pub floorplan: Option<Floorplan>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Floorplan {
+    pub core: Vec<String>,
+    /// Lower left and upper right corners, nm
+    pub core_box: [Nm; 4],
 }
 
 /// End of a branch at the port's own pin rather than at a device.
@@ -210,7 +219,7 @@ pub fn parse(text: &str) -> Result<Design, DesignError> {
         .map_err(|e: toml::de::Error| DesignError::Syntax { path: "<text>".into(), message: e.to_string() })?;
 
     for key in table.keys() {
-        if !["name", "topology", "ports", "substrate", "targets", "device", "branch", "loop"].contains(&key.as_str()) {
+        if !["name", "topology", "ports", "substrate", "targets", "device", "branch", "loop", "floorplan"].contains(&key.as_str()) {
             return Err(DesignError::Top(format!("unknown top-level key {key}")));
         }
     }
@@ -252,10 +261,60 @@ pub fn parse(text: &str) -> Result<Design, DesignError> {
     }
 
     let (branches, loops) = parse_wiring(&table)?;
-    let design = Design { name, topology, ports, substrate, targets, devices, branches, loops };
+    let floorplan = parse_floorplan(&table, &devices)?;
+    let design = Design { name, topology, ports, substrate, targets, devices, branches, loops, floorplan };
     check_connectivity(&design)?;
     check_wiring(&design)?;
     Ok(design)
+}
+
+// ---------------------------------------------------------------------------
+// Floorplan
+// ---------------------------------------------------------------------------
+
+fn parse_floorplan(table: &Table, devices: &[Device]) -> Result<Option<Floorplan>, DesignError> {
+    let Some(value) = table.get("floorplan") else { return Ok(None) };
+    let error = |message: String| DesignError::Top(format!("floorplan: {message}"));
+    let t = value.as_table().ok_or_else(|| error("must be a table".into()))?;
+    for key in t.keys() {
+        if !["core", "core_box_um"].contains(&key.as_str()) {
+            return Err(error(format!("unknown key {key}")));
+        }
+    }
+
+    let core = match t.get("core") {
+        Some(Value::Array(items)) => items.iter().map(|v| v.as_str().map(str::to_owned)).collect::<Option<Vec<_>>>(),
+        _ => None,
+    };
+    let core = core.filter(|c| !c.is_empty()).ok_or_else(|| error("core must be a list of device names".into()))?;
+    for name in &core {
+        if !devices.iter().any(|d| &d.name == name) {
+            return Err(error(format!("core names {name}, which is not a device")));
+        }
+        if core.iter().filter(|n| *n == name).count() > 1 {
+            return Err(error(format!("core names {name} twice")));
+        }
+    }
+
+    let corners = match t.get("core_box_um") {
+        Some(Value::Array(items)) if items.len() == 4 => {
+            items.iter().map(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64))).collect::<Option<Vec<f64>>>()
+        }
+        _ => None,
+    };
+    let corners = corners.ok_or_else(|| error("core_box_um must be four numbers, x0 y0 x1 y1 in um".into()))?;
+    let mut core_box = [0; 4];
+    for (slot, value) in core_box.iter_mut().zip(&corners) {
+        let nm = value * 1000.0;
+        if !nm.is_finite() || (nm - nm.round()).abs() > 1e-6 || nm.round() % 5.0 != 0.0 {
+            return Err(error(format!("core_box_um value {value} is off the 5 nm grid")));
+        }
+        *slot = nm.round() as Nm;
+    }
+    if core_box[2] <= core_box[0] || core_box[3] <= core_box[1] {
+        return Err(error("core_box_um must run from the lower left to the upper right corner".into()));
+    }
+    Ok(Some(Floorplan { core, core_box }))
 }
 
 // ---------------------------------------------------------------------------

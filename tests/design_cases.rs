@@ -174,3 +174,31 @@ fn budgets_are_read() {
     assert_eq!(design.branches[0].budget_ohm, 1.0);
     assert_eq!((design.loops[0].budget_ph, design.loops[0].budget_ohm), (50.0, None));
 }
+
+// ---------------------------------------------------------------------------
+// Floorplan
+// ---------------------------------------------------------------------------
+
+#[test]
+fn floorplan_is_read() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/design/floorplan_valid.toml");
+    let floorplan = load(&path).unwrap().floorplan.expect("a floorplan");
+    assert_eq!(floorplan.core, vec!["Q1".to_string(), "Rl".to_string()]);
+    assert_eq!(floorplan.core_box, [0, -10_000, 120_500, 60_000]);
+    assert!(load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/design/valid.toml")).unwrap().floorplan.is_none());
+}
+
+#[test]
+fn floorplan_that_cannot_be_read_fails() {
+    for (file, words) in [
+        ("floorplan_unknown.toml", "Rx, which is not a device"),
+        ("floorplan_twice.toml", "Q1 twice"),
+        ("floorplan_nobox.toml", "core_box_um must be four numbers"),
+        ("floorplan_garbled.toml", "core_box_um must be four numbers"),
+        ("floorplan_offgrid.toml", "off the 5 nm grid"),
+        ("floorplan_inverted.toml", "lower left to the upper right"),
+    ] {
+        let e = case(file);
+        assert!(e.contains("floorplan") && e.contains(words), "{file}: {e}");
+    }
+}

@@ -26,9 +26,9 @@ fn typical(corners: &[Corner]) -> &Corner {
     corners.iter().find(|c| c.name == "tt_27").unwrap()
 }
 
-// The drawn block's wiring as `letloop wiring design/darlington.toml`
-// printed it on 2026-12-25: total capacitance in fF, branches in ohm and
-// the q2_emitter loop in pH.
+// The channel layout's wiring as `letloop wiring design/darlington.toml`
+// printed it on 2026-12-25, before the RF floorplan: total capacitance in
+// fF, branches in ohm and the q2_emitter loop in pH.
 fn drawn() -> Wiring {
     #[rustfmt::skip]
     let nets = [("IN", 86.5), ("inb", 136.5), ("b1", 62.5), ("e1", 155.7), ("OUT", 133.7)];

@@ -41,7 +41,10 @@ fn fake_npn(dir: &Path, nx: u32) {
 /// Stand-in for the kit's rhigh PCell cell with one bend: two unlabelled
 /// Metal1 pins on the lower edge, as the PCell draws them.
 fn fake_rhigh(dir: &Path) {
-    let name = "rhigh_w500_l1500_b1";
+    fake_rhigh_named(dir, "rhigh_w500_l1500_b1");
+}
+
+fn fake_rhigh_named(dir: &Path, name: &str) {
     let mut cell = Cell::new(name);
     cell.add(GATPOLY, Rect::um(0.0, -0.41, 1.18, 2.0).unwrap());
     cell.add(PSD, Rect::um(-0.2, -0.61, 1.38, 2.2).unwrap());
@@ -214,4 +217,48 @@ fn wiring_command_fails_on_budget_rows_that_disagree() {
     let (passed, error) = run(&format!("{listed}letloop:wiring:budget:out   drawn ...\n"));
     assert!(!passed && error.contains("letloop:wiring:budget:out") && !error.contains("Q1-Rl"), "{error}");
     std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn core_devices_lie_inside_the_stated_core_box() {
+    let dir = scratch("core_box");
+    let design = load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("design/darlington.toml")).unwrap();
+    for nx in layout::npn_sizes(&design) {
+        fake_npn(&dir, nx);
+    }
+    for (w, l, bends) in layout::rhigh_sizes(&design) {
+        fake_rhigh_named(&dir, &layout::rhigh_cell(w, l, bends));
+    }
+    let (library, routing) = layout::draw_routed(&design, &dir).unwrap();
+    let floorplan = design.floorplan.clone().expect("the description states a floorplan");
+    let [x0, y0, x1, y1] = floorplan.core_box;
+    let stated = Rect::new(x0 as i32, y0 as i32, x1 as i32, y1 as i32).unwrap();
+
+    for name in &floorplan.core {
+        assert!(routing.outlines.iter().any(|(n, _)| n == name), "{name} is not placed");
+    }
+    for (name, outline) in &routing.outlines {
+        if floorplan.core.contains(name) {
+            assert!(stated.contains(outline), "{name} at {outline:?} lies outside the core box");
+        } else {
+            assert!(!stated.overlaps(outline), "{name} at {outline:?} lies inside the core box");
+        }
+    }
+
+    // IN on the core's left edge, OUT on its right edge
+    let top = library.cell("darlington").unwrap();
+    let pin = |name: &str| -> Rect {
+        let label = top.labels.iter().find(|l| l.text == name).unwrap_or_else(|| panic!("no label {name}"));
+        top.shapes.iter().find(|s| s.layer.datatype == 2 && s.rect.contains_point(label.at.x, label.at.y)).map(|s| s.rect).unwrap()
+    };
+    let core: Vec<&Rect> = routing.outlines.iter().filter(|(n, _)| floorplan.core.contains(n)).map(|(_, r)| r).collect();
+    let span = Rect::bounding(core).unwrap();
+    assert_eq!(pin("IN").left(), span.left());
+    assert!(pin("OUT").right() >= span.right(), "OUT pin {:?} inside the core's span {span:?}", pin("OUT"));
+
+    // a box that leaves out part of the core fails
+    let mut smaller = design.clone();
+    smaller.floorplan.as_mut().unwrap().core_box[2] -= 20_000;
+    let error = layout::draw_routed(&smaller, &dir).err().expect("a core box too small must fail").to_string();
+    assert!(error.contains("outside the stated core box"), "{error}");
 }

@@ -5,8 +5,8 @@
 
 .subckt darlington IN OUT VCC VSS
 XRB bias b1 VSS rppd w=0.5u l=1u
-XCIN_1 IN inb cap_cmim w=58u l=58u
-XCIN_2 IN inb cap_cmim w=58u l=58u
+XCIN_1 IN inb cap_cmim w=75u l=44.9u
+XCIN_2 IN inb cap_cmim w=75u l=44.9u
 XRS inb b1 VSS rsil w=16u l=0.5u
 XRC1 VCC c1 VSS rppd w=5u l=9.55u
 XRE1 e1 VSS VSS rppd w=5u l=4.54u

@@ -602,6 +602,8 @@ pub struct Embedded {
     pub terminals: Vec<Terminal>,
     /// Every pin shape, labelled or not, with the drawn metal it marks.
     pub pins: Vec<(Layer, Rect)>,
+    /// Every rectangle of drawn metal, flattened.
+    pub metal: Vec<(Layer, Rect)>,
 }
 
 impl Embedded {
@@ -734,7 +736,7 @@ impl Library {
                 }
             }
         }
-        Ok(Embedded { name: renamed[top].clone(), outline, terminals, pins: flat.pins })
+        Ok(Embedded { name: renamed[top].clone(), outline, terminals, pins: flat.pins, metal: flat.metal })
     }
 
     pub fn to_gds(&self) -> Result<GdsLibrary> {
@@ -918,6 +920,7 @@ fn rectangle(points: &[GdsPoint]) -> Option<Result<Rect>> {
 struct Flat {
     outline: Option<Rect>,
     pins: Vec<(Layer, Rect)>,
+    metal: Vec<(Layer, Rect)>,
     texts: Vec<(String, i32, i32)>,
 }
 
@@ -954,6 +957,11 @@ fn flatten(
                 if let (Some(rect), Some(metal)) = (rect, pin_metal(boundary.layer, boundary.datatype)) {
                     if rectangle(&boundary.xy).is_some() {
                         flat.pins.push((metal, rect));
+                    }
+                }
+                if let (Some(rect), Some(metal)) = (rect, drawn_metal(boundary.layer, boundary.datatype)) {
+                    if rectangle(&boundary.xy).is_some() {
+                        flat.metal.push((metal, rect));
                     }
                 }
             }
@@ -1006,6 +1014,13 @@ fn names_terminal(number: i16, datatype: i16) -> bool {
 }
 
 /// The drawn metal whose pin datatype this is.
+fn drawn_metal(number: i16, datatype: i16) -> Option<Layer> {
+    if datatype != 0 {
+        return None;
+    }
+    Metal::STACK.iter().map(|metal| metal.layer()).find(|layer| layer.number == number)
+}
+
 fn pin_metal(number: i16, datatype: i16) -> Option<Layer> {
     if datatype != PIN_DATATYPE {
         return None;

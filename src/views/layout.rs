@@ -1,10 +1,12 @@
 // ---------------------------------------------------------------------------
 // layout.rs : floorplan and routing of the gain block
 // ---------------------------------------------------------------------------
-// Devices sit in one row, with Metal3 straps rising from every terminal into
-// a channel of horizontal Metal4 tracks, one track a net. MIM capacitors sit
-// in a row above the channel and drop their straps into it. A p+ tie strip
-// runs under the device row.
+// A description with a floorplan gets its RF core from core.rs. The other
+// devices sit in one row to its right, with Metal3 straps rising from every
+// terminal into a channel of horizontal Metal4 tracks, one track a net. MIM
+// capacitors sit in a row above the channel and drop their straps into it.
+// A p+ tie strip runs under the device row. The core's nets reach the
+// channel through straps at the core's right edge.
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -48,9 +50,9 @@ const BASE_PAD: i32       = 2_500;
 const STRAP_CLEARANCE: i32 = 1_500;
 const CAP_ROW_GAP: i32    = 6_000;
 const CAP_GAP: i32        = 8_000;
-const CAP_STACK: i32      = 3_000;
-const CAP_STACK_CLEAR: i32 = 1_000;
-const TOPMETAL1_TO_MIM: i32 = 600; // MIM.e
+pub(super) const CAP_STACK: i32      = 3_000;
+pub(super) const CAP_STACK_CLEAR: i32 = 1_000;
+pub(super) const TOPMETAL1_TO_MIM: i32 = 600; // MIM.e
 const SHIFT_STEP: i32     = 500;
 const SHIFT_LIMIT: u32    = 2_000;
 const RHIGH_PAD_LIFT: i32 = 500;
@@ -125,6 +127,8 @@ pub struct Routing {
     /// Regions where an upper plate faces a lower one across a device's
     /// own dielectric (a MIM capacitor), as (upper, lower, region).
     pub devices: Vec<(Layer, Layer, Rect)>,
+    /// Outline of every placed device, pads included, by device name
+    pub outlines: Vec<(String, Rect)>,
     nodes: usize,
 }
 
@@ -158,7 +162,7 @@ impl Routing {
     }
 
     /// A device terminal: its metal and a new node at it.
-    fn terminal(&mut self, net: &str, owner: &str, layer: Layer, rect: Rect) -> usize {
+    pub(super) fn terminal(&mut self, net: &str, owner: &str, layer: Layer, rect: Rect) -> usize {
         let node = self.node();
         self.shape(net, layer, rect);
         self.end(net, owner, node);
@@ -172,25 +176,23 @@ impl Routing {
 
 /// A vertical Metal3 strap from a device terminal to its net's track.
 #[derive(Debug, Clone)]
-struct Strap {
-    net: String,
-    owner: String,
-    left: i32,
-    right: i32,
+pub(super) struct Strap {
+    pub net: String,
+    pub owner: String,
+    pub left: i32,
+    pub right: i32,
     /// The end away from the channel (device side).
-    anchor: i32,
-    /// True for straps that rise from below the channel.
-    rising: bool,
+    pub anchor: i32,
     /// Node where the strap leaves its device, and the middle of the
     /// device-side metal it starts from.
-    node: usize,
-    start: i32,
+    pub node: usize,
+    pub start: i32,
 }
 
 impl Strap {
+    /// The strap runs from its anchor across its track, up or down.
     fn rect(&self, track: &Rect) -> Result<Rect> {
-        let (bottom, top) = if self.rising { (self.anchor, track.top()) } else { (track.bottom(), self.anchor) };
-        Ok(Rect::new(self.left, bottom, self.right, top)?)
+        Ok(Rect::new(self.left, self.anchor.min(track.bottom()), self.right, self.anchor.max(track.top()))?)
     }
 }
 
@@ -198,13 +200,13 @@ impl Strap {
 // Placement of one device row entry
 // ---------------------------------------------------------------------------
 
-struct Placed {
+pub(super) struct Placed {
     /// Outline of everything drawn for the entry, pads included.
-    footprint: Rect,
-    straps: Vec<Strap>,
+    pub footprint: Rect,
+    pub straps: Vec<Strap>,
 }
 
-fn resistor_cell(kind: &Kind) -> Result<Drawn> {
+pub(super) fn resistor_cell(kind: &Kind) -> Result<Drawn> {
     Ok(match *kind {
         Kind::Rppd { w, l, .. } => devices::rppd(w as i32, l as i32)?,
         Kind::Rsil { w, l, .. } => devices::rsil(w as i32, l as i32)?,
@@ -261,7 +263,7 @@ fn place_resistor(top: &mut Cell, library: &mut Library, routing: &mut Routing, 
         routing.link(net, node, metal, Piece::Contact { layer: CONT, area });
         routing.shape(net, METAL1, head.rect);
         let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, pad, metal)?;
-        straps.push(Strap { net: net.to_string(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), rising: true, node, start: pad.centre().y });
+        straps.push(Strap { net: net.to_string(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), node, start: pad.centre().y });
     }
     Ok(Placed { footprint: footprint.translated(transform.offset.x, transform.offset.y)?, straps })
 }
@@ -273,6 +275,7 @@ fn place_resistor(top: &mut Cell, library: &mut Library, routing: &mut Routing, 
 fn place_hbt(top: &mut Cell, library: &mut Library, routing: &mut Routing, npn: &Embedded, device: &Device, cursor: i32) -> Result<Placed> {
     let transform = Transform::new(Point::new(cursor - npn.outline.left(), -npn.outline.bottom())?, Orientation::R0);
     let outline = top.place(npn, transform)?;
+    cell_metal(routing, npn, device, &transform);
     let pin = |name: &str| -> Result<Terminal> {
         Ok(npn.terminal(name).ok_or_else(|| anyhow!("npn13G2 cell {} has no pin {name}", npn.name))?.placed(&transform))
     };
@@ -289,7 +292,6 @@ fn place_hbt(top: &mut Cell, library: &mut Library, routing: &mut Routing, npn: 
         left: rect.left(),
         right: rect.right(),
         anchor: rect.bottom(),
-        rising: true,
         node,
         start: rect.centre().y,
     };
@@ -351,10 +353,29 @@ fn place_hbt(top: &mut Cell, library: &mut Library, routing: &mut Routing, npn: 
     Ok(Placed { footprint, straps })
 }
 
+/// The cell's own metal on the net of the terminal it belongs to, so that
+/// the estimate sees the strips and fingers inside the cell. Metal1 under
+/// the emitter's Metal2 plate is the emitter's fingers.
+pub(super) fn cell_metal(routing: &mut Routing, npn: &Embedded, device: &Device, transform: &Transform) {
+    let terminals: Vec<(&Terminal, &str)> = [("C", "c"), ("B", "b"), ("E", "e")]
+        .iter()
+        .filter_map(|(pin, terminal)| npn.terminal(pin).map(|found| (found, device.net(terminal))))
+        .collect();
+    for (layer, rect) in &npn.metal {
+        let owner = terminals
+            .iter()
+            .find(|(terminal, _)| terminal.layer == *layer && terminal.rect.overlaps(rect))
+            .or_else(|| terminals.iter().find(|(terminal, _)| terminal.name == "E" && terminal.rect.overlaps(rect)));
+        if let Some((_, net)) = owner {
+            routing.shape(net, *layer, rect.transformed(transform));
+        }
+    }
+}
+
 /// Places a bent rhigh cell turned over, so that both heads sit on its
 /// upper edge. Each head runs out on Metal1 to a pad above the cell, and
 /// the pads step apart where the heads stand close.
-fn place_rhigh(top: &mut Cell, library: &mut Library, routing: &mut Routing, rhigh: &Embedded, device: &Device, cursor: i32) -> Result<Placed> {
+pub(super) fn place_rhigh(top: &mut Cell, library: &mut Library, routing: &mut Routing, rhigh: &Embedded, device: &Device, cursor: i32, floor: i32) -> Result<Placed> {
     let heads_of = |transform: &Transform| -> Result<Vec<Rect>> {
         let mut heads: Vec<Rect> = rhigh
             .pins
@@ -389,7 +410,7 @@ fn place_rhigh(top: &mut Cell, library: &mut Library, routing: &mut Routing, rhi
     let turned = Transform::new(Point::ORIGIN, Orientation::R180);
     let outline = rhigh.outline.transformed(&turned);
     let footprint = runs_of(&heads_of(&turned)?)?.iter().flatten().fold(outline, |found, rect| found.union(rect));
-    let transform = Transform::new(Point::new(cursor - footprint.left(), -outline.bottom())?, Orientation::R180);
+    let transform = Transform::new(Point::new(cursor - footprint.left(), floor - outline.bottom())?, Orientation::R180);
     top.place(rhigh, transform)?;
 
     let mut straps = Vec::new();
@@ -402,7 +423,7 @@ fn place_rhigh(top: &mut Cell, library: &mut Library, routing: &mut Routing, rhi
         routing.shape(net, METAL1, arm);
         let node = routing.bar(net, METAL1, node, pad.centre().y - head.centre().y, riser.width());
         let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, &pad, node)?;
-        straps.push(Strap { net: net.clone(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), rising: true, node, start: pad.centre().y });
+        straps.push(Strap { net: net.clone(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), node, start: pad.centre().y });
     }
     Ok(Placed { footprint: footprint.translated(transform.offset.x, transform.offset.y)?, straps })
 }
@@ -410,7 +431,7 @@ fn place_rhigh(top: &mut Cell, library: &mut Library, routing: &mut Routing, rhi
 /// Draws a via stack that covers `at` exactly, from node `low` on the
 /// lowest level, and returns the node on the highest.
 #[allow(clippy::too_many_arguments)]
-fn stack_on(top: &mut Cell, library: &mut Library, routing: &mut Routing, net: &str, from: Metal, to: Metal, at: &Rect, low: usize) -> Result<usize> {
+pub(super) fn stack_on(top: &mut Cell, library: &mut Library, routing: &mut Routing, net: &str, from: Metal, to: Metal, at: &Rect, low: usize) -> Result<usize> {
     let stack = devices::via_stack(from, to, at.width(), at.height())?;
     place_at(top, library, &stack, at)?;
     let mut node = low;
@@ -471,7 +492,7 @@ fn capacitor_straps(drawn: &Drawn, device: &Device, x: i32, y: i32) -> Result<(T
         let stack = Rect::new(tab.left(), stack_top - CAP_STACK, tab.right(), stack_top)?;
         // the node is made when the capacitor is placed
         straps.push((
-            Strap { net: net.into(), owner: device.name.clone(), left: tab.left(), right: tab.right(), anchor: stack.top(), rising: false, node: 0, start: stack.centre().y },
+            Strap { net: net.into(), owner: device.name.clone(), left: tab.left(), right: tab.right(), anchor: stack.top(), node: 0, start: stack.centre().y },
             stack,
             metal,
         ));
@@ -564,19 +585,38 @@ pub fn draw_routed(design: &Design, cells: &Path) -> Result<(Library, Routing)> 
         rhigh.insert((w, l, bends), embedded);
     }
 
+    // RF core, then the rest in one row to its right
+    let core_names: Vec<String> = design.floorplan.as_ref().map(|f| f.core.clone()).unwrap_or_default();
+    let core = match &design.floorplan {
+        Some(floorplan) => {
+            super::core::check_members(design, &floorplan.core)?;
+            let mut canvas = super::core::Canvas { top: &mut top, library: &mut library, routing: &mut routing };
+            let core = super::core::draw(&mut canvas, design, &npn, &rhigh)?;
+            let [x0, y0, x1, y1] = floorplan.core_box;
+            let stated = Rect::new(x0 as i32, y0 as i32, x1 as i32, y1 as i32)?;
+            if !stated.contains(&core.devices) {
+                bail!("floorplan: the core's devices span {:?}, outside the stated core box {:?}", core.devices, stated);
+            }
+            Some(core)
+        }
+        None => None,
+    };
+    let row_left = core.as_ref().map_or(ROW_LEFT, |c| c.outline.right() + DEVICE_GAP + TIE_STRAP + DEVICE_GAP);
+
     // device row
-    let mut cursor = ROW_LEFT;
+    let mut cursor = row_left;
     let mut row = Vec::new();
-    for device in &design.devices {
+    for device in design.devices.iter().filter(|d| !core_names.contains(&d.name)) {
         for _ in 0..device.kind.copies() {
             let placed = match &device.kind {
                 Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, &mut routing, device, cursor)?,
                 Kind::Npn13g2 { nx, .. } => place_hbt(&mut top, &mut library, &mut routing, &npn[nx], device, cursor)?,
                 Kind::CapCmim { .. } => continue,
-                Kind::Rhigh { w, l, bends } => place_rhigh(&mut top, &mut library, &mut routing, &rhigh[&(*w, *l, *bends)], device, cursor)?,
+                Kind::Rhigh { w, l, bends } => place_rhigh(&mut top, &mut library, &mut routing, &rhigh[&(*w, *l, *bends)], device, cursor, 0)?,
                 other => bail!("device {}: the layout writer does not draw {}", device.name, other.kit_name()),
             };
             cursor = placed.footprint.right() + DEVICE_GAP;
+            routing.outlines.push((device.name.clone(), placed.footprint));
             row.push(placed);
         }
     }
@@ -587,7 +627,7 @@ pub fn draw_routed(design: &Design, cells: &Path) -> Result<(Library, Routing)> 
     let tie_bottom = -TIE_GAP - TIE_HEIGHT;
     let mut straps: Vec<Strap> = row.iter().flat_map(|p| p.straps.clone()).collect();
     let tie_right = row_right + TIE_STRAP;
-    let tie_left = ROW_LEFT - TIE_STRAP - DEVICE_GAP;
+    let tie_left = row_left - TIE_STRAP - DEVICE_GAP;
     let tie = devices::ptap(tie_right - tie_left, TIE_HEIGHT)?;
     let tie_transform = Transform::translation(tie_left, tie_bottom)?;
     top.place(&tie.cell, tie_transform)?;
@@ -600,12 +640,14 @@ pub fn draw_routed(design: &Design, cells: &Path) -> Result<(Library, Routing)> 
         let node = routing.node();
         routing.end(substrate, "tie", node);
         let node = stack_on(&mut top, &mut library, &mut routing, substrate, Metal::Metal1, Metal::Metal3, &end, node)?;
-        straps.push(Strap { net: substrate.to_string(), owner: "tie".into(), left, right: left + TIE_STRAP, anchor: tie_bottom, rising: true, node, start: end.centre().y });
+        straps.push(Strap { net: substrate.to_string(), owner: "tie".into(), left, right: left + TIE_STRAP, anchor: tie_bottom, node, start: end.centre().y });
     }
+
+    straps.extend(core.iter().flat_map(|c| c.exits.clone()));
 
     // channel tracks
     let mut nets: Vec<String> = Vec::new();
-    for device in &design.devices {
+    for device in design.devices.iter().filter(|d| !core_names.contains(&d.name)) {
         for net in &device.nets {
             if !nets.contains(net) {
                 nets.push(net.clone());
@@ -622,7 +664,7 @@ pub fn draw_routed(design: &Design, cells: &Path) -> Result<(Library, Routing)> 
     let on_capacitor: Vec<&str> = design
         .devices
         .iter()
-        .filter(|d| matches!(d.kind, Kind::CapCmim { .. }))
+        .filter(|d| matches!(d.kind, Kind::CapCmim { .. }) && !core_names.contains(&d.name))
         .flat_map(|d| d.nets.iter().map(String::as_str))
         .collect();
     let reach = |net: &str| -> Option<(i32, i32)> {
@@ -669,12 +711,17 @@ pub fn draw_routed(design: &Design, cells: &Path) -> Result<(Library, Routing)> 
         tracks.insert(net.clone(), Rect::new(0, bottom, 5, bottom + width)?);
     }
     let channel_top = y - TRACK_SPACE;
+    if let Some(core) = &core {
+        if core.exit_top <= channel_top {
+            bail!("floorplan: the core's exits leave at {} nm, inside the servo's channel, which reaches {channel_top} nm", core.exit_top);
+        }
+    }
 
     // capacitor row, shifted right wherever its straps would meet others
     let mut fixed: Vec<(Strap, Rect)> = straps.iter().map(|s| (s.clone(), tracks[&s.net])).collect();
     let cap_y = channel_top + CAP_ROW_GAP + CAP_STACK + CAP_STACK_CLEAR + 600;
-    let mut cap_x = ROW_LEFT;
-    for device in &design.devices {
+    let mut cap_x = row_left;
+    for device in design.devices.iter().filter(|d| !core_names.contains(&d.name)) {
         let Kind::CapCmim { w, l, count } = device.kind else { continue };
         let drawn = devices::cap_cmim(w as i32, l as i32)?;
         for _ in 0..count {
@@ -694,7 +741,8 @@ pub fn draw_routed(design: &Design, cells: &Path) -> Result<(Library, Routing)> 
                 }
                 cap_x += SHIFT_STEP;
             };
-            top.place(&drawn.cell, transform)?;
+            let placed = top.place(&drawn.cell, transform)?;
+            routing.outlines.push((device.name.clone(), placed));
             for mim in drawn.cell.on_layer(MIM) {
                 routing.devices.push((TOPMETAL1, METAL5, mim.transformed(&transform)));
             }
@@ -753,7 +801,8 @@ pub fn draw_routed(design: &Design, cells: &Path) -> Result<(Library, Routing)> 
             n => grid_floor(at.iter().sum::<i32>() / n as i32),
         };
         let tag = Rect::new(centre - PIN_WIDTH / 2, track.bottom(), centre + PIN_WIDTH / 2, track.top())?;
-        if design.ports.contains(net) {
+        let pinned = core.as_ref().is_some_and(|c| c.pinned.contains(net));
+        if design.ports.contains(net) && !pinned {
             top.pin(METAL4, tag, net);
             let node = routing.node();
             routing.end(net, PIN, node);

@@ -7,5 +7,6 @@ pub mod devices;
 pub mod netlist;
 pub mod probe;
 pub mod layout;
+pub mod core;
 pub mod stack;
 pub mod wiring;

@@ -549,6 +549,7 @@ mod tests {
             devices: vec![],
             branches: vec![spec.clone()],
             loops: vec![],
+            floorplan: None,
         };
         let one = LoopSpec { name: "bar".into(), branches: vec![spec.name()], budget_ph: 100.0, budget_ohm: None };
         let found = inductance(&design, &routing, &stack, &one).unwrap();

@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # make_patches.py : writes the layout and description fault patches
 # ---------------------------------------------------------------------------
-# Run from the project root after src/views/layout.rs or design/darlington.toml
+# Run from the project root after src/views/core.rs or design/darlington.toml
 # changes, so that each patch keeps applying. A fault whose anchor text is
 # gone stops the script.
 
@@ -10,30 +10,28 @@ import difflib
 import sys
 from pathlib import Path
 
-LAYOUT = "src/views/layout.rs"
+CORE = "src/views/core.rs"
 DESIGN = "design/darlington.toml"
 
 FAULTS = {
     "rf_open_lvs": (
-        LAYOUT,
-        "Deliberate test bug: the layout writer draws no strap from the IN end of Rf,\n"
-        "so that end of Rf is left unconnected. Fault rf_open_lvs, which lvs must catch.\n",
-        """        let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, pad, metal)?;
-        straps.push(Strap {""",
-        """        let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, pad, metal)?;
-        if device.name == "Rf" && *net == "IN" {
-            continue;
-        }
-        straps.push(Strap {""",
+        CORE,
+        "Deliberate test bug: the layout writer draws no via stack from Rf's IN head up\n"
+        "to the IN run on TopMetal2, so that end of Rf is left unconnected. Fault\n"
+        "rf_open_lvs, which lvs must catch.\n",
+        """    let node = canvas.stack("IN", Metal::Metal3, Metal::TopMetal2, &rf_top, rf_in.node)?;""",
+        """    let node = rf_in.node;""",
     ),
     "rppd_space": (
-        LAYOUT,
-        "Deliberate test bug: the layout writer shifts Re1 6.78 um to the left, so the\n"
-        "implant boxes of the rppd bodies Rc1 and Re1 end 0.3 um apart, under the kit's\n"
-        "spacing. Fault rppd_space, which drc must catch.\n",
-        """                Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, &mut routing, device, cursor)?,""",
-        """                Kind::Rppd { .. } if device.name == "Re1" => place_resistor(&mut top, &mut library, &mut routing, device, cursor - 6_780)?,
-                Kind::Rppd { .. } | Kind::Rsil { .. } => place_resistor(&mut top, &mut library, &mut routing, device, cursor)?,""",
+        CORE,
+        "Deliberate test bug: the layout writer shifts the second segment of Rbias\n"
+        "2.7 um to the left, so the implant boxes of the two rppd segments end 0.3 um\n"
+        "apart, under the kit's spacing. Fault rppd_space, which drc must catch.\n",
+        """    for _ in 0..copies(rbias) {
+        let placed = place_resistor(canvas, rbias, Orientation::R180, Point::new(cursor, upper)?, PAD)?;""",
+        """    for copy in 0..copies(rbias) {
+        let cursor = if copy == 1 { cursor - 2_700 } else { cursor };
+        let placed = place_resistor(canvas, rbias, Orientation::R180, Point::new(cursor, upper)?, PAD)?;""",
     ),
     "servo_sense_ref": (
         DESIGN,

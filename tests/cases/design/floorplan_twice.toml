@@ -1,0 +1,26 @@
+# -----------------------------------------------------------------------------
+# floorplan_twice.toml : core that names one device twice
+# -----------------------------------------------------------------------------
+name      = "pair"
+topology  = "darlington"
+ports     = ["IN", "OUT", "VCC", "VSS"]
+substrate = "VSS"
+
+[[device]]
+name = "Q1"
+kind = "npn13g2"
+nx = 10
+count = 1
+nets = { c = "VCC", b = "IN", e = "OUT" }
+
+[[device]]
+name = "Rl"
+kind = "rppd"
+w = 2.0
+l = 9.0
+segments = 2
+nets = { plus = "OUT", minus = "VSS" }
+
+[floorplan]
+core        = ["Q1", "Q1"]
+core_box_um = [0, 0, 100, 60]
