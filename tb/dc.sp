@@ -31,6 +31,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* The RF floorplan's extracted netlist factors about ten times slower with
+* the default sparse solver than the channel layout's did, and its operating
+* point failed gmin and source stepping at a mismatch sample, so the run
+* uses KLU.
+option klu
+
 * One mismatch sample at tt_27 found no operating point at the default gmin
 * of 1e-12 S across the servo's 8 Mohm nodes; 1e-13 S finds it.
 option gmin=1e-13

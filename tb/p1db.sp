@@ -31,6 +31,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* The RF floorplan's extracted netlist factors about ten times slower with
+* the default sparse solver than the channel layout's did, and its operating
+* point failed gmin and source stepping at a mismatch sample, so the run
+* uses KLU.
+option klu
+
 * The step limit is a quarter of the output grid because linearize
 * interpolates linearly. At 10 ps that loses 0.005 to 0.017 dB of the 2 GHz
 * tone, varying with the steps taken, which is more than the 0.01 dB the

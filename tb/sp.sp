@@ -22,6 +22,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* The RF floorplan's extracted netlist factors about ten times slower with
+* the default sparse solver than the channel layout's did, and its operating
+* point failed gmin and source stepping at a mismatch sample, so the run
+* uses KLU.
+option klu
+
 op
 
 * A dec sweep stops at its last grid point below the stop frequency, so the

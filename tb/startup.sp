@@ -50,6 +50,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* The RF floorplan's extracted netlist factors about ten times slower with
+* the default sparse solver than the channel layout's did, and its operating
+* point failed gmin and source stepping at a mismatch sample, so the run
+* uses KLU.
+option klu
+
 * The stiff ramp failed to converge with trapezoidal steps at 125 C and
 * with a relative tolerance of 1e-4 at hbt_bcs_res_bcs_125, so the run
 * uses Gear integration at 1e-5.

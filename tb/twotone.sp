@@ -30,6 +30,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* The RF floorplan's extracted netlist factors about ten times slower with
+* the default sparse solver than the channel layout's did, and its operating
+* point failed gmin and source stepping at a mismatch sample, so the run
+* uses KLU.
+option klu
+
 * windows from 20 to 120 ns and from 140 to 240 ns
 tran 10p 240n 0 10p
 linearize v(src) v(p2)

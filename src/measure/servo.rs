@@ -94,6 +94,8 @@ pub fn open_loop(netlist: &str) -> Result<String> {
 pub fn deck(header: &str, netlist: &str, blocks: &[f64]) -> String {
     let mut deck = String::from("* darlington servo loop gain\n");
     let _ = writeln!(deck, ".include {header}\n.include {netlist}\n");
+    // KLU, as in the sign-off decks: the default solver's operating point
+    // struggles on the RF floorplan's extracted netlist.
     deck.push_str(
         "xdut        in   out  vcc  vss  bias brk darlington\n\
          vcc_ext     vcc  0    dc {vdd}\n\
@@ -106,7 +108,7 @@ pub fn deck(header: &str, netlist: &str, blocks: &[f64]) -> String {
          cblk2_ext   out  p2   {cblock_ext}\n\
          rload_ext   p2   0    50\n\
          .param cblock_ext = 1u\n\n\
-         .control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n",
+         .control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\noption klu\n",
     );
     for (index, block) in blocks.iter().enumerate() {
         let _ = writeln!(deck, "alterparam cblock_ext = {block:e}\nreset");

@@ -13,6 +13,15 @@ from pathlib import Path
 CORE = "src/views/core.rs"
 DESIGN = "design/darlington.toml"
 
+RF_LENGTH = """name   = "Rf"
+kind   = "rppd"
+w      = 2.0
+l      = 2.7"""
+RF_DOUBLED = """name   = "Rf"
+kind   = "rppd"
+w      = 2.0
+l      = 5.4"""
+
 FAULTS = {
     "rf_open_lvs": (
         CORE,
@@ -25,13 +34,13 @@ FAULTS = {
     "rppd_space": (
         CORE,
         "Deliberate test bug: the layout writer shifts the second segment of Rbias\n"
-        "2.7 um to the left, so the implant boxes of the two rppd segments end 0.3 um\n"
-        "apart, under the kit's spacing. Fault rppd_space, which drc must catch.\n",
+        "2.7 um to the left, so the salicide-block boxes of the two rppd segments end\n"
+        "0.26 um apart, under the kit's spacing. Fault rppd_space, which drc must catch.\n",
         """    for _ in 0..copies(rbias) {
         let placed = place_resistor(canvas, rbias, Orientation::R180, Point::new(cursor, upper)?, PAD)?;""",
         """    for copy in 0..copies(rbias) {
-        let cursor = if copy == 1 { cursor - 2_700 } else { cursor };
-        let placed = place_resistor(canvas, rbias, Orientation::R180, Point::new(cursor, upper)?, PAD)?;""",
+        let shifted = if copy == 1 { cursor - 2_700 } else { cursor };
+        let placed = place_resistor(canvas, rbias, Orientation::R180, Point::new(shifted, upper)?, PAD)?;""",
     ),
     "servo_sense_ref": (
         DESIGN,
@@ -41,6 +50,23 @@ FAULTS = {
         "which row out_rest must catch.\n",
         """nets   = { c = "cf", b = "sl", e = "fa" }""",
         """nets   = { c = "cf", b = "rl", e = "fa" }""",
+    ),
+    "rf_doubled_s21": (
+        DESIGN,
+        "Deliberate test bug: the description draws Rf at twice its length (l 5.4 um),\n"
+        "about 770 ohm in place of 385 ohm, in the netlist and the layout alike, which\n"
+        "lifts S21 by about 2.5 dB. Fault rf_doubled_s21, which row s21_1g must catch.\n",
+        RF_LENGTH,
+        RF_DOUBLED,
+    ),
+    "rf_doubled_s11": (
+        DESIGN,
+        "Deliberate test bug: the description draws Rf at twice its length (l 5.4 um),\n"
+        "about 770 ohm in place of 385 ohm, in the netlist and the layout alike, which\n"
+        "lifts the input resistance off 50 ohm. Fault rf_doubled_s11, which row s11\n"
+        "must catch.\n",
+        RF_LENGTH,
+        RF_DOUBLED,
     ),
 }
 
