@@ -387,3 +387,49 @@ the rest.
        the extracted netlist agree within 0.33 dB at the two HBT-wcs 125 C
        corners.
      - The input-route resistance budget (floorplan step, plan 5b).
+
+7 Review of the RF floorplan
+============================
+
+The plan's review of the RF floorplan, the inductance rows and the start-up
+step has five findings. The floorplan covers two of them. The others belong
+to the inductance rows, the sizing step and the start-up step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Covered now
+     - Still to cover
+   * - 6.1 an inductor at the VSS pin forms a tank with the decoupling
+     - Not covered. The review's 50 pH run at the VSS pin is still the
+       reference of ``letloop:analysis:emitter_50ph``.
+     - The sp rows with the loop inductances in series with Q2's emitter
+       terminals, and the emitter-form 50 pH run (inductance rows).
+   * - 6.2 the input-route budget called a noise allowance
+     - The description states a budget on every branch and loop, and
+       ``letloop wiring`` judges each on the drawn figures at every run,
+       in ``make test`` too. The input route from the IN pin to Q1's base
+       is 1.36 ohm against 2 ohm, Q1's emitter to the Q2 bases 0.94 against
+       1 ohm, Q2's emitter to the VSS pin 0.27 against 0.3 ohm, and the
+       loops 11.0, 6.5 and 6.1 pH against 25, 100 and 20 pH (Floorplan of
+       the gain block, section 3). The wiring's cost in S21, S11 and noise
+       figure at each corner is tabled there beside the channel layout's.
+     - The noise margin, which is the sizing step's.
+   * - 6.3 sizing on figures the analysis cannot state
+     - Not covered.
+     - The sizing step.
+   * - 6.4 the core's boundary cut signal nets
+     - Rb, Rkt, Rkb, Ck and Rsa1 are in the core, and only VCC, VSS, bias
+       and sa leave it. The layout writer fails when a core device leaves
+       the box that the description states, and the layout test
+       ``core_devices_lie_inside_the_stated_core_box`` checks every core
+       device inside the box and every other device outside it, the IN pin
+       on the core's left edge and the OUT pin at its right edge, and that a
+       box too small fails.
+     -
+   * - 6.5 a 3.135 V supply puts Q1 below the saturation limit
+     - Not covered.
+     - The dc run at 3.135 V at the four -40 C corners (start-up step).
+

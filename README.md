@@ -15,7 +15,10 @@ Cin isolates Q1's base from the IN pin, Rc1 and Cc1 hold Q1's collector, and
 Rbias feeds OUT from VCC. Every value is hand-sized and pinned in the
 description, because the sizing step is not built yet.
 
-The ports are given below. Pins are labelled on Metal4 in the top cell.
+The block is drawn as an RF core, with the signal running from the IN pin
+on its left edge to the OUT pin on its right edge, and the servo in a row to
+its right ("Floorplan of the gain block"). The ports are given below. IN and
+VCC are pinned on TopMetal1, OUT and VSS on Metal3, in the core.
 
 | Port | Direction | DC level |
 |---|---|---|
@@ -69,6 +72,14 @@ bench at the external block values of its rows.
 | p1db | p1db_dbm, vce_max_v, vce1_max_v, vce2_max_v | one tone at 2 GHz from -20 dBm in 1 dB steps of 6 ns; Vce of every HBT up to the first step past 1 dB compression |
 | startup | vce_on_max_v, ring_ratio, out_error_mv, servo_vce_on_max_v, settle_us | VCC ramp from 0 to 3.3 V in 1 us, blocks of 100 pF, 63.1 nF and 1 uF, run of 400 us plus 3000 block time constants, Gear integration at reltol 1e-5 |
 | servo_margin | pm_min_deg, pm_worst_block_nf, fc_max_khz | command `letloop servo-margin`: opens the loop at Rb in the netlist under test and sweeps 21 blocks from 100 pF to 1 uF in `ac` |
+
+Every deck but the noise deck, and the servo's loop deck, runs on
+ngspice's KLU solver, because the extracted netlist of the RF floorplan
+factors about ten times slower with the default sparse solver and its
+operating point failed there at one mismatch sample. ngspice does not run
+noise analysis under KLU. On the same netlist the two solvers give the
+same figures within 0.001 dB and 0.01 mV, except OIP3 at two corners
+(`letloop:twotone:solver`).
 
 An HBT counts as conducting in the start-up bench while its Vbe exceeds that
 of a replica of its own size in the bench carrying 1 mA at about 1.5 V,

@@ -344,101 +344,104 @@ and every miss stands in `signoff/pending` under `letloop:wiring:NAME`.
 The comparison passes over the budget rows. `make test` runs the check
 after the extraction.
 
-The table below was printed by `letloop wiring design/darlington.toml
---check build/pex` on 2026-12-25, outside CI, on the klayout-pex 0.11.1 extraction of the
-servo's layout (commit d5a4df5). The GDS that the layout writer draws with
-the routing record was checked to be byte for byte the same as before.
+The tables below were printed by `letloop wiring design/darlington.toml
+--check build/pex` on 2026-12-25, outside CI, on the klayout-pex 0.11.1
+extraction of the RF floorplan (Floorplan of the gain block). The estimate
+counts the metal inside each npn13G2 cell (its strips and the emitter's
+Metal1 fingers) on the net of the terminal it belongs to.
 
 | Net | Estimated fF | Extracted fF | Difference % |
 |---|---|---|---|
-| IN | 86.47 | 86.99 | -0.6 |
-| OUT | 133.67 | 144.35 | -7.4 |
-| VCC | 580.37 | 644.86 | -10.0 |
-| VSS | 1114.77 | 1133.73 | -1.7 |
-| b1 | 62.48 | 67.62 | -7.6 |
-| bias | 332.15 | 319.71 | +3.9 |
-| c1 | 122.85 | 126.64 | -3.0 |
-| cf | 100.44 | 110.69 | -9.3 |
-| e1 | 155.71 | 178.30 | -12.7 |
-| e2 | 217.71 | 247.64 | -12.1 |
-| fa | 91.41 | 99.61 | -8.2 |
-| fb | 94.68 | 103.23 | -8.3 |
-| gi | 147.55 | 146.97 | +0.4 |
-| inb | 136.47 | 127.04 | +7.4 |
-| ka | 37.28 | 41.92 | -11.1 |
-| kb | 33.69 | 38.20 | -11.8 |
-| kc | 22.94 | 25.71 | -10.8 |
-| kn | 84.36 | 92.34 | -8.6 |
-| m1 | 121.96 | 135.67 | -10.1 |
-| m2 | 49.53 | 49.50 | +0.1 |
-| m3 | 45.59 | 44.80 | +1.7 |
-| rd | 115.66 | 124.88 | -7.4 |
-| rl | 204.18 | 149.05 | +37.0 (miss) |
-| rm | 23.53 | 24.09 | -2.3 |
-| sa | 28.44 | 32.45 | -12.3 |
-| sd | 120.74 | 127.19 | -5.1 |
-| sl | 151.54 | 117.61 | +28.8 (miss) |
-| sm | 23.05 | 23.87 | -3.4 |
-| t | 133.99 | 144.60 | -7.3 |
+| IN | 47.37 | 41.90 | +13.1 |
+| OUT | 50.74 | 60.60 | -16.3 |
+| VCC | 474.69 | 523.74 | -9.4 |
+| VSS | 874.28 | 886.97 | -1.4 |
+| b1 | 16.99 | 21.53 | -21.1 (miss) |
+| bias | 308.45 | 298.63 | +3.3 |
+| c1 | 59.53 | 61.83 | -3.7 |
+| cf | 79.14 | 89.93 | -12.0 |
+| e1 | 64.66 | 76.22 | -15.2 |
+| e2 | 98.78 | 121.97 | -19.0 |
+| fa | 77.87 | 84.73 | -8.1 |
+| fb | 80.82 | 88.31 | -8.5 |
+| gi | 129.10 | 131.56 | -1.9 |
+| inb | 104.20 | 92.82 | +12.3 |
+| ka | 28.86 | 33.29 | -13.3 |
+| kb | 25.27 | 29.52 | -14.4 |
+| kc | 18.06 | 21.29 | -15.1 |
+| kn | 28.33 | 30.66 | -7.6 |
+| m1 | 104.53 | 115.89 | -9.8 |
+| m2 | 38.06 | 40.23 | -5.4 |
+| m3 | 33.87 | 35.74 | -5.2 |
+| rd | 105.11 | 114.25 | -8.0 |
+| rl | 188.56 | 133.09 | +41.7 (miss) |
+| rm | 15.52 | 17.87 | -13.2 |
+| sa | 36.92 | 38.22 | -3.4 |
+| sd | 118.97 | 125.89 | -5.5 |
+| sl | 134.76 | 99.34 | +35.7 (miss) |
+| sm | 15.44 | 17.83 | -13.4 |
+| t | 116.01 | 122.88 | -5.6 |
 
 The branches, estimated and measured by ngspice on the extracted netlist,
-are given below. Q1's and Q2's terminals and the pins are the ends.
+are given below. Q1's and Q2's terminals, the pins and the point where the
+wiring meets a capacitor's tab are the ends.
 
 | Branch | Estimated ohm | Extracted ohm | Difference % |
 |---|---|---|---|
-| e2:Q2-Re2 | 0.67 | 1.09 | -39.0 (miss) |
-| VSS:Re2-pin | 0.24 | 0.24 | +3.4 (both below 0.5 ohm) |
-| OUT:pin-Q2 | 0.46 | 0.57 | -18.5 |
-| OUT:Rbias-Q2 | 2.08 | 2.16 | -3.7 |
-| OUT:pin-Rf | 5.28 | 5.28 | +0.0 |
-| IN:pin-Rf | 7.30 | 7.31 | -0.2 |
-| IN:pin-Cin | 11.63 | 11.71 | -0.8 |
-| inb:Cin-Rs | 5.37 | 5.49 | -2.3 |
-| b1:Rs-Q1 | 10.06 | 10.00 | +0.6 |
-| e1:Q1-Q2 | 4.52 | 5.78 | -21.7 (miss) |
-| e1:Q1-Re1 | 4.94 | 6.15 | -19.6 |
-| c1:Rc1-Q1 | 8.27 | 8.49 | -2.6 |
-| VCC:pin-Rbias | 1.03 | 1.01 | +2.0 |
-| VCC:pin-Rc1 | 5.90 | 5.88 | +0.5 |
+| e2:Q2-Re2 | 0.15 | 0.59 | -74.8 (miss) |
+| VSS:Re2-pin | 0.12 | 0.11 | +6.8 (both below 0.5 ohm) |
+| OUT:pin-Q2 | 0.28 | 0.40 | -29.2 (both below 0.5 ohm) |
+| OUT:Rbias-Q2 | 0.38 | 0.48 | -21.5 (both below 0.5 ohm) |
+| OUT:pin-Rf | 2.99 | 2.91 | +2.7 |
+| IN:pin-Rf | 3.55 | 3.60 | -1.4 |
+| IN:pin-Cin | 0.01 | 0.11 | -91.2 (both below 0.5 ohm) |
+| inb:Cin-Rs | 0.40 | 0.51 | -21.8 (miss) |
+| b1:Rs-Q1 | 0.95 | 0.95 | -0.7 |
+| e1:Q1-Q2 | 0.94 | 1.93 | -51.2 (miss) |
+| e1:Q1-Re1 | 1.23 | 2.34 | -47.4 (miss) |
+| c1:Rc1-Q1 | 1.31 | 1.78 | -26.3 (miss) |
+| VCC:pin-Rbias | 0.33 | 0.35 | -4.2 (both below 0.5 ohm) |
+| VCC:pin-Rc1 | 1.58 | 1.59 | -0.2 |
 
 The loops are estimated from the same drawing and cannot be compared,
 because the extraction holds no inductance.
 
 | Loop | Branches | Length um | Inductance pH |
 |---|---|---|---|
-| q2_emitter | e2:Q2-Re2, VSS:Re2-pin | 136.1 | 85.9 |
-| out | OUT:pin-Q2 | 21.9 | 10.2 |
-| in | IN:pin-Cin, inb:Cin-Rs, b1:Rs-Q1 | 696.8 | 651.7 |
+| q2_emitter | e2:Q2-Re2, VSS:Re2-pin | 27.3 | 11.0 |
+| out | OUT:pin-Q2 | 19.4 | 6.1 |
+| in | IN:pin-Cin, inb:Cin-Rs, b1:Rs-Q1 | 18.7 | 6.5 |
 
-Four rows miss. Two are the emitter branches of Q1 and Q2. klayout-pex ties
-each npn13G2 terminal to one point, and for the emitter that point lies on
-one of the cell's ten Metal1 fingers. All of a device's current then
-crosses that finger's Via1 cuts, 1.15 ohm from the terminal to the emitter
-plate of each Q2 device (a nodal solve of klayout-pex's resistor network
-outside CI), where
-ten fingers in parallel would give about a tenth of that. The extracted
-netlist so carries about 0.34 ohm more in Q2's emitter (three devices in parallel) than
-the drawn metal does, which the benches then simulate. The other two are
-rl and sl, whose largest shapes are the Metal5 bottom plates of Cm and Cst.
-klayout-pex's capacitor table of the same run gives each of those plates
-about 8 to 10 fF to the substrate, against 32 fF for each same-size plate
-of Cin and Cbk, and the estimate
-gives them all the same. The cause was not found.
+Eight rows miss. Four are the emitter and collector branches of Q1 and Q2.
+klayout-pex ties each npn13G2 terminal to one point, and for the emitter
+that point lies on one of the cell's ten Metal1 fingers. All of a device's
+current then crosses that finger's Via1 cuts, 1.15 ohm from the terminal to
+the emitter plate of each Q2 device (a nodal solve of the channel layout's
+extraction outside CI), where ten fingers in parallel would give about a
+tenth of that. Where the extraction puts Q1's collector terminal was not
+traced. The channel layout hid these rows behind tens of ohms of track,
+and the short wiring of the floorplan shows them. inb:Cin-Rs is 0.11 ohm
+short of the extraction, which places Cin's terminal elsewhere on the plate
+than the point where the estimate ends the branch. b1 misses by 4.5 fF, of
+which klayout-pex puts 3.7 fF between the two poly heads of Rs and inb.
+rl and sl are the Metal5 bottom plates of Cm and Cst. klayout-pex's
+capacitor table gives each of those plates about 8 to 10 fF to the
+substrate, against 32 fF for each same-size plate of Cin and Cbk, and the
+estimate gives them all the same. The cause was not found.
 
-The input path from the IN pin to Q1's base is about 27 ohm (11.6, 5.4 and
-10.1 ohm in the table, each agreeing with the extraction within 3 percent).
-How it splits among the 2 um tracks, the straps and the capacitor drops was
-not broken down. At
-about 0.028 of F - 1 an ohm at 125 C (plan section 2.2) that is far more
-than the noise budget allows, and it is one cause of the nf_2g row that
-stays pending. The input loop is 0.70 mm long and about 0.65 nH.
+The channel layout that came before the floorplan put 27 ohm and 0.65 nH
+between the IN pin and Q1's base, 0.91 ohm and 86 pH in Q2's emitter
+return, and 4.5 ohm between Q1's emitter and the Q2 bases (`letloop wiring`
+at commit 92413b5). Floorplan of the gain block gives those figures beside
+the present ones and what the change bought.
 
 ## 6 Emitter inductance
 
-The loop of Q2's emitter return is 85.9 pH as drawn (section 5). In the
+The loop of Q2's emitter return was 85.9 pH in the channel layout and is
+11.0 pH in the RF floorplan (section 5). In the
 analysis it is a pole of T at (Re2 + re2 + Rwire) / (2 pi L). The unit test
 `fifty_picohenry_in_q2_emitter_lowers_the_bandwidth` (tests/drawn_block.rs)
-adds 50 pH to the drawn block's wiring at tt_27, and the predicted
+adds 50 pH to the channel layout's wiring at tt_27, and the predicted
 bandwidth falls from 12.66 to 11.93 GHz, 5.8 percent. The plan asks for a
 fall of 10 to 30 percent, after the review's bench probe (12.9 to 10.5 GHz
 with 50 pH between the VSS pin and ground), so the test stands as a miss in
