@@ -21,7 +21,7 @@ built up in horizontal lanes, listed below from the bottom.
 |---|---|---|
 | VSS bus | 8 um bus with a p+ tie strip, the VSS pin under the Re2 comb | Metal3 and Metal4 |
 | Re2 comb | the eight segments side by side, neighbours head to head on shared pads, e2 and VSS alternating | Metal1 to Metal4 pads |
-| Re1 | under Q1's emitter, beside the comb | Metal3 |
+| Re1 | under Q1's emitter | Metal3 |
 | e2 bus | 4 um bus joining the three Q2 emitter drops and the comb's e2 fingers | Metal3 and Metal4 |
 | transistor row | Q1, then the three Q2 devices; each base rail runs out to a pad on the left of its cell | Metal2 rails |
 | e1 bar | over the transistor row, from Q1's emitter plate to the three Q2 base pads | Metal4 |
@@ -29,13 +29,13 @@ built up in horizontal lanes, listed below from the bottom.
 | upper row | Rc1 over Q1's collector, Rf, the two Rbias segments, Rsa1, Rkb, Rkt and Qsh (mirrored, collector down) | Metal3 drops |
 | VCC bus | 8 um bus over the upper row, the VCC pin between the Rbias segments | TopMetal1 |
 | VSS bar | 8 um bar, tied to the VSS bus down the core's right edge | Metal5 |
-| capacitors | the two Cc1 plates over the Cin column, and Ck over the clamp | MIM |
+| capacitors | the two Cc1 plates over the Cin column and Q1, and Ck over the clamp | MIM |
 
 Q2's emitters drop straight onto the e2 bus, and the comb that is Re2 lies
 directly under the middle Q2, so the emitter return runs from each emitter
 down through Re2 to the VSS bus and the VSS pin below it. Rf stands on the
-OUT bus next to the first Q2 and reaches IN by a TopMetal2 run from the top
-of the Cin rail, so the feedback path crosses the core once above the
+OUT bus over the first Q2 and reaches IN by a TopMetal2 run from the Cin
+rail, so the feedback path crosses the core once above the
 transistor row. Qsh, Rkt and Rkb share the kn line on Metal4, and Ck drops
 onto Rkt's upper head.
 
