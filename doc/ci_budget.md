@@ -268,3 +268,48 @@ digits. The spec rows took 125 s longer than in section 9
 with the same benches, which is the spread between two runs. The run ends
 6 minutes inside the hour, so the benches must come back inside their
 budgets (issue 23) before another one joins the sign-off.
+
+## 11 RF floorplan
+
+With the RF floorplan and KLU in the decks (commit 5d2376e), `.ci/run` was
+run on 2026-12-25 on a fresh clone with an empty HOME and a new empty
+TMPDIR, pinned to two cores with `taskset -c 0,1`. The other six cores of
+the machine ran single-thread ngspice runs of the bench-time study of the
+next section for most of that time. It took 62 min 2 s from the first to
+the last STAMP line, two minutes over the hour that CI is allowed. make
+test exited 0, the run ended SIGNOFF OPEN with every missed row pending,
+the five faults passed, and TMPDIR was left empty.
+
+| Step | Wall time |
+|---|---|
+| apt packages, crates and venv | 30 s |
+| unit tests | 96 s |
+| views | 3 s |
+| tables | 24 s |
+| fallback extraction and signoff's pex check | 6 s |
+| klayout-pex extraction | 194 s |
+| comparison (`make compare`, two jobs) | 164 s |
+| `letloop wiring --check` | under 1 s |
+| `signoff run` (spec rows 3130 s, faults 75 s) | 3205 s |
+| Total | 3722 s |
+
+The time of each bench below is summed over its run folders, from the
+first file written to the last, so it is close to core seconds.
+
+| Bench | Runs | Median | Longest | Sum |
+|---|---|---|---|---|
+| dc | 29 | 2.0 s | 4.1 s | 63 s |
+| sp | 29 | 2.6 s | 16.5 s | 104 s |
+| noise | 9 | 8.0 s | 12.6 s | 73 s |
+| twotone | 9 | 116 s | 136 s | 1055 s |
+| p1db | 9 | 216 s | 244 s | 1957 s |
+| startup | 27 | 24 s | 33 s | 670 s |
+| servo_margin | 9 | 213 s | 535 s | 2316 s |
+
+The floorplan's extracted netlist has 1464 nodes against 1008, and each
+step of a transient and each point of a sweep costs more on it. The
+servo_margin bench, whose nine runs summed 481 s in the signoff run of the
+channel layout (commit 92413b5), now takes 2316 s, and the comparison 164 s against 54 s. The
+p1db, twotone and servo_margin benches together take six sevenths of the
+spec rows. The run is over the hour; issue 23 shortens those three
+benches (section 12).
