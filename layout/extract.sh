@@ -11,6 +11,7 @@ config=signoff/$cell.toml
 labels=${PEX_LABELS:-}
 kpex_version=0.11.1
 reduce_tau=0.1p
+cthresh=10a
 python=${KPEX_PYTHON:-/root/.pyenv/versions/3.12.1/bin/python}
 venv=build/venv-kpex
 out=build/pex
@@ -90,8 +91,16 @@ run_kpex() {
     "$venv/bin/python" "$here/pex_netlist.py" netlist --cell "$cell" \
         --schematic "$schematic" --labels "$labels" \
         --result "$out/kpex_result.json" --out "$out/$cell.full.spice" || return 1
+    # The reduced network keeps about 12,300 capacitors, 7,600 of them below
+    # 10 aF and 14 fF together; they fill a third of the matrix that every
+    # step of a transient factors. In the netlist the benches simulate, each
+    # wiring capacitor below 10 aF moves to VSS at both its ends, summed into
+    # one capacitor a node, as extractors lump coupling below a threshold;
+    # 10 aF is the threshold below which Magic's ext2spice leaves capacitors
+    # out by default (cthresh 0.01 fF). The substrate is VSS, and the
+    # extraction keeps no tie to name it.
     "$venv/bin/python" "$here/pex_netlist.py" netlist --cell "$cell" --reduced \
-        --schematic "$schematic" --labels "$labels" \
+        --schematic "$schematic" --labels "$labels" --cthresh "$cthresh" --ground VSS \
         --result "$out/kpex_result.json" --out "$out/$cell.kpex.spice" || return 1
     mv "$out/$cell.kpex.spice" "$out/$cell.spice" || return 1
     head -n 1 "$out/$cell.spice" | sed 's/^.*extracted by //' > "$out/extractor.txt"

@@ -23,7 +23,7 @@ RHIGH_PS = 180
 GRID = 5
 
 SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
-            ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)]
+            ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18)]
 
 
 class Unusable(Exception):
@@ -242,7 +242,7 @@ class Nodes:
 # ---------------------------------------------------------------------------
 # Conversion
 # ---------------------------------------------------------------------------
-def convert(pex_text, schematic_text, cell, labels, extractor):
+def convert(pex_text, schematic_text, cell, labels, extractor, cthresh=0.0, ground=None):
     schematic_ports, schematic_body = subcircuit(schematic_text, cell)
     pex_ports, pex_body = subcircuit(pex_text, cell)
     pex_ports = [port.replace("\\", "") for port in pex_ports]
@@ -260,7 +260,7 @@ def convert(pex_text, schematic_text, cell, labels, extractor):
         raise Unusable(f"labelled nets missing from the extraction: {' '.join(lost)}")
 
     # elements
-    devices, resistors, capacitors = [], [], []
+    devices, resistors, capacitors, small = [], [], [], []
     for line in pex_body:
         letter = line[0].lower()
         if letter == "x":
@@ -272,12 +272,15 @@ def convert(pex_text, schematic_text, cell, labels, extractor):
             value = spice_number(words[3])
             if not math.isfinite(value) or value <= 0:
                 raise Unusable(f"element value is not positive: {line}")
+            if letter == "c" and value < cthresh:
+                small.append((words[1], words[2], value))
+                continue
             (resistors if letter == "r" else capacitors).append((words[1], words[2], words[3]))
         else:
             raise Unusable(f"unexpected statement in the extraction: {line}")
     if not devices:
         raise Unusable("the extraction holds no device")
-    if not resistors or not capacitors:
+    if not resistors or not (capacitors or small):
         raise Unusable("the extraction holds no wiring resistance or capacitance")
 
     # substrate ties are wires
@@ -340,6 +343,26 @@ def convert(pex_text, schematic_text, cell, labels, extractor):
     for index, (first, second, value) in enumerate(capacitors, 1):
         element_lines.append(f"Cw{index} {nodes.name(first)} {nodes.name(second)} {value}")
 
+    # Capacitors below the threshold move to ground at both ends, one
+    # capacitor a node, as extractors lump coupling below their threshold.
+    if small:
+        if ground is None and len(tied_nets) == 1:
+            ground = next(iter(tied_nets))
+        if ground is None:
+            raise Unusable("no ground net to lump the small capacitors onto: the extraction has no tie and none was named")
+        if ground not in schematic_ports:
+            raise Unusable(f"ground net {ground} is not a port of {cell}")
+        lumped = {}
+        for first, second, value in small:
+            for terminal in (first, second):
+                root = nodes.find(terminal)
+                if Nodes.net_of(root) != ground:
+                    lumped[root] = lumped.get(root, 0.0) + value
+        ground_name = nodes.name(ground)
+        named = sorted((nodes.name(root), value) for root, value in lumped.items())
+        for index, (name, value) in enumerate(named, 1):
+            element_lines.append(f"Cg{index} {name} {ground_name} {value:.6g}")
+
     # node names must stay distinct once SPICE folds case
     folded = {}
     for root, name in nodes.names.items():
@@ -347,8 +370,13 @@ def convert(pex_text, schematic_text, cell, labels, extractor):
         if other != root:
             raise Unusable(f"nodes {other} and {root} both become {name}")
 
+    if cthresh > 0:
+        extractor = f"{extractor[:-1]}, C below {cthresh:g} F to ground)"
+    total = sum(value for _, _, value in small)
     return "\n".join([
         f"* {cell}, extracted by {extractor}",
+        *([f"* {len(small)} capacitors below {cthresh:g} F, {total:.4g} F in all, moved to ground at both ends"]
+          if cthresh > 0 else []),
         f".subckt {cell} {' '.join(schematic_ports)}",
         *device_lines,
         *element_lines,
@@ -445,6 +473,8 @@ def main():
     parser.add_argument("--labels", default="")
     parser.add_argument("--result")
     parser.add_argument("--reduced", action="store_true")
+    parser.add_argument("--cthresh", default="0", help="move wiring capacitors below this value (SPICE number) to ground")
+    parser.add_argument("--ground", help="port that takes them, where the extraction has no substrate tie")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     labels = args.labels.split()
@@ -456,8 +486,12 @@ def main():
         else:
             if not args.result:
                 raise Unusable("--result is needed")
+            cthresh = spice_number(args.cthresh)
+            if not math.isfinite(cthresh) or cthresh < 0:
+                raise Unusable(f"--cthresh {args.cthresh} is not a capacitance of at least zero")
             netlist, extractor = netlist_of_result(args.result, args.reduced)
-            text = convert(Path(netlist).read_text(), schematic_text, args.cell, labels, extractor)
+            text = convert(Path(netlist).read_text(), schematic_text, args.cell, labels, extractor, cthresh,
+                           args.ground)
     except (Unusable, OSError) as error:
         print(f"pex_netlist: {error}", file=sys.stderr)
         return 1

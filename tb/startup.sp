@@ -57,16 +57,19 @@ option numdgt=9
 option klu
 
 * The stiff ramp failed to converge with trapezoidal steps at 125 C and
-* with a relative tolerance of 1e-4 at hbt_bcs_res_bcs_125, so the run
-* uses Gear integration at 1e-5.
+* with a relative tolerance of 1e-4 at hbt_bcs_res_bcs_125, so the
+* transient uses Gear integration at 1e-5. The operating point keeps the
+* default tolerance: at 1e-5 it failed gmin and source stepping at
+* hbt_bcs_res_bcs_125 with 100 pF and 63.1 nF blocks once the extraction
+* dropped its capacitors below 10 aF (CI budget, section 12).
 option method=gear
-option reltol=1e-5
 
 * The stop time and step go out with the operating point, so that the
 * post can tell a transient cut short from a whole one.
 op
 wrdata startup_op.dat v(br1) v(br4) v(br10) v(dhi) v(dlo) stop most v(vcc) v(xdut.c1) v(xdut.b1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.kn) v(vss) v(xdut.cf) v(xdut.sl) v(xdut.fa) v(xdut.rl) v(xdut.fb) v(xdut.m3) v(xdut.m2) v(xdut.m1) v(xdut.t) v(xdut.ka) v(xdut.kb) v(xdut.sd) v(xdut.kc) v(xdut.rd) v(xdut.gi) v(xdut.bias)
 
+option reltol=1e-5
 tran 1n $&stop 0 $&most
 wrdata startup.dat v(vcc) v(xdut.c1) v(xdut.b1) v(xdut.e1) v(out) v(xdut.e2) v(xdut.kn) v(vss) v(xdut.cf) v(xdut.sl) v(xdut.fa) v(xdut.rl) v(xdut.fb) v(xdut.m3) v(xdut.m2) v(xdut.m1) v(xdut.t) v(xdut.ka) v(xdut.kb) v(xdut.sd) v(xdut.kc) v(xdut.rd) v(xdut.gi) v(xdut.bias)
 .endc

@@ -36,8 +36,11 @@ option numdgt=9
 * uses KLU.
 option klu
 
-* windows from 20 to 120 ns and from 140 to 240 ns
-tran 10p 240n 0 10p
+* Windows from 20 to 120 ns and from 125 to 225 ns. The step limit is
+* 15 ps: at the three corners of the bench-time study (CI budget, section
+* 12) OIP3 read 0.01 to 0.05 dB below the 10 ps limit in 62 percent of the
+* steps.
+tran 10p 225n 0 15p
 linearize v(src) v(p2)
 wrdata twotone.dat v(src) v(p2)
 .endc

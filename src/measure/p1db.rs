@@ -23,6 +23,8 @@ pub const SAMPLE_S: f64 = 10.0e-12;
 pub const HOLD_S: f64 = 6.0e-9;
 pub const WINDOW_S: f64 = 4.0e-9;
 pub const STEP_DB: f64 = 1.0;
+/// Rise from the small-signal level to the first level of the ramp.
+pub const JUMP_DB: f64 = 5.0;
 pub const STEP_TOLERANCE_DB: f64 = 0.01;
 pub const COMPRESSION_DB: f64 = 1.0;
 
@@ -126,12 +128,16 @@ pub fn levels(path: &Path, time: &[f64], source: &[f64], load: &[f64]) -> Result
         });
     }
 
-    // sweep step
+    // the jump from the small-signal level, then the ramp's steps
+    if levels.len() < 3 {
+        bail!("{name}: {} levels, the sweep needs the small-signal level and two of the ramp", levels.len());
+    }
     for (index, pair) in levels.windows(2).enumerate() {
+        let (rise, what) = if index == 0 { (JUMP_DB, "jumps") } else { (STEP_DB, "steps") };
         let step = pair[1].input_dbm - pair[0].input_dbm;
-        if !((step - STEP_DB).abs() <= STEP_TOLERANCE_DB) {
+        if !((step - rise).abs() <= STEP_TOLERANCE_DB) {
             bail!(
-                "{name}: input rises by {step:.4} dB from level {index} to {}, the sweep steps by {STEP_DB} dB",
+                "{name}: input rises by {step:.4} dB from level {index} to {}, the sweep {what} by {rise} dB",
                 index + 1
             );
         }
@@ -170,6 +176,16 @@ pub fn compression(path: &Path, levels: &[Level]) -> Result<Compression> {
             compressed(&levels[last])
         );
     };
+
+    // The jump to the ramp is no step to interpolate over.
+    if level == 1 {
+        bail!(
+            "{}: gain is compressed by {:.3} dB already at the ramp's first level ({:.2} dBm in), the ramp must start lower",
+            path.display(),
+            compressed(&levels[1]),
+            levels[1].input_dbm
+        );
+    }
 
     // interpolate between the two levels around the target
     let (before, after) = (levels[level - 1], levels[level]);
@@ -254,16 +270,20 @@ mod tests {
         format!(" time v(src) v(p2) {}\n", crate::measure::dc::hbt_vectors().join(" "))
     }
 
-    const LEVELS: usize = 20;
+    const LEVELS: usize = 11;
     const FIRST_DBM: f64 = -20.0;
+    const RAMP_DBM: f64 = -15.0;
     const PER_HOLD: usize = 600;
 
     // quiet Vce of Q1 and Q2, and of the servo HBTs on the rail cf
     const QUIET_V: (f64, f64) = (0.5, 0.55);
     const SERVO_V: f64 = 0.8;
 
+    // the small-signal level, then the ramp in 1 dB steps
     fn schedule() -> Vec<f64> {
-        (0..LEVELS).map(|level| FIRST_DBM + level as f64).collect()
+        (0..LEVELS)
+            .map(|level| if level == 0 { FIRST_DBM } else { RAMP_DBM + (level - 1) as f64 })
+            .collect()
     }
 
     /// Open-circuit peak voltage of a source behind Z0 with this available power.
@@ -407,6 +427,16 @@ mod tests {
             .unwrap();
         assert!((tone / TONE_HZ - 1.0).abs() < 1e-9, "tone {tone}");
 
+        let level = |name: &str| {
+            deck.lines()
+                .find_map(|line| line.strip_prefix(name))
+                .and_then(|rest| rest.split('=').nth(1))
+                .map(spice_number)
+                .unwrap()
+        };
+        let jump = level(".param ramp_dbm") - level(".param first_dbm");
+        assert!((jump - JUMP_DB).abs() < 1e-9, "jump {jump}");
+
         let sample = deck
             .lines()
             .find_map(|line| line.strip_prefix("tran "))
@@ -445,7 +475,7 @@ mod tests {
         let error = format!("{:#}", last_level_compressed(0.99).unwrap_err());
         assert!(error.contains("case/p1db.dat"), "{error}");
         assert!(
-            error.contains("level 19") && error.contains("0.990 dB"),
+            error.contains("level 10") && error.contains("0.990 dB"),
             "{error}"
         );
     }
@@ -453,7 +483,7 @@ mod tests {
     #[test]
     fn compression_of_1_01_db_passes() {
         let figures = last_level_compressed(1.01).unwrap();
-        let input_dbm = FIRST_DBM + (LEVELS - 2) as f64 + 1.0 / 1.01;
+        let input_dbm = RAMP_DBM + (LEVELS - 3) as f64 + 1.0 / 1.01;
         let known = input_dbm + 20.0 - COMPRESSION_DB;
         assert!((figure(&figures, "p1db_dbm") - known).abs() < 1e-3);
     }
@@ -462,7 +492,7 @@ mod tests {
     fn flat_gain_fails() {
         let error = format!("{:#}", last_level_compressed(0.0).unwrap_err());
         assert!(
-            error.contains("never compresses") && error.contains("level 19"),
+            error.contains("never compresses") && error.contains("level 10"),
             "{error}"
         );
     }
@@ -476,7 +506,7 @@ mod tests {
         gains[2] = 20.4;
         gains[3] = 18.5;
         let figures = figures(&table(&text(&schedule(), stepped(gains), quiet))).unwrap();
-        let input_dbm = FIRST_DBM + 2.0 + (1.0 + 0.4) / (1.5 + 0.4);
+        let input_dbm = RAMP_DBM + 1.0 + (1.0 + 0.4) / (1.5 + 0.4);
         assert!((figure(&figures, "p1db_dbm") - (input_dbm + 19.0)).abs() < 1e-3);
     }
 
@@ -497,6 +527,40 @@ mod tests {
                 (_, result) => panic!("offset {offset_db} dB: {result:?}"),
             }
         }
+    }
+
+    #[test]
+    fn jump_off_by_more_than_0_01_db_fails() {
+        for (offset_db, passes) in [(0.02, false), (-0.02, false), (0.005, true), (-0.005, true)] {
+            let mut input_dbm = schedule();
+            input_dbm[0] -= offset_db;
+            let result = figures(&table(&text(&input_dbm, clipper(10.0, 0.75), quiet)));
+            match (passes, result) {
+                (true, Ok(_)) => {}
+                (false, Err(error)) => {
+                    let error = format!("{error:#}");
+                    assert!(error.contains("level 0 to 1") && error.contains("jumps by 5 dB"), "{error}");
+                }
+                (_, result) => panic!("offset {offset_db} dB: {result:?}"),
+            }
+        }
+    }
+
+    // Compressed by 1 dB at the ramp's first level, the point would lie
+    // somewhere in the 5 dB jump.
+    #[test]
+    fn compression_at_the_ramps_first_level_fails() {
+        let mut gains = vec![18.5; LEVELS];
+        gains[0] = 20.0;
+        let error = figures(&table(&text(&schedule(), stepped(gains), quiet))).unwrap_err();
+        let error = format!("{error:#}");
+        assert!(error.contains("must start lower") && error.contains("1.500 dB"), "{error}");
+    }
+
+    #[test]
+    fn two_levels_fail() {
+        let error = figures(&table(&text(&schedule()[..2], clipper(10.0, 0.75), quiet))).unwrap_err();
+        assert!(format!("{error:#}").contains("2 levels"), "{error:#}");
     }
 
     #[test]

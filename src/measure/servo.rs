@@ -110,8 +110,11 @@ pub fn deck(header: &str, netlist: &str, blocks: &[f64]) -> String {
          .param cblock_ext = 1u\n\n\
          .control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\noption klu\n",
     );
+    // alter sets both blocks in place. alterparam with reset parses the
+    // whole netlist again for every block, which took three quarters of the
+    // run on the RF floorplan's extracted netlist (CI budget, section 12).
     for (index, block) in blocks.iter().enumerate() {
-        let _ = writeln!(deck, "alterparam cblock_ext = {block:e}\nreset");
+        let _ = writeln!(deck, "alter cblk1_ext = {block:e}\nalter cblk2_ext = {block:e}");
         let _ = writeln!(deck, "ac dec 40 1 100meg");
         let _ = writeln!(deck, "let gain = -v(bias) / v(brk)");
         let _ = writeln!(deck, "wrdata loop_{index}.dat real(gain) imag(gain)");
@@ -310,6 +313,40 @@ mod tests {
         assert!((blocks[0] / 100e-12 - 1.0).abs() < 1e-12);
         assert!((blocks[blocks.len() - 1] / 1e-6 - 1.0).abs() < 1e-9);
         assert!(blocks.len() - 1 >= 4 * 4);
+    }
+
+    // A loop whose crossover scales with the block: bias = -10 v(in), and
+    // IN hangs on 1 kohm from brk and on the block and 50 ohm to ground, so
+    // the gain 10 |Z| / |1k + Z| falls through 1 where |Z| = |1k + Z| / 10.
+    const TOY: &str = ".subckt darlington in out vcc vss bias brk\n\
+        rb    brk  in   1k\n\
+        ebias bias vss  in vss -10\n\
+        rout  out  vss  50\n\
+        .ends darlington\n";
+
+    // Crossover where 10 |Z| = |1k + Z| with Z = 50 - j / (w C), by hand
+    fn toy_crossover_hz(block: f64) -> f64 {
+        // 100 |Z|^2 = (1000 + 50)^2 + X^2 with |Z|^2 = 50^2 + X^2
+        let reactance = ((1050.0f64.powi(2) - 100.0 * 50.0f64.powi(2)) / 99.0).sqrt();
+        1.0 / (2.0 * std::f64::consts::PI * block * reactance)
+    }
+
+    #[test]
+    fn deck_sets_each_block_in_turn() {
+        let run = crate::spice::scratch("servo-deck");
+        let header = run.0.join("header.spice");
+        let cell = run.0.join("toy.spice");
+        fs::write(&header, ".param vdd=3.3\n").unwrap();
+        fs::write(&cell, TOY).unwrap();
+        let blocks = [1e-6, 100e-12, 1e-9];
+        let text = deck(&header.display().to_string(), &cell.display().to_string(), &blocks);
+        fs::write(run.0.join("loop.sp"), text).unwrap();
+        spice::run(&run.0, "loop.sp", "loop.log").unwrap();
+        for (index, block) in blocks.iter().enumerate() {
+            let found = read_margin(&run.0.join(format!("loop_{index}.dat"))).unwrap().crossover_hz;
+            let known = toy_crossover_hz(*block);
+            assert!((found / known - 1.0).abs() < 0.02, "block {block:e}: {found} against {known} Hz");
+        }
     }
 
     const SCHEMATIC: &str = ".subckt darlington IN OUT VCC VSS\n\

@@ -24,7 +24,7 @@ pub const UPPER_IM3_HZ: f64 = 2.0 * F2_HZ - F1_HZ;
 
 pub const PERIOD_S: f64 = 100e-9;
 pub const LOW_START_S: f64 = 20e-9;
-pub const HIGH_START_S: f64 = 140e-9;
+pub const HIGH_START_S: f64 = 125e-9;
 
 // ---------------------------------------------------------------------------
 // Limits
@@ -294,7 +294,7 @@ mod tests {
                 tone_dbm: -30.0,
                 level_step_db: 10.0,
                 step_s: 10e-12,
-                end_s: 240e-9,
+                end_s: 225e-9,
                 offset_s: 0.0,
                 extra: Vec::new(),
                 moved: None,
@@ -435,19 +435,19 @@ mod tests {
     #[test]
     fn window_one_sample_short_fails() {
         let mut case = Synthetic::cubic(A1, A3);
-        case.end_s = 239.99e-9;
+        case.end_s = 224.99e-9;
         assert!(case.measure().is_ok());
-        case.end_s = 239.98e-9;
+        case.end_s = 224.98e-9;
         let text = error(case.measure());
         assert!(text.contains("holds 9999 samples"), "{text}");
     }
 
-    // 12001 steps from 20 to 140 ns put a sample at both window starts, and
-    // 100 ns is then 10000.83 steps
+    // 10501 steps from 20 to 125 ns put a sample at both window starts, and
+    // 100 ns is then 10000.95 steps
     #[test]
     fn period_that_is_not_whole_fails() {
         let mut case = Synthetic::cubic(A1, A3);
-        case.step_s = 120e-9 / 12001.0;
+        case.step_s = 105e-9 / 10501.0;
         case.offset_s = 20e-9 - 2000.0 * case.step_s;
         let text = error(case.measure());
         assert!(text.contains("holds 10001 samples") && text.contains("not one whole period"), "{text}");

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_pex_netlist.py : klayout-pex netlist converter cases
 # ---------------------------------------------------------------------------
-import json, sys, tempfile, unittest
+import contextlib, io, json, sys, tempfile, unittest
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
 import pex_netlist as pn
@@ -99,6 +99,64 @@ class Convert(unittest.TestCase):
         self.assertUnusable("both become", pex=PEX.replace("Rext_1 c1 c1.P0.Metal1 0.2", "Rext_1 c1 c1.P0.Metal1 0.2\nRext_9 c1__3 c1 1.0"))
     def test_empty(self):
         self.assertUnusable("no .subckt", pex="")
+
+class Threshold(unittest.TestCase):
+    # Cext_2 is 0.01f, 10 aF, from IN to OUT; Cext_1 is 80 aF from c1 to the substrate
+    def convert(self, cthresh, pex=PEX):
+        return pn.convert(pex, SCH, "darlington", ["c1"], "klayout-pex 0.11.1 (2.5D, RC)", cthresh)
+    def test_just_below_goes_to_ground_at_both_ends(self):
+        out = self.convert(10.1e-18)
+        self.assertNotIn("0.01f", out)
+        self.assertIn("Cw1 c1 VSS__2 0.08f\nCg1 IN VSS 1e-17\nCg2 OUT VSS 1e-17\n", out)
+        self.assertTrue(out.startswith("* darlington, extracted by klayout-pex 0.11.1 (2.5D, RC, C below 1.01e-17 F to ground)\n"))
+        self.assertIn("* 1 capacitors below 1.01e-17 F, 1e-17 F in all, moved to ground at both ends\n", out)
+    def test_just_above_is_kept(self):
+        out = self.convert(9.9e-18)
+        self.assertIn("Cw2 IN OUT 0.01f", out)
+        self.assertNotIn("Cg1", out)
+        self.assertIn("* 0 capacitors below 9.9e-18 F", out)
+    def test_none_by_default(self):
+        out = run()
+        self.assertIn("Cw2 IN OUT 0.01f", out)
+        self.assertNotIn("ground", out)
+    # the substrate end of Cext_1 is ground already, so c1 takes it alone
+    def test_capacitor_to_the_substrate_moves_at_one_end(self):
+        out = self.convert(1e-16)
+        self.assertNotIn("Cw", out)
+        self.assertIn("Cg1 IN VSS 1e-17\nCg2 OUT VSS 1e-17\nCg3 c1 VSS 8e-17\n", out)
+    # IN takes 10 aF from OUT and 30 aF from c1 in one capacitor
+    def test_node_sums_its_capacitors(self):
+        pex = PEX.replace("Cext_2 IN OUT 0.01f", "Cext_2 IN OUT 0.01f\nCext_3 IN c1 0.03f")
+        out = self.convert(5e-17, pex)
+        self.assertIn("Cg1 IN VSS 4e-17\nCg2 OUT VSS 1e-17\nCg3 c1 VSS 3e-17\n", out)
+    def test_no_ground_fails(self):
+        pex = PEX.replace("VSS c1 sub!\n", "VSS c1\n").replace("X$2 VSS.P0.pSD sub! ptap1\n", "").replace("sub!", "VCC")
+        self.assertIn("Cw2 IN OUT 0.01f", self.convert(0.0, pex))
+        with self.assertRaisesRegex(pn.Unusable, "no ground net"):
+            self.convert(1e-16, pex)
+        # Cext_1 now runs from c1 to VCC, so both its ends move
+        named = pn.convert(pex, SCH, "darlington", ["c1"], "klayout-pex 0.11.1 (2.5D, RC)", 1e-16, "VSS")
+        self.assertIn("Cg1 IN VSS 1e-17\nCg2 OUT VSS 1e-17\nCg3 VCC VSS 8e-17\nCg4 c1 VSS 8e-17\n", named)
+        with self.assertRaisesRegex(pn.Unusable, "ground net GND is not a port"):
+            pn.convert(pex, SCH, "darlington", ["c1"], "klayout-pex 0.11.1 (2.5D, RC)", 1e-16, "GND")
+    def test_garbled_or_negative_threshold_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            schematic = Path(folder) / "s.spice"
+            schematic.write_text(SCH)
+            out = Path(folder) / "out.spice"
+            for value in ["ten", "-1a", "1x"]:
+                argv = ["pex_netlist.py", "netlist", "--schematic", str(schematic), "--cell", "darlington",
+                        "--result", str(Path(folder) / "none.json"), "--out", str(out), f"--cthresh={value}"]
+                saved, sys.argv = sys.argv, argv
+                said = io.StringIO()
+                try:
+                    with contextlib.redirect_stderr(said):
+                        self.assertEqual(pn.main(), 1, value)
+                finally:
+                    sys.argv = saved
+                self.assertFalse(out.exists(), value)
+                self.assertRegex(said.getvalue(), "not a number|unknown unit|--cthresh", value)
+                self.assertNotIn("run result", said.getvalue(), value)
 
 class Schematic(unittest.TestCase):
     def test_labels_added(self):

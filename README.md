@@ -68,8 +68,8 @@ bench at the external block values of its rows.
 | dc | icc_ma, hbt_vce_max_v, hbt_vce_min_v, out_v, out_error_mv, vceil_v | operating point; Rbias and Rf for vceil from replicas of their kit models in the bench |
 | sp | s21_1g_db, bw_3db_ghz, s11_max_db, s22_max_db, s12_max_db, flatness_db, mu_min, k_min | `sp` from 0.05 to 30 GHz, 40 points a decade |
 | noise | nf_2g_db | `.noise` with noiseless source and load resistors, source counted at 290 K |
-| twotone | oip3_2g_dbm, im3_slope | tones at 1.99 and 2.01 GHz at -30 and -20 dBm each, one 100 ns window at each level, 10 ps samples; OIP3 at the lower level, worse side |
-| p1db | p1db_dbm, vce_max_v, vce1_max_v, vce2_max_v | one tone at 2 GHz from -20 dBm in 1 dB steps of 6 ns; Vce of every HBT up to the first step past 1 dB compression |
+| twotone | oip3_2g_dbm, im3_slope | tones at 1.99 and 2.01 GHz at -30 and -20 dBm each, one 100 ns window at each level, steps of at most 15 ps and 10 ps samples; OIP3 at the lower level, worse side |
+| p1db | p1db_dbm, vce_max_v, vce1_max_v, vce2_max_v | one tone at 2 GHz held 6 ns at -20 dBm for the small-signal gain, then from -15 to -6 dBm in 1 dB steps of 6 ns; Vce of every HBT up to the first step past 1 dB compression |
 | startup | vce_on_max_v, ring_ratio, out_error_mv, servo_vce_on_max_v, settle_us | VCC ramp from 0 to 3.3 V in 1 us, blocks of 100 pF, 63.1 nF and 1 uF, run of 400 us plus 3000 block time constants, Gear integration at reltol 1e-5 |
 | servo_margin | pm_min_deg, pm_worst_block_nf, fc_max_khz | command `letloop servo-margin`: opens the loop at Rb in the netlist under test and sweeps 21 blocks from 100 pF to 1 uF in `ac` |
 
@@ -202,7 +202,9 @@ The full RC network of the block has about 5,100 nodes, 9,950 resistors and
 11,900 capacitors. A 240 ns transient on it took 788 s at one corner (121 s
 with KLU), against the plan's 60 s for the two-tone bench. klayout-pex
 therefore reduces the network with TICER, removing every node whose time
-constant is below 0.1 ps, which leaves 662 nodes. The full netlist is kept
+constant is below 0.1 ps, which left 662 nodes on the layout of that
+comparison and leaves 1,464 nodes, 5,457 resistors and 12,313 capacitors on
+the RF floorplan. The full netlist is kept
 as build/pex/darlington.full.spice. klayout-pex's own admittance check of the
 reduction stops at this size (it exceeds its limit of one million coupling
 updates), so the reduction was compared by simulation instead. The table
@@ -225,8 +227,24 @@ the same tone powers on both netlists to 0.01 dB and ran in 4.8 s instead of
 121 s. Its third-order products read -79.9 and -80.8 dBm on the full netlist
 and -82.1 and -82.2 dBm on the reduced one. The full netlist with 10 ps
 steps gave -82.4 dBm on both sides, so most of that gap is the step size,
-and the bench uses 10 ps steps. These comparisons were not repeated on the
+and the bench took 10 ps steps (15 ps since the bench-time study of the
+CI budget, section 12). These comparisons were not repeated on the
 layout with the servo and clamp.
+
+Of the reduced network's 12,313 capacitors, 7,574 lie below 10 aF and hold
+14 fF together, yet they make up a third of the nonzero entries of the
+matrix that every step of a transient factors. In the netlist that the
+benches simulate, layout/pex_netlist.py moves each wiring capacitor below
+10 aF to VSS at both its ends, summed into one capacitor a node, as
+extractors lump coupling below a threshold; 10 aF is the threshold below
+which Magic's ext2spice leaves capacitors out by default (cthresh 0.01 fF).
+The netlist's first lines and build/pex/extractor.txt say so. On the
+floorplan's extraction this took the matrix from 63,766 to 43,211 nonzero
+entries and one two-tone run at tt_27 from 62 to 35 to 40 s. Over the nine
+corners the rows of the sp, dc and noise benches, which did not change,
+moved by at most 0.05 dB (S22), 0.04 GHz (bandwidth) and 0.004 (mu)
+(`signoff run --only spec` of 2026-12-25 against the CI run of the CI
+budget, section 11; section 12 there gives the rest).
 
 The rhigh resistors are the kit's bent PCell. The kit's LVS reads a bent
 rhigh's length off the inner edge of its end segments and adds the width,

@@ -313,3 +313,132 @@ channel layout (commit 92413b5), now takes 2316 s, and the comparison 164 s agai
 p1db, twotone and servo_margin benches together take six sevenths of the
 spec rows. The run is over the hour; issue 23 shortens those three
 benches (section 12).
+
+## 12 Bench time
+
+The p1db, twotone and servo_margin benches took six sevenths of the spec
+rows in the run of section 11. This section gives where their time goes,
+what was cut, what the cut changed, and the two-core run after it. Every
+figure below is on the klayout-pex netlist of the RF floorplan.
+
+### 12.1 Where the time goes
+
+One run of each bench at tt_27 on one otherwise idle core, timed with
+`/usr/bin/time` on ngspice and counted with ngspice's `rusage` (2026-12-25).
+The machine is a virtual one whose speed varied by up to a fifth between
+runs of the same deck, so each wall time is given as measured.
+
+| | p1db before | p1db after | twotone before | twotone after |
+|---|---|---|---|---|
+| simulated time | 120 ns | 66 ns | 240 ns | 225 ns |
+| step limit (the largest step) | 2.5 ps | 5 ps | 10 ps | 15 ps |
+| steps | 48,009 | 13,207 | 24,014 | 15,009 |
+| Newton iterations | 132,539 | 39,440 | 66,453 | 42,086 |
+| wall time, all capacitors | 182 s | 55 to 68 s | 106 to 112 s | 62 s |
+| wall time, small capacitors to ground | | 34 to 37 s | | 35 to 40 s |
+| plan budget | 90 s | 90 s | 60 s | 60 s |
+
+Every run takes its steps at the step limit, so the step count is the
+simulated time over the limit, and each step costs about three Newton
+iterations. On the netlist with every capacitor each iteration took about
+1.4 ms, 0.8 ms of it factoring the matrix of 1,799 equations and 63,766
+nonzero entries.
+
+What sets each:
+
+- p1db. The tone is 2 GHz (a 500 ps period). Each level is held 6 ns, 12
+  periods, and the last 4 ns, 8 periods, are measured. The sweep ran from
+  -20 to -1 dBm in 1 dB steps, 20 levels, while the gain compresses by
+  1 dB at -10 to -8 dBm at the nine corners, so the last seven levels were
+  never read. The 2.5 ps limit held the linear interpolation of linearize
+  below the 0.01 dB that the post allows on each source step. The servo
+  crosses over at 9 to 48 kHz (row servo_crossover), so it does not respond
+  within the sweep. Slower nodes of the block do: over the 78 ns up to
+  compression at hbt_wcs_res_wcs_125, the servo node ka falls by 14 mV and
+  Q1's collector by 19 mV. So the Vce figures depend on how long the sweep
+  dwells before compression.
+- twotone. The tones at 1.99 and 2.01 GHz lie on a 10 MHz grid, so each
+  window is one 100 ns period. There are two windows, one for OIP3 at
+  -30 dBm a tone and one 10 dB higher for the IM3 slope, and each had
+  20 ns to settle. At the 10 ps limit the deck's behavioural cubic
+  read 0.045 dB above its hand-calculated OIP3.
+- servo_margin. There are 21 block values, each an `ac` sweep of 321
+  points with its operating point. At tt_27 the run took 196 s. Three
+  quarters of that went to `alterparam` with `reset`, which parses the
+  whole netlist again for every block (three blocks took 35.6 s with reset
+  and 8.5 s with `alter`).
+
+### 12.2 What was cut
+
+- p1db: the first hold stays at -20 dBm and gives the small-signal gain.
+  The ramp then starts at -15 dBm and ends at -6 dBm, two steps past the
+  latest compression at the nine corners: 11 holds in place of 20. The
+  hold stays 6 ns. Halving it to 3 ns (with a 2 ns window) moved Qka's
+  Vce by 6.5 mV and Q1's by 4.8 mV at hbt_wcs_res_wcs_125, past the 5 mV
+  allowed, because of the dwell above. The step limit is 5 ps, half the
+  output grid. At it every 1 dB source step read 1 dB to 0.000001 dB at the
+  three corners below, and the figures agreed with a 2.5 ps run of the same
+  schedule within 0.002 dB and 0.4 mV. The post takes a 5 dB jump from the
+  first hold to the ramp and fails when the ramp's first level is already
+  compressed by 1 dB.
+- twotone: the windows stay, and the second window settles for 5 ns in
+  place of 20 ns. It serves only the IM3 slope, which moved by at most
+  0.04. The step limit is 15 ps. At 20 ps the deck's behavioural cubic
+  read 0.20 dB above its hand value, at the edge of its test, against
+  0.12 dB at 15 ps and 0.05 dB at 10 ps. The first window keeps its 20 ns
+  start: starting it at 10 ns moved OIP3 by 0.17 dB at hbt_wcs_res_wcs_125.
+- servo_margin: each block value is set with `alter` on both blocks, with
+  no `reset`. A deck test runs the sweep on a toy loop whose crossover
+  scales with the block and checks each crossover against its hand value.
+  It fails when the blocks are not set.
+- The extraction: each wiring capacitor below 10 aF moves to VSS at both
+  its ends (README section 5). That takes the matrix to 43,211 nonzero
+  entries and makes each step about two fifths cheaper. No bench was cut
+  further after this.
+- The start-up deck computes its operating point at ngspice's default
+  tolerance and runs only the transient at 1e-5. With the capacitors moved
+  to ground, the operating point at 1e-5 failed gmin and source stepping
+  at hbt_bcs_res_bcs_125 with 100 pF and 63.1 nF blocks. At the default
+  tolerance it converges at every corner (section 12.3 gives how the
+  start-up figures moved).
+
+### 12.3 What the cut changed
+
+The figures of the shortened benches, on the netlist with the small
+capacitors at ground (`signoff run --only spec`, 2026-12-25), against those
+of the two-core run of section 11 (present benches, every capacitor).
+
+| Corner | P1dB dBm, before | after | Vce max V, before | after | Vce1 max V, before | after | Vce2 max V, before | after | OIP3 dBm, before | after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 5.058 | 5.055 | 1.2900 | 1.2901 | 0.7809 | 0.7815 | 1.2888 | 1.2888 | 17.830 | 17.778 |
+| hbt_wcs_res_wcs_125 | 4.620 | 4.619 | 1.2724 | 1.2715 | 1.0321 | 1.0329 | 1.2642 | 1.2642 | 16.474 | 16.459 |
+| hbt_bcs_res_wcs_m40 | 5.088 | 5.081 | 1.2941 | 1.2930 | 0.6450 | 0.6454 | 1.2677 | 1.2677 | 17.538 | 17.524 |
+| hbt_wcs_res_wcs_m40 | 4.899 | 4.895 | 1.3098 | 1.3098 | 0.6017 | 0.6024 | 1.2751 | 1.2751 | 17.622 | 17.577 |
+| hbt_wcs_res_bcs_m40 | 5.328 | 5.326 | 1.3548 | 1.3548 | 0.5817 | 0.5824 | 1.3359 | 1.3359 | 19.311 | 19.291 |
+| hbt_wcs_res_bcs_125 | 4.939 | 4.940 | 1.3086 | 1.3086 | 0.9812 | 0.9818 | 1.3064 | 1.3065 | 18.045 | 17.936 |
+| hbt_bcs_res_bcs_m40 | 5.543 | 5.539 | 1.3279 | 1.3280 | 0.6296 | 0.6300 | 1.3269 | 1.3269 | 19.255 | 19.233 |
+| hbt_bcs_res_bcs_125 | 5.148 | 5.147 | 1.3040 | 1.3041 | 1.0797 | 1.0803 | 1.3022 | 1.3022 | 18.113 | 18.048 |
+| hbt_bcs_res_wcs_125 | 4.832 | 4.829 | 1.2805 | 1.2794 | 1.1125 | 1.1129 | 1.2450 | 1.2451 | 16.616 | 16.586 |
+
+At the three corners of the comparison (the first three rows) P1dB moved by
+at most 0.007 dB, every Vce by at most 1.1 mV, and OIP3 by at most 0.052 dB,
+inside the 0.1 dB and 5 mV allowed. At the other six corners P1dB and Vce
+stay as close, and OIP3 falls by 0.02 to 0.07 dB, but by 0.109 dB at
+hbt_wcs_res_bcs_125. That figure is not settled to 0.1 dB in either bench.
+At tt_27 (every capacitor, 15 ps steps, one run of 220 ns at -30 dBm),
+100 ns windows that start 5 to 120 ns after the tones read 17.65 to
+17.86 dBm. With the window at 20 ns, step limits of 5, 10, 15 and 20 ps
+read 17.93, 17.83, 17.78 and 17.75 dBm. The miss stands in signoff/pending
+as `letloop:twotone:window`. The comparison is this run. The present
+bench's post cannot read the shortened bench's data, and the reverse
+holds too, so it is not a test. The known-answer tests of both decks
+(hard clipper and cubic) run in `make unit`.
+
+The other rows that run on the same netlists moved as follows over the
+nine corners: S22 by at most 0.05 dB, S11 0.02 dB, S21 0.0001 dB,
+bandwidth 0.04 GHz, mu 0.004, noise figure 0.0002 dB, the servo's phase
+margin 0.0004 degrees, Vce at start-up 1.3 mV and the ring ratio 0.018.
+
+### 12.4 Two-core run
+
+TWO_CORE_RUN
