@@ -441,4 +441,39 @@ margin 0.0004 degrees, Vce at start-up 1.3 mV and the ring ratio 0.018.
 
 ### 12.4 Two-core run
 
-TWO_CORE_RUN
+`.ci/run` on a fresh clone of commit 1cf556d, with an empty HOME and a new
+empty TMPDIR, pinned to two cores with `taskset -c 0,1`, ran alone on the
+machine on 2026-12-25. It took 18 min 23 s from the first to the last
+STAMP line. make test exited 0, the run ended SIGNOFF OPEN with every missed
+row pending, the five faults passed, and TMPDIR was left empty.
+
+| Step | Wall time |
+|---|---|
+| apt packages, crates and venv | 21 s |
+| unit tests | 88 s |
+| views | 3 s |
+| tables | 22 s |
+| fallback extraction and signoff's pex check | 7 s |
+| klayout-pex extraction | 201 s |
+| comparison (`make compare`, two jobs) | 71 s |
+| `letloop wiring --check` | 1 s |
+| `signoff run` (spec rows 627 s, faults 62 s) | 689 s |
+| Total | 1103 s |
+
+| Bench | Runs | Median | Longest | Sum |
+|---|---|---|---|---|
+| dc | 29 | 1.0 s | 4.3 s | 39 s |
+| sp | 29 | 2.3 s | 3.5 s | 63 s |
+| noise | 9 | 2.3 s | 3.0 s | 22 s |
+| twotone | 9 | 34 s | 41 s | 311 s |
+| p1db | 9 | 31 s | 33 s | 278 s |
+| startup | 27 | 12 s | 14 s | 309 s |
+| servo_margin | 9 | 26 s | 39 s | 224 s |
+
+Each bench time is summed over its run folders as in section 11. The spec
+rows took 627 s against 3130 s in section 11, and the whole run 18 minutes
+against 62. That run shared the machine with six single-thread runs, and
+this one did not, so part of the difference is the machine. The longest
+run of every bench lies inside its plan budget but that of dc, whose
+longest run took 4.3 s against 2 s (its median is 1.0 s). That bench was
+not studied here.
