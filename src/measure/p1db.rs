@@ -411,12 +411,14 @@ mod tests {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tb/p1db.sp");
         let deck = fs::read_to_string(path).unwrap();
 
-        let hold = deck
-            .lines()
-            .find_map(|line| line.strip_prefix(".param hold"))
-            .and_then(|rest| rest.split('=').nth(1))
-            .map(spice_number)
-            .unwrap();
+        let param = |name: &str| {
+            deck.lines()
+                .find_map(|line| line.strip_prefix(name))
+                .and_then(|rest| rest.split('=').nth(1))
+                .map(spice_number)
+                .unwrap()
+        };
+        let hold = param(".param hold");
         assert!((hold / HOLD_S - 1.0).abs() < 1e-9, "hold {hold}");
 
         let tone = deck
@@ -427,14 +429,7 @@ mod tests {
             .unwrap();
         assert!((tone / TONE_HZ - 1.0).abs() < 1e-9, "tone {tone}");
 
-        let level = |name: &str| {
-            deck.lines()
-                .find_map(|line| line.strip_prefix(name))
-                .and_then(|rest| rest.split('=').nth(1))
-                .map(spice_number)
-                .unwrap()
-        };
-        let jump = level(".param ramp_dbm") - level(".param first_dbm");
+        let jump = param(".param ramp_dbm") - param(".param first_dbm");
         assert!((jump - JUMP_DB).abs() < 1e-9, "jump {jump}");
 
         let sample = deck
