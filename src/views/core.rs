@@ -15,7 +15,7 @@ use anyhow::{anyhow, bail, Result};
 
 use super::devices::{self, Device as Drawn};
 use super::geometry::{grid_floor, layers::*, Cell, Embedded, Library, Metal, Orientation, Point, Rect, Transform};
-use super::layout::{cell_metal, place_rhigh, resistor_cell, stack_on, Piece, Routing, Strap, CAP_STACK, CAP_STACK_CLEAR, TOPMETAL1_TO_MIM};
+use super::layout::{cell_metal, connect_head, place_rhigh, resistor_body, resistor_cell, stack_on, Piece, Routing, Strap, CAP_STACK, CAP_STACK_CLEAR, TOPMETAL1_TO_MIM};
 use crate::design::{Design, Device, Kind, Nm, PIN};
 
 // ---------------------------------------------------------------------------
@@ -161,9 +161,8 @@ struct Resistor {
 /// Metal3.
 fn place_resistor(canvas: &mut Canvas, device: &Device, orientation: Orientation, at: Point, pad: i32) -> Result<Resistor> {
     let drawn = resistor_cell(&device.kind)?;
-    let layout = |transform: &Transform| -> Result<(Rect, Rect, Rect, Vec<(Rect, Rect)>)> {
-        let body = drawn.cell.on_layer(POLYRES).next().copied().ok_or_else(|| anyhow!("{}: no PolyRes", device.name))?.transformed(transform);
-        let poly = drawn.cell.on_layer(GATPOLY).next().copied().ok_or_else(|| anyhow!("{}: no poly", device.name))?.transformed(transform);
+    let layout = |transform: &Transform| -> Result<(Rect, Vec<(Rect, Rect)>)> {
+        let (body, _, _) = resistor_body(&drawn, device, transform)?;
         let outline = drawn.cell.bbox().ok_or_else(|| anyhow!("{}: empty resistor cell", device.name))?.transformed(transform);
         let mut heads = Vec::new();
         for name in ["1", "2"] {
@@ -179,35 +178,21 @@ fn place_resistor(canvas: &mut Canvas, device: &Device, orientation: Orientation
             };
             heads.push((head, pad));
         }
-        Ok((body, poly, outline, heads))
+        Ok((outline, heads))
     };
 
     let turned = Transform::new(Point::ORIGIN, orientation);
-    let (_, _, outline, heads) = layout(&turned)?;
+    let (outline, heads) = layout(&turned)?;
     let footprint = heads.iter().fold(outline, |found, (_, pad)| found.union(pad));
     let transform = Transform::new(Point::new(at.x - footprint.left(), at.y - footprint.bottom())?, orientation);
     canvas.top.place(&drawn.cell, transform)?;
     canvas.library.add(drawn.cell.clone())?;
 
-    let (body, poly, _, heads) = layout(&transform)?;
-    let bars: Vec<Rect> = drawn.cell.on_layer(CONT).map(|bar| bar.transformed(&transform)).collect();
+    let (_, heads) = layout(&transform)?;
+    let (body, poly, bars) = resistor_body(&drawn, device, &transform)?;
     let mut placed = Vec::new();
     for ((head, pad), net) in heads.iter().zip(&device.nets) {
-        let region = if head.left() >= body.right() {
-            Rect::new(body.right(), poly.bottom(), poly.right(), poly.top())?
-        } else if head.right() <= body.left() {
-            Rect::new(poly.left(), poly.bottom(), body.left(), poly.top())?
-        } else if head.bottom() >= body.top() {
-            Rect::new(poly.left(), body.top(), poly.right(), poly.top())?
-        } else {
-            Rect::new(poly.left(), poly.bottom(), poly.right(), body.bottom())?
-        };
-        let node = canvas.routing.terminal(net, &device.name, GATPOLY, region);
-        let area: i64 = bars.iter().filter(|bar| head.contains(bar)).map(Rect::area).sum();
-        let metal = canvas.routing.node();
-        canvas.routing.link(net, node, metal, Piece::Contact { layer: CONT, area });
-        canvas.routing.shape(net, METAL1, *head);
-        let node = canvas.stack(net, Metal::Metal1, Metal::Metal3, pad, metal)?;
+        let node = connect_head(canvas.top, canvas.library, canvas.routing, device, net, head, &body, &poly, &bars, pad)?;
         placed.push(Head { net: net.clone(), pad: *pad, node });
     }
     Ok(Resistor { footprint: footprint.translated(transform.offset.x, transform.offset.y)?, heads: placed })

@@ -251,21 +251,45 @@ fn place_resistor(top: &mut Cell, library: &mut Library, routing: &mut Routing, 
     let heads = heads(&transform)?;
     let pads = pads_of(&heads)?;
     let mut straps = Vec::new();
-    // The device ends at the poly of each head, below its contact bar.
-    let body = drawn.cell.on_layer(POLYRES).next().copied().ok_or_else(|| anyhow!("{}: no PolyRes", device.name))?.transformed(&transform);
-    let poly = drawn.cell.on_layer(GATPOLY).next().copied().ok_or_else(|| anyhow!("{}: no poly", device.name))?.transformed(&transform);
-    let bars: Vec<Rect> = drawn.cell.on_layer(CONT).map(|bar| bar.transformed(&transform)).collect();
+    let (body, poly, bars) = resistor_body(&drawn, device, &transform)?;
     for (pad, (head, net)) in pads.iter().zip(heads.iter()) {
-        let (left, right) = if head.rect.right() <= body.left() { (poly.left(), body.left()) } else { (body.right(), poly.right()) };
-        let node = routing.terminal(net, &device.name, GATPOLY, Rect::new(left, poly.bottom(), right, poly.top())?);
-        let area: i64 = bars.iter().filter(|bar| head.rect.contains(bar)).map(Rect::area).sum();
-        let metal = routing.node();
-        routing.link(net, node, metal, Piece::Contact { layer: CONT, area });
-        routing.shape(net, METAL1, head.rect);
-        let node = stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, pad, metal)?;
+        let node = connect_head(top, library, routing, device, net, &head.rect, &body, &poly, &bars, pad)?;
         straps.push(Strap { net: net.to_string(), owner: device.name.clone(), left: pad.left(), right: pad.right(), anchor: pad.bottom(), node, start: pad.centre().y });
     }
     Ok(Placed { footprint: footprint.translated(transform.offset.x, transform.offset.y)?, straps })
+}
+
+/// The PolyRes body, the poly and the contact bars of a placed resistor.
+pub(super) fn resistor_body(drawn: &Drawn, device: &Device, transform: &Transform) -> Result<(Rect, Rect, Vec<Rect>)> {
+    let body = drawn.cell.on_layer(POLYRES).next().copied().ok_or_else(|| anyhow!("{}: no PolyRes", device.name))?.transformed(transform);
+    let poly = drawn.cell.on_layer(GATPOLY).next().copied().ok_or_else(|| anyhow!("{}: no poly", device.name))?.transformed(transform);
+    let bars = drawn.cell.on_layer(CONT).map(|bar| bar.transformed(transform)).collect();
+    Ok((body, poly, bars))
+}
+
+/// Ties one head of a placed resistor into the routing and lifts it to
+/// Metal3 at `pad`; returns the Metal3 node. The device ends at the poly
+/// beyond its body on the head's side, below the contact bar.
+#[allow(clippy::too_many_arguments)]
+pub(super) fn connect_head(
+    top: &mut Cell, library: &mut Library, routing: &mut Routing, device: &Device, net: &str,
+    head: &Rect, body: &Rect, poly: &Rect, bars: &[Rect], pad: &Rect,
+) -> Result<usize> {
+    let region = if head.left() >= body.right() {
+        Rect::new(body.right(), poly.bottom(), poly.right(), poly.top())?
+    } else if head.right() <= body.left() {
+        Rect::new(poly.left(), poly.bottom(), body.left(), poly.top())?
+    } else if head.bottom() >= body.top() {
+        Rect::new(poly.left(), body.top(), poly.right(), poly.top())?
+    } else {
+        Rect::new(poly.left(), poly.bottom(), poly.right(), body.bottom())?
+    };
+    let node = routing.terminal(net, &device.name, GATPOLY, region);
+    let area: i64 = bars.iter().filter(|bar| head.contains(bar)).map(Rect::area).sum();
+    let metal = routing.node();
+    routing.link(net, node, metal, Piece::Contact { layer: CONT, area });
+    routing.shape(net, METAL1, *head);
+    stack_on(top, library, routing, net, Metal::Metal1, Metal::Metal3, pad, metal)
 }
 
 /// Places an npn13G2 cell with its strips horizontal. The base reaches a
