@@ -27,6 +27,10 @@ VCC are pinned on TopMetal1, OUT and VSS on Metal3, in the core.
 | VCC | supply | 3.3 V |
 | VSS | ground | 0 V |
 
+The figures hold with VSS tied to the ground of both ports at the pin.
+Inductance between the VSS pin and that ground is not covered and lowers mu
+(Design review of the Darlington gain block, finding 6.1).
+
 The inner nets at every HBT terminal carry text labels, so that benches can
 probe them on the extracted netlist (`letloop probes design/darlington.toml`
 lists them).
@@ -70,7 +74,7 @@ bench at the external block values of its rows.
 | noise | nf_2g_db | `.noise` with noiseless source and load resistors, source counted at 290 K |
 | twotone | oip3_2g_dbm, im3_slope | tones at 1.99 and 2.01 GHz at -30 and -20 dBm each, one 100 ns window at each level, steps of at most 15 ps and 10 ps samples; OIP3 at the lower level, worse side |
 | p1db | p1db_dbm, vce_max_v, vce1_max_v, vce2_max_v | one tone at 2 GHz held 6 ns at -20 dBm for the small-signal gain, then from -15 to -6 dBm in 1 dB steps of 6 ns; Vce of every HBT up to the first step past 1 dB compression |
-| startup | vce_on_max_v, ring_ratio, out_error_mv, servo_vce_on_max_v, settle_us | VCC ramp from 0 to 3.3 V in 1 us, blocks of 100 pF, 63.1 nF and 1 uF, run of 400 us plus 3000 block time constants, Gear integration at reltol 1e-5 |
+| startup | vce_on_max_v, ring_ratio, out_error_mv, servo_vce_on_max_v, settle_us | VCC ramp from 0 to 3.3 V in 1 us, the fastest the block is rated for ("Bias servo and start-up clamp", section 2), blocks of 100 pF, 63.1 nF and 1 uF, run of 400 us plus 3000 block time constants, Gear integration at reltol 1e-5 |
 | servo_margin | pm_min_deg, pm_worst_block_nf, fc_max_khz | command `letloop servo-margin`: opens the loop at Rb in the netlist under test and sweeps 21 blocks from 100 pF to 1 uF in `ac` |
 
 Every deck but the noise deck, and the servo's loop deck, runs on

@@ -57,6 +57,10 @@ bias with the supply ramp, so that Q1 turns on before VCC reaches about
 below VCC during the ramp, which holds the followers and cascodes near
 1.5 V of Vce.
 
+VCC must rise from 0 to 3.3 V in 1 us or longer. A faster ramp can
+reverse-bias Qf's base-emitter junction beyond the kit's 1.6 V rating,
+because Cbk lifts bias with the supply while Cm holds gi.
+
 ## 3 Saturation limit
 
 The smallest Vce that any HBT may rest at is the one where Q2's fT at its
