@@ -405,8 +405,7 @@ to the inductance rows, the sizing step and the start-up step.
    * - 6.1 an inductor at the VSS pin forms a tank with the decoupling
      - Not covered. The review's 50 pH run at the VSS pin is still the
        reference of ``letloop:analysis:emitter_50ph``. README section 1
-       states that the figures hold with VSS tied to the ports' ground at
-       the pin.
+       names the ground that the figures hold under.
      - The sp rows with the loop inductances in series with Q2's emitter
        terminals, and the emitter-form 50 pH run (inductance rows).
    * - 6.2 the input-route budget called a noise allowance
